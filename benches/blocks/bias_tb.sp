@@ -1,0 +1,56 @@
+bias legs against the code, power-down current and settling after enable
+.include ../../ip/bias.sp
+.include ../../ip/bank_drv.sp
+.options method=gear reltol=1e-4
+.param b0={floor(code/1)-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)}
+.param b2={floor(code/4)-2*floor(code/8)} b3={floor(code/8)-2*floor(code/16)}
+.param b4={floor(code/16)-2*floor(code/32)}
+
+VDD vdd 0 {vdd}
+VEN enx 0 pwl(0 0 10n 0 10.1n {vdd})
+REN enx en 200
+IREF vdd iref 50u
+RREF vdd iref 100k
+CREF vdd iref 50f
+VC0 code0 0 {b0*vdd}
+VC1 code1 0 {b1*vdd}
+VC2 code2 0 {b2*vdd}
+VC3 code3 0 {b3*vdd}
+VC4 code4 0 {b4*vdd}
+
+Xdrv en code0 code1 code2 code3 code4 sw0 sw1 sw2 sw3 sw4 swb0 swb1 swb2 swb3 swb4 vdd 0 bank_drv
+Xbias iref en swb0 swb1 swb2 swb3 swb4 vbn_core vbn_buf vbn_div1 vbn_div2 vbn_c2c vdd 0 bias
+
+* TAILS AS LOADS
+* core tail 14:1, buffer 20:1, divider stages 10:1 at a fixed 0.5 V drain
+VT t 0 0.5
+VT1 t1 0 0.5
+XT1 t1 vbn_core 0 0 sg13_lv_nmos w=112u l=0.26u ng=28
+XT2 t vbn_buf 0 0 sg13_lv_nmos w=100u l=0.26u ng=20
+XT3 t vbn_div1 0 0 sg13_lv_nmos w=50u l=0.26u ng=10
+XT4 t vbn_div2 0 0 sg13_lv_nmos w=50u l=0.26u ng=10
+XT5 t vbn_c2c 0 0 sg13_lv_nmos w=50u l=0.26u ng=10
+
+.tran 10p 60n
+.control
+run
+meas tran ioff avg i(VDD) from=5n to=9n
+meas tran icore avg i(VT1) from=50n to=60n
+let icore_ua = icore*1e6
+echo "icore_ua = $&icore_ua"
+let ioff_ua = -ioff*1e6
+meas tran vfin avg v(vbn_core) from=50n to=60n
+let lo = vfin*0.98
+meas tran tset when v(vbn_core)=lo rise=1
+let tbias_ns = (tset-10.05e-9)*1e9
+meas tran ion avg i(VDD) from=50n to=60n
+let ion_ua = -ion*1e6
+echo "ioff_ua = $&ioff_ua"
+echo "ion_ua = $&ion_ua"
+echo "tbias_ns = $&tbias_ns"
+echo "vbn_core_v = $&vfin"
+op
+let ic = -i(VT)
+print ic
+.endc
+.end

@@ -1,0 +1,95 @@
+whole circuit: enable, start-up from noise, and the divided output at one code and control voltage
+.include ../ip/cobandlock.sp
+.include ../ip/coil.sp
+.options method=gear reltol=1e-4
+
+* SUPPLY
+VDD vdd 0 {vdd}
+
+* ENABLE
+* 100 ps edge at 1 ns through 200 Ohm
+VEN enx 0 pwl(0 0 1n 0 1.1n {vdd})
+REN enx en 200
+
+* REFERENCE CURRENT
+* 50 uA into the mirror with 100 kOhm and 50 fF across the source
+IREF vdd iref 50u
+RREF vdd iref 100k
+CREF vdd iref 50f
+
+* CONTROL VOLTAGE
+* loop filter: 1 kOhm from the charge pump side, 10 pF at the pin
+VCT vcx 0 {vctrl}
+RCT vcx vctrl 1k
+CCT vctrl 0 10p
+
+* BANK CODE
+* static bits from the band search's flops, 500 Ohm each
+.param b0={floor(code/1)-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)}
+.param b2={floor(code/4)-2*floor(code/8)} b3={floor(code/8)-2*floor(code/16)}
+.param b4={floor(code/16)-2*floor(code/32)}
+VC0 cx0 0 {b0*vdd}
+VC1 cx1 0 {b1*vdd}
+VC2 cx2 0 {b2*vdd}
+VC3 cx3 0 {b3*vdd}
+VC4 cx4 0 {b4*vdd}
+RC0 cx0 code0 500
+RC1 cx1 code1 500
+RC2 cx2 code2 500
+RC3 cx3 code3 500
+RC4 cx4 code4 500
+
+* THE IP
+Xdut vdd 0 en iref vctrl code0 code1 code2 code3 code4 outp outn divout cobandlock
+
+* LOADS
+* 20 fF on each output pin; divout drives 10 fF and the band search's input
+CLP outp 0 20f
+CLN outn 0 20f
+CLD divout 0 10f
+XLP dl divout vdd vdd sg13_lv_pmos w=1u l=0.13u
+XLN dl divout 0 0 sg13_lv_nmos w=0.5u l=0.13u
+
+* START-UP EXCITATION
+* The tank's own noise, sized from .noise of the core at code 16 (benches/blocks/core_noise.sp):
+* 11 pA/rtHz differential at 5.5 GHz. Held samples every 10 ps give a one-sided density
+* of sigma x sqrt(2 x 10 ps), so sigma = 11 pA/rtHz / sqrt(20 ps) = 2.5 uA. Seeded by the run.
+INZ xdut.tp xdut.tn dc 0 trrandom(2 10p 0 2.5u 0)
+
+.save v(xdut.tp) v(xdut.tn) v(divout) v(en) v(xdut.vbn_core) i(VDD) v(vdd) v(vctrl)
+.save v(xdut.xcore.tail) v(xdut.sw0) v(xdut.sw1) v(xdut.sw2) v(xdut.sw3) v(xdut.sw4)
+.save v(xdut.xcore.xtuning.bp0) v(xdut.xcore.xtuning.bp1) v(xdut.xcore.xtuning.bp2)
+.save v(xdut.xcore.xtuning.bp3) v(xdut.xcore.xtuning.bp4) v(xdut.xcore.xtuning.bn0)
+.save v(xdut.xcore.xtuning.bn1) v(xdut.xcore.xtuning.bn2) v(xdut.xcore.xtuning.bn3)
+.save v(xdut.xcore.xtuning.bn4) v(xdut.xbuf.tail) v(outp) v(outn)
+.tran 1p 250n 0 2p
+
+.control
+run
+let tp = v(xdut.tp)
+let tn = v(xdut.tn)
+let vbn_core = v(xdut.vbn_core)
+let ivdd = -i(VDD)
+let vctrl_int = v(vctrl)
+let tail = v(xdut.xcore.tail)
+let sw0 = v(xdut.sw0)
+let sw1 = v(xdut.sw1)
+let sw2 = v(xdut.sw2)
+let sw3 = v(xdut.sw3)
+let sw4 = v(xdut.sw4)
+let bp0 = v(xdut.xcore.xtuning.bp0)
+let bp1 = v(xdut.xcore.xtuning.bp1)
+let bp2 = v(xdut.xcore.xtuning.bp2)
+let bp3 = v(xdut.xcore.xtuning.bp3)
+let bp4 = v(xdut.xcore.xtuning.bp4)
+let bn0 = v(xdut.xcore.xtuning.bn0)
+let bn1 = v(xdut.xcore.xtuning.bn1)
+let bn2 = v(xdut.xcore.xtuning.bn2)
+let bn3 = v(xdut.xcore.xtuning.bn3)
+let bn4 = v(xdut.xcore.xtuning.bn4)
+let bufs = v(xdut.xbuf.tail)
+let bufop = v(outp)
+let bufon = v(outn)
+write wc.raw tp tn divout en vbn_core ivdd vdd vctrl_int tail sw0 sw1 sw2 sw3 sw4 bp0 bp1 bp2 bp3 bp4 bn0 bn1 bn2 bn3 bn4 bufs bufop bufon
+.endc
+.end

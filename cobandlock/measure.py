@@ -1,0 +1,175 @@
+import numpy
+
+
+class NotMeasured(Exception):
+    """A valid file from which this figure cannot be read."""
+
+
+# CROSSINGS
+
+def rising_crossings(time, signal, hysteresis=0.0):
+    """Times where signal rises through zero, linearly interpolated.
+
+    With hysteresis h, a crossing counts only once the signal has been below -h
+    since the last one and then rises above +h; its time is the last zero
+    crossing before it passed +h.
+    """
+    time = numpy.asarray(time, dtype=float)
+    signal = numpy.asarray(signal, dtype=float)
+    below = signal[:-1] < 0
+    index = numpy.flatnonzero(below & (signal[1:] >= 0))
+    if hysteresis > 0:
+        state = numpy.where(signal > hysteresis, 1, numpy.where(signal < -hysteresis, -1, 0))
+        last_set = numpy.maximum.accumulate(numpy.where(state != 0, numpy.arange(len(state)), 0))
+        held = numpy.where(state[last_set] != 0, state[last_set], 0)
+        armed = numpy.flatnonzero((held[:-1] == -1) & (held[1:] == 1)) + 1
+        before = numpy.searchsorted(index, armed, side="left") - 1
+        index = index[before[before >= 0]]
+    left, right = signal[index], signal[index + 1]
+    return time[index] + (0.0 - left) * (time[index + 1] - time[index]) / (right - left)
+
+
+def first_rising(time, signal, hysteresis=0.0, after=None):
+    crossings = rising_crossings(time, signal, hysteresis)
+    if after is not None:
+        crossings = crossings[crossings >= after]
+    return crossings[0] if len(crossings) else None
+
+
+def first_reaching(time, signal, level, after):
+    """First time at or after 'after' where signal reaches level, interpolated."""
+    time = numpy.asarray(time, dtype=float)
+    signal = numpy.asarray(signal, dtype=float)
+    index = numpy.flatnonzero((signal >= level) & (time >= after))
+    if not len(index):
+        return None
+    reached = index[0]
+    if reached == 0 or signal[reached - 1] >= level:
+        return max(time[reached], after)
+    share = (level - signal[reached - 1]) / (signal[reached] - signal[reached - 1])
+    return max(time[reached - 1] + share * (time[reached] - time[reached - 1]), after)
+
+
+# AVERAGES
+
+def value_at(time, signal, instant):
+    return float(numpy.interp(instant, time, signal))
+
+
+def mean_over(time, signal, start, stop):
+    """Time-weighted mean of signal over [start, stop], trapezoidal."""
+    time = numpy.asarray(time, dtype=float)
+    signal = numpy.asarray(signal, dtype=float)
+    inside = (time > start) & (time < stop)
+    times = numpy.concatenate(([start], time[inside], [stop]))
+    values = numpy.concatenate(([value_at(time, signal, start)], signal[inside], [value_at(time, signal, stop)]))
+    return float(numpy.sum((values[1:] + values[:-1]) * numpy.diff(times)) / 2 / (stop - start))
+
+
+def last_outside(time, signal, final, share, after):
+    """Last time after 'after' that signal lies outside final +- share*|final|; None if it ends outside."""
+    time = numpy.asarray(time, dtype=float)
+    signal = numpy.asarray(signal, dtype=float)
+    band = share * abs(final)
+    outside = numpy.flatnonzero((numpy.abs(signal - final) > band) & (time >= after))
+    if not len(outside):
+        return after
+    last = outside[-1]
+    if last == len(signal) - 1:
+        return None
+    # Interpolate the entry into the band between the last outside sample and the next
+    edge = final + band if signal[last] > final else final - band
+    share_of_step = (edge - signal[last]) / (signal[last + 1] - signal[last])
+    return time[last] + share_of_step * (time[last + 1] - time[last])
+
+
+# CYCLES
+
+def _vertex(time, signal, index):
+    """Extreme value of the parabola through the three samples around index."""
+    index = numpy.clip(index, 1, len(signal) - 2)
+    early, middle, late = time[index - 1], time[index], time[index + 1]
+    first, second, third = signal[index - 1], signal[index], signal[index + 1]
+    slope = (second - first) / (middle - early)
+    curvature = ((third - second) / (late - middle) - slope) / (late - early)
+    with numpy.errstate(divide="ignore", invalid="ignore"):
+        # Newton form: first + slope (t - early) + curvature (t - early) (t - middle)
+        instant = (early + middle) / 2 - slope / (2 * curvature)
+        vertex = first + slope * (instant - early) + curvature * (instant - early) * (instant - middle)
+    inside = (curvature != 0) & (instant >= early) & (instant <= late)
+    return numpy.where(inside, vertex, second)
+
+
+def cycle_peak_to_peak(time, signal, crossings):
+    """Peak-to-peak of signal within each cycle between successive crossings."""
+    time = numpy.asarray(time, dtype=float)
+    signal = numpy.asarray(signal, dtype=float)
+    bounds = numpy.searchsorted(time, crossings)
+    result = []
+    for start, stop in zip(bounds[:-1], bounds[1:]):
+        if stop - start < 3:
+            result.append(numpy.nan)
+            continue
+        part = signal[start:stop]
+        high = _vertex(time, signal, numpy.array([start + numpy.argmax(part)]))[0]
+        low = _vertex(time, signal, numpy.array([start + numpy.argmin(part)]))[0]
+        result.append(high - low)
+    return numpy.array(result)
+
+
+def settled_frequency(time, differential, periods=100, least=50, amplitude_share=0.02, period_share=0.01):
+    """Frequency from the last clean periods of a running oscillator.
+
+    A period is clean when its peak-to-peak and its length lie within the given
+    shares of the final ones (medians of the last 20); the count runs back from
+    the end of the run to the first period that is not clean.
+    """
+    time = numpy.asarray(time, dtype=float)
+    differential = numpy.asarray(differential, dtype=float)
+    late = differential[len(differential) // 2:]
+    hysteresis = 0.1 * float(numpy.max(numpy.abs(late))) if len(late) else 0.0
+    if hysteresis <= 0:
+        raise NotMeasured("no signal in the second half of the run")
+    crossings = rising_crossings(time, differential, hysteresis)
+    if len(crossings) < least + 1:
+        raise NotMeasured(f"only {max(len(crossings) - 1, 0)} periods in the run, {least} needed")
+    lengths = numpy.diff(crossings)
+    swings = cycle_peak_to_peak(time, differential, crossings)
+    final_swing = numpy.median(swings[-20:])
+    final_length = numpy.median(lengths[-20:])
+    clean = (numpy.abs(swings - final_swing) <= amplitude_share * final_swing) & \
+            (numpy.abs(lengths - final_length) <= period_share * final_length)
+    unclean = numpy.flatnonzero(~clean)
+    count = len(clean) - (unclean[-1] + 1 if len(unclean) else 0)
+    if count < least:
+        raise NotMeasured(f"only {count} clean periods at the end of the run, {least} needed")
+    used = min(periods, count)
+    return used / (crossings[-1] - crossings[-1 - used]), used, final_swing
+
+
+# WORST PICKS
+
+def worst_device_voltage(waves, devices):
+    """Largest peak |Vgs|, |Vgd|, |Vds| over a table {device: (drain, gate, source)}.
+
+    Returns (volts, device, terminal pair).
+    """
+    worst = (-numpy.inf, None, None)
+    for device, (drain, gate, source) in devices.items():
+        pairs = {"gs": (gate, source), "gd": (gate, drain), "ds": (drain, source)}
+        for pair, (first, second) in pairs.items():
+            peak = float(numpy.max(numpy.abs(waves[first] - waves[second])))
+            if peak > worst[0]:
+                worst = (peak, device, pair)
+    return worst
+
+
+def steepest_slope(controls, frequencies):
+    """Slope of largest magnitude between adjacent points, signed, and its index."""
+    controls = numpy.asarray(controls, dtype=float)
+    frequencies = numpy.asarray(frequencies, dtype=float)
+    order = numpy.argsort(controls)
+    controls, frequencies = controls[order], frequencies[order]
+    slopes = numpy.diff(frequencies) / numpy.diff(controls)
+    index = int(numpy.argmax(numpy.abs(slopes)))
+    return float(slopes[index]), index, slopes

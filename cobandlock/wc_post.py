@@ -1,0 +1,108 @@
+import sys
+
+import numpy
+
+from cobandlock import raw
+from cobandlock.measure import (cycle_peak_to_peak, first_reaching, first_rising, last_outside, mean_over,
+                                rising_crossings, worst_device_voltage)
+from cobandlock.post import figure, main, note
+
+PROGRAM = "wc_post"
+RAW_FILE = "wc.raw"
+
+# WINDOW
+SWING_THRESHOLD = 0.4        # differential peak for start-up, V
+SKIPPED_EDGES = 4            # divout edges left for the divider to settle
+WINDOW_PERIODS = 16          # divout periods measured
+DIVISION = 32
+TANK_PERIODS = WINDOW_PERIODS * DIVISION
+TANK_HYSTERESIS = 0.05       # V; far under the running swing, above numerical ripple
+EDGE_HYSTERESIS = 0.1        # share of VDD about VDD/2
+BIAS_BAND = 0.02             # vbn_core settled within +-2% of final
+
+# DEVICE TABLE (drain, gate, source)
+DEVICES = {
+    "pair, drain tp": ("tp", "tn", "tail"),
+    "pair, drain tn": ("tn", "tp", "tail"),
+    "varactor, gate tp": ("vctrl_int", "tp", "vctrl_int"),
+    "varactor, gate tn": ("vctrl_int", "tn", "vctrl_int"),
+    **{f"bank switch {bit}": (f"bp{bit}", f"sw{bit}", f"bn{bit}") for bit in range(5)},
+    "buffer, gate tp": ("bufon", "tp", "bufs"),
+    "buffer, gate tn": ("bufop", "tn", "bufs"),
+}
+TERMINALS = {"gs": "|Vgs|", "gd": "|Vgd|", "ds": "|Vds|"}
+VECTORS = sorted({"tp", "tn", "divout", "en", "vbn_core", "ivdd", "vdd"} |
+                 {node for nodes in DEVICES.values() for node in nodes})
+
+
+def measure(folder):
+    waves = raw.read(folder / RAW_FILE, VECTORS)
+    time = waves["time"]
+    supply = waves["vdd"]
+    differential = waves["tp"] - waves["tn"]
+    edge_hysteresis = EDGE_HYSTERESIS * float(numpy.mean(supply))
+
+    # STRESS, WHOLE RUN
+    volts, device, pair = worst_device_voltage(waves, DEVICES)
+    figure("vstress_v", volts)
+    note(PROGRAM, f"worst device voltage {volts:.4g} V: {device}, {TERMINALS[pair]}")
+
+    # START-UP
+    enable = first_rising(time, waves["en"] - supply / 2, edge_hysteresis)
+    if enable is None:
+        note(PROGRAM, "en never rises through VDD/2; no timed figure")
+        return
+    swing_instant = first_reaching(time, numpy.abs(differential), SWING_THRESHOLD, after=enable)
+    if swing_instant is None:
+        peak = float(numpy.max(numpy.abs(differential[time >= enable])))
+        note(PROGRAM, f"the tank never reaches {SWING_THRESHOLD} V differential (peak {peak:.3g} V): "
+                      "oscillator did not start; only vstress_v printed")
+        return
+    figure("t_swing_ns", (swing_instant - enable) * 1e9)
+
+    # WINDOW OF 16 DIVOUT PERIODS
+    edges = rising_crossings(time, waves["divout"] - supply / 2, edge_hysteresis)
+    edges = edges[edges > swing_instant]
+    needed = SKIPPED_EDGES + WINDOW_PERIODS + 1
+    if len(edges) < needed:
+        note(PROGRAM, f"{len(edges)} divout rising edges after the swing instant, {needed} needed: "
+                      "no window, so no fvco_ghz, n_tank, div_ratio, power_mw, t_bias_ns or swing_v")
+        return
+    start, stop = edges[SKIPPED_EDGES], edges[SKIPPED_EDGES + WINDOW_PERIODS]
+
+    # TANK COUNT AND FREQUENCY
+    tank = rising_crossings(time, differential, TANK_HYSTERESIS)
+    inside = tank[(tank >= start) & (tank < stop)]
+    count = len(inside)
+    figure("n_tank", count)
+    if count == TANK_PERIODS:
+        figure("fvco_ghz", TANK_PERIODS / (stop - start) / 1e9)
+    else:
+        note(PROGRAM, f"{count} tank periods in {WINDOW_PERIODS} divout periods, not {TANK_PERIODS}: "
+                      "the divider does not divide the running tank by 32; fvco_ghz left out")
+    if count >= 2:
+        tank_period = (inside[-1] - inside[0]) / (count - 1)
+        figure("div_ratio", (stop - start) / WINDOW_PERIODS / tank_period)
+        swings = cycle_peak_to_peak(time, differential, inside)
+        # Differential peak-to-peak over 4: single-ended peak
+        figure("swing_v", float(numpy.nanmean(swings)) / 4)
+    else:
+        note(PROGRAM, f"{count} tank crossings in the window; div_ratio and swing_v left out")
+
+    # POWER
+    power = mean_over(time, supply * waves["ivdd"], start, stop)
+    figure("power_mw", power * 1e3)
+    if power < 0:
+        note(PROGRAM, "power is negative: ivdd must be the current drawn from VDD (minus the source's current)")
+
+    # BIAS SETTLING
+    final = mean_over(time, waves["vbn_core"], start, stop)
+    settled = last_outside(time, waves["vbn_core"], final, BIAS_BAND, after=enable)
+    if settled is None:
+        note(PROGRAM, "vbn_core ends the run outside 2% of its mean over the window; t_bias_ns left out")
+    else:
+        figure("t_bias_ns", (settled - enable) * 1e9)
+
+
+if __name__ == "__main__":
+    sys.exit(main(PROGRAM, measure))

@@ -1,0 +1,142 @@
+Design review
+=============
+
+The plan was reviewed twice before design work, by reviewers who had only the
+specification and the plan. Each finding below is a failing case that they
+could show by hand arithmetic; nothing was simulated in the reviews. The last
+column names the run or test that answers it and what that run gave. Runs are
+``signoff run signoff/cobandlock.toml`` (CI) unless named otherwise; figures
+are from the schematic until the core is drawn.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 7 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - R1
+     - A fixed tail doubles the swing from code 31 to code 0 (Rp grows as f^2), so
+       devices see about 1.9 to 2 V at ff_cold and code 31 barely starts at ss_hot.
+     - high
+     - Tail current follows the code (100 uA + 3.45 uA a step into a 1/14 diode,
+       1.4 to 2.9 mA); off bank plates held near VDD/2 through rppd.
+     - wc prints vstress_v; own row vstress at ff_cold, codes 0 and 31,
+       0.3 and 0.9 V; startup rows.
+   * - R2
+     - The varactor C-V moves with VDD and Vth, so the tuning left on one side of
+       0.6 V falls under the search's half step at ss_cold and ff_hot.
+     - high
+     - Short (0.13 um) varactor slices, whose higher threshold moves the C-V
+       down, with a long slice to spread it; sized from the C-V at all corners.
+     - benches/blocks/core_tb.sp sweeps (design notes); band_search and
+       overlap rows once the model is built.
+   * - R3
+     - The model's small-signal C-V overstates the span by about 30% under the
+       tank's swing.
+     - medium
+     - Describing-function average of the C-V over the swing.
+     - model_agreement row (model not built yet).
+   * - R4
+     - The search can hang with no clk_div, or count short just after start or
+       a code change.
+     - high
+     - 32 clk_ref cycles of settling before each window; count-based watchdog
+       sets error.
+     - logic bench cases: clk_div stopped, late clk_div, reset mid-search.
+   * - R5
+     - The divider was budgeted 4.5 to 6.8 GHz, but the tank runs 4.42 to
+       6.77 GHz at the corners; a short divider can pass f_high falsely.
+     - high
+     - Divider works from 4.2 to 7.2 GHz; wc prints fvco only when 16 divided
+       periods hold exactly 512 tank periods.
+     - function row; wc prints div_ratio and n_tank in every run.
+   * - R6
+     - The fixed capacitance did not add up to the 0.42 pF top of the band.
+     - high
+     - A fixed differential cap_cmim (11.4 um square, about 0.2 pF) makes up
+       the top.
+     - f_high row.
+   * - R7
+     - Loop gain >= 3 at ss_hot code 31 with 2.5 mA needs a pair too large for
+       f_high.
+     - medium
+     - Pair 75 um, 0.13 um; current rises with the code.
+     - startup_code31 at ss_hot; power row.
+   * - R8
+     - A band step is 4.8 to 8.3 counts (f^3), so one half step skews the 6 GHz
+       decision.
+     - medium
+     - half_step is an input set per target.
+     - search bench (not built yet); logic bench targets.
+   * - R9
+     - One bias line for 8.5 mA of tails rises in about 45 ns.
+     - high
+     - One leg a block; the PMOS gate line runs at 100 uA with 0.5 um lengths.
+     - wc prints t_bias_ns; startup rows.
+   * - R10
+     - 170 ns runs end before 16 divided periods at 4.42 GHz.
+     - high
+     - 250 ns runs; the window starts four divided periods after the swing
+       reaches 400 mV.
+     - f_low and startup rows at ss_hot.
+   * - R11
+     - KVCO was budgeted as a typical mean but is judged at its steepest step
+       at every corner.
+     - medium
+     - Steepest 0.1 V step held under 350 MHz/V at ff_cold by the C-V spread.
+     - kvco row at every corner.
+   * - R12
+     - A target outside every band had no defined outcome.
+     - medium
+     - The search saturates at code 0 or 31 and raises error.
+     - logic bench cases above and below the range.
+   * - R13
+     - The model is judged only at 0.6 V.
+     - low
+     - Model against the kvco bench's seven points.
+     - model bench (not built yet).
+   * - R14
+     - signoff does not check device voltages.
+     - medium
+     - Own figure vstress_v and own row.
+     - vstress row.
+   * - R15
+     - divout was stated as 140 to 215 MHz.
+     - low
+     - 130 to 225 MHz in the ports table and the datasheet.
+     - datasheet.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 7 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - S1
+     - At ff_hot the tuning below 0.6 V is under one step, and a count that
+       rounds up by one keeps a bit that leaves the target out of reach; a
+       search bench with one clock phase a corner can miss it.
+     - high
+     - The search bench takes both roundings of every count and reports the
+       worst control voltage; half_step is set from the measured tuning on
+       each side of 0.6 V.
+     - search bench (not built yet; open in signoff/pending).
+   * - S2
+     - The stress row never ran its worst case (ff_cold, code 0, 0.3 V), and
+       a discharged loop filter (vctrl = 0 V) gives more.
+     - high
+     - The vstress row runs codes 0 and 31 at 0.3 and 0.9 V at ff_cold; the
+       datasheet requires vctrl >= 0.3 V whenever en is high.
+     - vstress row; datasheet ports table.

@@ -1,0 +1,68 @@
+* Cascode NMOS reference from iref, a PMOS mirror, and one leg a block.
+.subckt bias iref en swb0 swb1 swb2 swb3 swb4 vbn_core vbn_buf vbn_div1 vbn_div2 vbn_c2c vdd vss
+
+* ENABLE
+XIP enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
+XIN enb en vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* SELF-BIASED CASCODE REFERENCE
+* 50 uA x 4 kOhm puts the cascode gate 0.2 V above the mirror gate, so the
+* mirror keeps about 0.2 V of Vds at 1.08 V and iref needs under 0.8 V
+XRC iref vbr vss rppd w=1u l=15u
+XMC0 vbr iref nr0 vss sg13_lv_nmos w=4u l=0.5u
+XMN0 nr0 vbr vss vss sg13_lv_nmos w=4u l=1u
+
+* PMOS REFERENCE LEG
+* twice iref; the PMOS gate line carries every leg, about 0.4 pF, so 100 uA
+* and 0.5 um lengths keep its C x V / I near 2 ns after enable
+XMC1 vbp iref nr1 vss sg13_lv_nmos w=8u l=0.5u ng=2
+XMN1 nr1 vbr vss vss sg13_lv_nmos w=8u l=1u ng=2
+XMP0 vbp vbp vdd vdd sg13_lv_pmos w=14.5u l=0.5u ng=2
+
+* CORE LEG
+* the core diode is 1/14 of the tail; 100 uA plus 3.45 uA a code step gives
+* 1.4 to 2.9 mA of tail, about 0.4 V single-ended swing at every code
+XMPB pcore vbp vdd vdd sg13_lv_pmos w=14.5u l=0.5u ng=2
+XMP1 pb0 vbp vdd vdd sg13_lv_pmos w=0.5u l=0.5u
+XMP2 pb1 vbp vdd vdd sg13_lv_pmos w=1u l=0.5u
+XMP3 pb2 vbp vdd vdd sg13_lv_pmos w=2u l=0.5u
+XMP4 pb3 vbp vdd vdd sg13_lv_pmos w=4u l=0.5u
+XMP5 pb4 vbp vdd vdd sg13_lv_pmos w=8u l=0.5u
+XSW0 pb0 swb0 pcore vdd sg13_lv_pmos w=2u l=0.13u
+XSW1 pb1 swb1 pcore vdd sg13_lv_pmos w=2u l=0.13u
+XSW2 pb2 swb2 pcore vdd sg13_lv_pmos w=2u l=0.13u
+XSW3 pb3 swb3 pcore vdd sg13_lv_pmos w=4u l=0.13u
+XSW4 pb4 swb4 pcore vdd sg13_lv_pmos w=4u l=0.13u
+XRCORE pcore vbn_core vss rppd w=1u l=2u
+XDCORE vbn_core vbn_core vss vss sg13_lv_nmos w=8u l=0.26u ng=2
+
+* BUFFER AND DIVIDER LEGS
+* 100 uA into a 5 um / 0.26 um diode each, the tails' reference
+XMPBUF vbn_buf vbp vdd vdd sg13_lv_pmos w=14.5u l=0.5u ng=2
+XDBUF vbn_buf vbn_buf vss vss sg13_lv_nmos w=5u l=0.26u
+XMPD1 vbn_div1 vbp vdd vdd sg13_lv_pmos w=14.5u l=0.5u ng=2
+XDD1 vbn_div1 vbn_div1 vss vss sg13_lv_nmos w=5u l=0.26u
+XMPD2 vbn_div2 vbp vdd vdd sg13_lv_pmos w=14.5u l=0.5u ng=2
+XDD2 vbn_div2 vbn_div2 vss vss sg13_lv_nmos w=5u l=0.26u
+XMPC vbn_c2c vbp vdd vdd sg13_lv_pmos w=14.5u l=0.5u ng=2
+XDC vbn_c2c vbn_c2c vss vss sg13_lv_nmos w=5u l=0.26u
+
+* POWER-DOWN
+* en low: mirror gate to ground, PMOS gate to VDD, every line to ground
+XOFF0 vbr enb vss vss sg13_lv_nmos w=1u l=0.13u
+XOFF1 vbp en vdd vdd sg13_lv_pmos w=1u l=0.13u
+XOFF2 vbn_core enb vss vss sg13_lv_nmos w=1u l=0.13u
+XOFF3 vbn_buf enb vss vss sg13_lv_nmos w=1u l=0.13u
+XOFF4 vbn_div1 enb vss vss sg13_lv_nmos w=1u l=0.13u
+XOFF5 vbn_div2 enb vss vss sg13_lv_nmos w=1u l=0.13u
+XOFF6 vbn_c2c enb vss vss sg13_lv_nmos w=1u l=0.13u
+
+* WIRE LOADS
+* vbn lines run across the IP to their blocks
+XCW1 vbn_core vss cparasitic c=15f
+XCW2 vbn_buf vss cparasitic c=15f
+XCW3 vbn_div1 vss cparasitic c=20f
+XCW4 vbn_div2 vss cparasitic c=20f
+XCW5 vbn_c2c vss cparasitic c=25f
+XCW6 vbp vss cparasitic c=20f
+.ends bias

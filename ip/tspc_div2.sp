@@ -1,0 +1,28 @@
+.subckt tspc_div2 clk out idle vdd vss
+
+* INPUT STAGE, TRANSPARENT WHILE CLK IS LOW
+* The data input is the stage's own output, so each rising clock edge toggles it
+XM1 upper out vdd vdd sg13_lv_pmos w=1u l=0.13u
+XM2 first clk upper vdd sg13_lv_pmos w=1u l=0.13u
+XM3 first out vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* PRECHARGE STAGE
+XM4 second clk vdd vdd sg13_lv_pmos w=1u l=0.13u
+XM5 second first lower vss sg13_lv_nmos w=1u l=0.13u
+XM6 lower clk vss vss sg13_lv_nmos w=1u l=0.13u
+
+* OUTPUT STAGE
+XM7 out second vdd vdd sg13_lv_pmos w=1u l=0.13u
+XM8 out clk bottom vss sg13_lv_nmos w=1u l=0.13u
+XM9 bottom second vss vss sg13_lv_nmos w=1u l=0.13u
+
+* IDLE HOLD
+* out floats while clk is low; with the bias off it is pulled low so that no
+* gate below it sits mid-rail
+XM10 out idle vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* WIRE LOADS
+XCW1 first vss cparasitic c=1f
+XCW2 second vss cparasitic c=1f
+XCW3 out vss cparasitic c=2f
+.ends tspc_div2

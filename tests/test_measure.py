@@ -1,0 +1,60 @@
+import numpy
+import pytest
+
+from cobandlock.measure import (NotMeasured, cycle_peak_to_peak, first_reaching, last_outside, mean_over,
+                                rising_crossings, settled_frequency)
+
+
+def test_hysteresis_ignores_ripple():
+    time = numpy.linspace(0, 4e-9, 4001)
+    signal = numpy.sin(2 * numpy.pi * 1e9 * time) + 0.02 * numpy.sin(2 * numpy.pi * 50e9 * time)
+    bare = rising_crossings(time, signal)
+    held = rising_crossings(time, signal, hysteresis=0.1)
+    assert len(bare) > len(held)
+    assert len(held) == 3
+    assert numpy.allclose(held, [1e-9, 2e-9, 3e-9], atol=5e-12)
+
+
+def test_crossing_interpolated():
+    time = numpy.array([0.0, 1.0, 2.0, 3.0])
+    signal = numpy.array([-1.0, -0.5, 1.5, 2.0])
+    assert rising_crossings(time, signal) == pytest.approx([1.25])
+
+
+def test_first_reaching_interpolated():
+    time = numpy.array([0.0, 1.0, 2.0, 3.0])
+    signal = numpy.array([0.0, 0.2, 0.6, 0.8])
+    assert first_reaching(time, signal, 0.4, after=0.5) == pytest.approx(1.5)
+    assert first_reaching(time, signal, 0.9, after=0.0) is None
+
+
+def test_mean_over_is_time_weighted():
+    # Dense samples early must not weigh more than sparse ones late; a sample mean gives about 1.01
+    time = numpy.concatenate((numpy.linspace(0, 1, 1001), [2.0, 3.0, 4.0]))
+    signal = numpy.where(time <= 1, 1.0, 3.0)
+    assert mean_over(time, signal, 0.0, 4.0) == pytest.approx((1 + 2 + 3 + 3) / 4)
+    assert mean_over(time, signal, 2.0, 3.5) == pytest.approx(3.0)
+
+
+def test_last_outside():
+    time = numpy.linspace(0, 20e-9, 20001)
+    signal = 1 - numpy.exp(-time / 2e-9)
+    assert last_outside(time, signal, 1.0, 0.02, after=0.0) == pytest.approx(2e-9 * numpy.log(50), abs=2e-12)
+    assert last_outside(time, signal, 1.2, 0.02, after=0.0) is None
+
+
+def test_peak_to_peak_between_samples():
+    # Coarse samples: the parabola recovers the peak between them
+    time = numpy.arange(0, 10e-9, 40e-12)
+    signal = 0.5 * numpy.sin(2 * numpy.pi * 1e9 * time + 0.3)
+    crossings = rising_crossings(time, signal, 0.05)
+    swings = cycle_peak_to_peak(time, signal, crossings)
+    assert numpy.allclose(swings, 1.0, rtol=1e-3)
+
+
+def test_settled_frequency_needs_periods():
+    time = numpy.linspace(0, 10e-9, 10001)
+    with pytest.raises(NotMeasured, match="periods"):
+        settled_frequency(time, numpy.sin(2 * numpy.pi * 3e9 * time))
+    with pytest.raises(NotMeasured, match="no signal"):
+        settled_frequency(time, numpy.zeros_like(time))
