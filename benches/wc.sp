@@ -2,6 +2,8 @@ whole circuit: enable, start-up from noise, and the divided output at one code a
 .include ../ip/cobandlock.sp
 .include ../ip/coil.sp
 .options method=gear reltol=1e-4
+* the TSPC stages leave nodes with no DC path; 1 TOhm at every node lets the operating point converge
+.options rshunt=1e12
 
 * SUPPLY
 VDD vdd 0 {vdd}
@@ -55,6 +57,10 @@ XLN dl divout 0 0 sg13_lv_nmos w=0.5u l=0.13u
 * 11 pA/rtHz differential at 5.5 GHz. Held samples every 10 ps give a one-sided density
 * of sigma x sqrt(2 x 10 ps), so sigma = 11 pA/rtHz / sqrt(20 ps) = 2.5 uA. Seeded by the run.
 INZ xdut.tp xdut.tn dc 0 trrandom(2 10p 0 2.5u 0)
+* The divider latches' own noise, from .noise at their balanced point (benches/blocks/div_noise.sp):
+* 10.5 and 6.2 pA/rtHz across the masters of the first and second stage, 2.3 and 1.4 uA samples.
+INZ1 xdut.xdiv.x1.mp xdut.xdiv.x1.mn dc 0 trrandom(2 10p 0 2.3u 0)
+INZ2 xdut.xdiv.x2.mp xdut.xdiv.x2.mn dc 0 trrandom(2 10p 0 1.4u 0)
 
 .save v(xdut.tp) v(xdut.tn) v(divout) v(en) v(xdut.vbn_core) i(VDD) v(vdd) v(vctrl)
 .save v(xdut.xcore.tail) v(xdut.sw0) v(xdut.sw1) v(xdut.sw2) v(xdut.sw3) v(xdut.sw4)

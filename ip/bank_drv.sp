@@ -7,8 +7,8 @@ XEP enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
 XEN enb en vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * COMPLEMENT
-* swb = NOR(code, enb); swb also feeds the 80k/80k bias dividers of the bank,
-* about 7.5 uA a bit when off
+* swb = NOR(code, enb); swb also feeds the bank's bias dividers, from 10 uA
+* (bit 0) to 77 uA (bit 4) when off, so bit 4's gate is wider
 XPA0 na0 enb vdd vdd sg13_lv_pmos w=4u l=0.13u
 XPB0 swb0 code0 na0 vdd sg13_lv_pmos w=4u l=0.13u
 XNA0 swb0 code0 vss vss sg13_lv_nmos w=1u l=0.13u
@@ -25,8 +25,8 @@ XPA3 na3 enb vdd vdd sg13_lv_pmos w=4u l=0.13u
 XPB3 swb3 code3 na3 vdd sg13_lv_pmos w=4u l=0.13u
 XNA3 swb3 code3 vss vss sg13_lv_nmos w=1u l=0.13u
 XNB3 swb3 enb vss vss sg13_lv_nmos w=1u l=0.13u
-XPA4 na4 enb vdd vdd sg13_lv_pmos w=4u l=0.13u
-XPB4 swb4 code4 na4 vdd sg13_lv_pmos w=4u l=0.13u
+XPA4 na4 enb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+XPB4 swb4 code4 na4 vdd sg13_lv_pmos w=8u l=0.13u ng=2
 XNA4 swb4 code4 vss vss sg13_lv_nmos w=1u l=0.13u
 XNB4 swb4 enb vss vss sg13_lv_nmos w=1u l=0.13u
 

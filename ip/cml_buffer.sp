@@ -2,7 +2,7 @@
 
 * INPUT PAIR
 * Gates sit at VDD with 0.30 to 0.45 V a side, so the pair switches fully and
-* runs in triode at the peaks; 8 um keeps the tank's load near 30 fF a side
+* runs in triode at the peaks; 8 um loads the tank with about 15 fF a side
 XM1 outn inp tail vss sg13_lv_nmos w=8u l=0.13u ng=4
 XM2 outp inn tail vss sg13_lv_nmos w=8u l=0.13u ng=4
 

@@ -2,19 +2,19 @@
 
 * MASTER, TRACKS WHILE CLKP IS HIGH
 * Inverted feedback: the master's data input is the slave's output crossed
-XM1 mn outn mtrack vss sg13_lv_nmos w={wdata} l=0.13u ng=2  ; minimum length, highest fT per Vgs despite its higher Vth
+XM1 mn outn mtrack vss sg13_lv_nmos w={wdata} l=0.13u ng=2  ; minimum length has the highest fT at any density, despite its higher Vth
 XM2 mp outp mtrack vss sg13_lv_nmos w={wdata} l=0.13u ng=2
 XM3 mp mn mhold vss sg13_lv_nmos w={whold} l=0.13u ng=2  ; narrower than the track pair, less load on the outputs
 XM4 mn mp mhold vss sg13_lv_nmos w={whold} l=0.13u ng=2
 XM5 mtrack clkp mtail vss sg13_lv_nmos w={wclock} l=0.13u ng=2  ; switch, in triode when on
 XM6 mhold clkn mtail vss sg13_lv_nmos w={wclock} l=0.13u ng=2
 XM7 mtail vbn vss vss sg13_lv_nmos w={5u*itail/100u} l=0.26u ng={itail/100u}  ; mirror of the bias diode
-XR1 vdd mp vss rppd w=1u l={(1.03*swing/itail-70)/257*1u}  ; 3 % above XR2, see below
+* rppd 1 um wide: about 70 Ohm of heads and 257 Ohm/um at typical
+XR1 vdd mp vss rppd w=1u l={(swing/itail-70)/257*1u}
 XR2 vdd mn vss rppd w=1u l={(swing/itail-70)/257*1u}
 
-* The simulator has neither noise nor mismatch, so a symmetric divider would sit
-* at its balanced state for ever; the 3 % imbalance of the master's loads gives
-* a few mV of offset there, which the first clock edges regenerate
+* A transient has no device noise, so the balanced latch would never leave its
+* operating point; benches inject the master's own noise across mp and mn
 
 * SLAVE, TRACKS WHILE CLKN IS HIGH
 XM8 outn mp strack vss sg13_lv_nmos w={wdata} l=0.13u ng=2

@@ -15,7 +15,7 @@ X6 clock3 last idle vdd vss tspc_div2
 * OUTPUT DRIVER
 XM1 drive last vss vss sg13_lv_nmos w=0.5u l=0.13u
 XM2 drive last vdd vdd sg13_lv_pmos w=1u l=0.13u
-XM3 divout drive vss vss sg13_lv_nmos w=1u l=0.13u  ; 10 fF pin and one gate in under 100 ps
+XM3 divout drive vss vss sg13_lv_nmos w=1u l=0.13u  ; 10 fF pin and one gate
 XM4 divout drive vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * WIRE LOADS

@@ -21,12 +21,15 @@ XCF tp tn cap_cmim w=11.4u l=11.4u
 XCP0_0 tp bp0 cap_cmim w=3.8u l=3.8u
 XCN0_0 tn bn0 cap_cmim w=3.8u l=3.8u
 * switch about 70 Ohm per unit pair keeps the bank's Q near 40, width 2^k x 6 um;
-* rppd 40k holds the off plates near VDD/2 from a 80k/80k divider on swb, 0 V when on
+* rppd holds the off plates near VDD/2 from a divider on swb, 0 V when on. The plate
+* resistors and dividers shrink with the bit so that every bit settles with about
+* 8 ns after en or a code change; the off dividers draw about 160 uA at code 0, and
+* bit 4's 10k plate resistors cost about 2% of the tank's Q
 XS0 bp0 sw0 bn0 vss sg13_lv_nmos w=6u l=0.13u ng=2
 XRP0 bp0 mid0 vss rppd w=0.5u l=76u
 XRN0 bn0 mid0 vss rppd w=0.5u l=76u
-XRA0 swb0 mid0 vss rppd w=0.5u l=150u
-XRB0 mid0 vss vss rppd w=0.5u l=150u
+XRA0 swb0 mid0 vss rppd w=0.5u l=119u
+XRB0 mid0 vss vss rppd w=0.5u l=119u
 
 * bit 1
 XCP1_0 tp bp1 cap_cmim w=3.8u l=3.8u
@@ -36,8 +39,8 @@ XCN1_1 tn bn1 cap_cmim w=3.8u l=3.8u
 XS1 bp1 sw1 bn1 vss sg13_lv_nmos w=12u l=0.13u ng=4
 XRP1 bp1 mid1 vss rppd w=0.5u l=76u
 XRN1 bn1 mid1 vss rppd w=0.5u l=76u
-XRA1 swb1 mid1 vss rppd w=0.5u l=150u
-XRB1 mid1 vss vss rppd w=0.5u l=150u
+XRA1 swb1 mid1 vss rppd w=0.5u l=60u
+XRB1 mid1 vss vss rppd w=0.5u l=60u
 
 * bit 2
 XCP2_0 tp bp2 cap_cmim w=3.8u l=3.8u
@@ -51,8 +54,8 @@ XCN2_3 tn bn2 cap_cmim w=3.8u l=3.8u
 XS2 bp2 sw2 bn2 vss sg13_lv_nmos w=24u l=0.13u ng=8
 XRP2 bp2 mid2 vss rppd w=0.5u l=76u
 XRN2 bn2 mid2 vss rppd w=0.5u l=76u
-XRA2 swb2 mid2 vss rppd w=0.5u l=150u
-XRB2 mid2 vss vss rppd w=0.5u l=150u
+XRA2 swb2 mid2 vss rppd w=0.5u l=60u
+XRB2 mid2 vss vss rppd w=0.5u l=60u
 
 * bit 3
 XCP3_0 tp bp3 cap_cmim w=3.8u l=3.8u
@@ -72,10 +75,10 @@ XCN3_5 tn bn3 cap_cmim w=3.8u l=3.8u
 XCN3_6 tn bn3 cap_cmim w=3.8u l=3.8u
 XCN3_7 tn bn3 cap_cmim w=3.8u l=3.8u
 XS3 bp3 sw3 bn3 vss sg13_lv_nmos w=48u l=0.13u ng=16
-XRP3 bp3 mid3 vss rppd w=0.5u l=76u
-XRN3 bn3 mid3 vss rppd w=0.5u l=76u
-XRA3 swb3 mid3 vss rppd w=0.5u l=150u
-XRB3 mid3 vss vss rppd w=0.5u l=150u
+XRP3 bp3 mid3 vss rppd w=0.5u l=38u
+XRN3 bn3 mid3 vss rppd w=0.5u l=38u
+XRA3 swb3 mid3 vss rppd w=0.5u l=30u
+XRB3 mid3 vss vss rppd w=0.5u l=30u
 
 * bit 4
 XCP4_0 tp bp4 cap_cmim w=3.8u l=3.8u
@@ -111,9 +114,9 @@ XCN4_13 tn bn4 cap_cmim w=3.8u l=3.8u
 XCN4_14 tn bn4 cap_cmim w=3.8u l=3.8u
 XCN4_15 tn bn4 cap_cmim w=3.8u l=3.8u
 XS4 bp4 sw4 bn4 vss sg13_lv_nmos w=96u l=0.13u ng=32
-XRP4 bp4 mid4 vss rppd w=0.5u l=76u
-XRN4 bn4 mid4 vss rppd w=0.5u l=76u
-XRA4 swb4 mid4 vss rppd w=0.5u l=150u
-XRB4 mid4 vss vss rppd w=0.5u l=150u
+XRP4 bp4 mid4 vss rppd w=0.5u l=19u
+XRN4 bn4 mid4 vss rppd w=0.5u l=19u
+XRA4 swb4 mid4 vss rppd w=1u l=30u
+XRB4 mid4 vss vss rppd w=1u l=30u
 
 .ends tuning

@@ -45,6 +45,7 @@ def header(corner, params, models):
         f".lib {lib}/cornerRES.lib {RES_LIB[corner.get('res')]}",
         f".lib {lib}/cornerCAP.lib {CAP_LIB[corner.get('cap')]}",
         f".temp {corner['temp']}",
+        ".option seed=1",
         f".param vdd={corner['vdd']}",
     ]
     lines += [f".param {name}={value}" for name, value in params.items()]

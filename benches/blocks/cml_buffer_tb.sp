@@ -5,6 +5,9 @@ cml_buffer on the tank's antiphase sinusoid, loaded by its pins and div32
 .include ../../ip/tspc_div2.sp
 .include ../../ip/div32.sp
 .options method=gear reltol=1e-4
+* The TSPC stages leave nodes with no DC path, and the operating point fails at
+* ss_cold without a shunt; 1 TOhm to ground at every node is far below any leakage.
+.options rshunt=1e12
 .csparam vdd={vdd}
 
 * SUPPLIES

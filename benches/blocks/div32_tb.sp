@@ -5,6 +5,9 @@ div32 behind cml_buffer, fed by the tank's antiphase sinusoid
 .include ../../ip/tspc_div2.sp
 .include ../../ip/div32.sp
 .options method=gear reltol=1e-4
+* The TSPC stages leave nodes with no DC path, and the operating point fails at
+* ss_cold without a shunt; 1 TOhm to ground at every node is far below any leakage.
+.options rshunt=1e12
 .csparam vdd={vdd}
 
 * SUPPLIES
@@ -45,11 +48,16 @@ CPINN outn 0 20f
 * DIVIDER AND ITS LOAD
 Xdivider outp outn divout vbn1 vbn2 vbnc vdddiv 0 div32
 CPIN divout 0 10f
+
+* The divider latches' own noise, from .noise at their balanced point (benches/blocks/div_noise.sp):
+* 10.5 and 6.2 pA/rtHz across the masters of the first and second stage, 2.3 and 1.4 uA samples.
+INZ1 xdivider.x1.mp xdivider.x1.mn dc 0 trrandom(2 10p 0 2.3u 0)
+INZ2 xdivider.x2.mp xdivider.x2.mn dc 0 trrandom(2 10p 0 1.4u 0)
 XL1 gate divout 0 0 sg13_lv_nmos w=0.5u l=0.13u
 XL2 gate divout vddload vddload sg13_lv_pmos w=1u l=0.13u
 
 .control
-save outp outn divout vbuf#branch vdiv#branch
+save outp outn divout vbuf#branch vdiv#branch xdivider.x1.mtail xdivider.x2.mtail xdivider.half1p xdivider.half1n
 let vhalf = vdd/2
 foreach swing 30 45
   foreach mhz 4200 7200
@@ -60,6 +68,12 @@ foreach swing 30 45
     alter @vtp[sin] = [ $&vdd $&amplitude $&fin 0 0 0 ]
     alter @vtn[sin] = [ $&vdd $&amplitude $&fin 0 0 180 ]
     tran $&tmax $&tstop 0 $&tmax
+
+    * START FROM THE OPERATING POINT
+    let offset_mv = (v(xdivider.half1p)[0] - v(xdivider.half1n)[0])*1e3
+    let first = -1
+    meas tran first when v(divout)=$&vhalf rise=1 > /dev/null
+    let first_ns = first*1e9
 
     * DIVOUT EDGES 3 TO 11
     let edges = vector(9)*0 - 1
@@ -87,13 +101,21 @@ foreach swing 30 45
     meas tran ibuffer avg vbuf#branch from=$&start to=$&stop > /dev/null
     meas tran idivider avg vdiv#branch from=$&start to=$&stop > /dev/null
     let ibuffer_ma = -ibuffer*1e3
+    let tail1 = -1
+    let tail2 = -1
+    meas tran tail1 avg v(xdivider.x1.mtail) from=$&start to=$&stop > /dev/null
+    meas tran tail2 avg v(xdivider.x2.mtail) from=$&start to=$&stop > /dev/null
     let idivider_ma = -idivider*1e3
+    echo "offset_mv_{$mhz}_$swing = $&offset_mv"
+    echo "first_edge_ns_{$mhz}_$swing = $&first_ns"
     echo "ratio_min_{$mhz}_$swing = $&ratio_min"
     echo "ratio_max_{$mhz}_$swing = $&ratio_max"
     echo "fout_mhz_{$mhz}_$swing = $&fout_mhz"
     echo "swing_{$mhz}_$swing = $&peak"
     echo "ibuffer_ma_{$mhz}_$swing = $&ibuffer_ma"
     echo "idivider_ma_{$mhz}_$swing = $&idivider_ma"
+    echo "tail_v_first_{$mhz}_$swing = $&tail1"
+    echo "tail_v_second_{$mhz}_$swing = $&tail2"
     destroy all
   end
 end
