@@ -66,6 +66,22 @@ def mean_over(time, signal, start, stop):
     return float(numpy.sum((values[1:] + values[:-1]) * numpy.diff(times)) / 2 / (stop - start))
 
 
+def running_mean(time, signal, width):
+    """Mean of signal over the trailing window [t - width, t] at every sample (time-weighted)."""
+    time = numpy.asarray(time, dtype=float)
+    signal = numpy.asarray(signal, dtype=float)
+    if width <= 0:
+        raise ValueError("the window must be longer than zero")
+    area = numpy.concatenate(([0.0], numpy.cumsum(numpy.diff(time) * (signal[1:] + signal[:-1]) / 2)))
+    start = numpy.maximum(time - width, time[0])
+    area_at_start = numpy.interp(start, time, area)
+    span = time - start
+    mean = signal.copy()
+    inside = span > 0
+    mean[inside] = (area[inside] - area_at_start[inside]) / span[inside]
+    return mean
+
+
 def last_outside(time, signal, final, share, after):
     """Last time after 'after' that signal lies outside final +- share*|final|; None if it ends outside."""
     time = numpy.asarray(time, dtype=float)

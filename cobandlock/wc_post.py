@@ -4,7 +4,7 @@ import numpy
 
 from cobandlock import raw
 from cobandlock.measure import (cycle_peak_to_peak, first_reaching, first_rising, last_outside, mean_over,
-                                rising_crossings, worst_device_voltage)
+                                rising_crossings, running_mean, worst_device_voltage)
 from cobandlock.post import figure, main, note
 
 PROGRAM = "wc_post"
@@ -19,6 +19,7 @@ TANK_PERIODS = WINDOW_PERIODS * DIVISION
 TANK_HYSTERESIS = 0.05       # V; far under the running swing, above numerical ripple
 EDGE_HYSTERESIS = 0.1        # share of VDD about VDD/2
 BIAS_BAND = 0.02             # vbn_core settled within +-2% of final
+BIAS_WINDOW = 1e-9           # s; several tank periods
 
 # DEVICE TABLE (drain, gate, source)
 DEVICES = {
@@ -96,10 +97,13 @@ def measure(folder):
         note(PROGRAM, "power is negative: ivdd must be the current drawn from VDD (minus the source's current)")
 
     # BIAS SETTLING
+    # The tail couples the tank's second harmonic onto vbn_core; the mean over the last
+    # nanosecond strips that ripple, which would otherwise never settle within 2%.
     final = mean_over(time, waves["vbn_core"], start, stop)
-    settled = last_outside(time, waves["vbn_core"], final, BIAS_BAND, after=enable)
+    smooth = running_mean(time, waves["vbn_core"], BIAS_WINDOW)
+    settled = last_outside(time, smooth, final, BIAS_BAND, after=enable)
     if settled is None:
-        note(PROGRAM, "vbn_core ends the run outside 2% of its mean over the window; t_bias_ns left out")
+        note(PROGRAM, "vbn_core's 1 ns mean ends the run outside 2% of its mean over the window; t_bias_ns left out")
     else:
         figure("t_bias_ns", (settled - enable) * 1e9)
 

@@ -24,8 +24,8 @@ First review
      - A fixed tail doubles the swing from code 31 to code 0 (Rp grows as f^2), so
        devices see about 1.9 to 2 V at ff_cold and code 31 barely starts at ss_hot.
      - high
-     - Tail current follows the code (100 uA + 3.45 uA a step into a 1/14 diode,
-       1.4 to 2.9 mA); off bank plates held near VDD/2 through rppd.
+     - Tail current follows the code (100 uA + 3.04 uA a step into a 1/12 diode,
+       1.2 to 2.33 mA); off bank plates held near VDD/2 through rppd.
      - wc prints vstress_v; own row vstress at ff_cold, codes 0 and 31,
        0.3 and 0.9 V; startup rows.
    * - R2

@@ -1,6 +1,6 @@
-* Bank and core-leg drivers: sw follows the code, swb is its complement.
-* Power-down forces every switch on, so the bias dividers draw nothing.
 .subckt bank_drv en code0 code1 code2 code3 code4 sw0 sw1 sw2 sw3 sw4 swb0 swb1 swb2 swb3 swb4 vdd vss
+* sw follows the code and swb is its complement; power-down forces every switch on,
+* so that the bank's bias dividers draw nothing
 
 * ENABLE
 XEP enb en vdd vdd sg13_lv_pmos w=1u l=0.13u

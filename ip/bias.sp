@@ -1,4 +1,3 @@
-* Cascode NMOS reference from iref, a PMOS mirror, and one leg a block.
 .subckt bias iref en swb0 swb1 swb2 swb3 swb4 vbn_core vbn_buf vbn_div1 vbn_div2 vbn_c2c vdd vss
 
 * ENABLE
@@ -20,14 +19,14 @@ XMN1 nr1 vbr vss vss sg13_lv_nmos w=8u l=1u ng=2
 XMP0 vbp vbp vdd vdd sg13_lv_pmos w=14.5u l=0.5u ng=2
 
 * CORE LEG
-* the core diode is 1/14 of the tail; 100 uA plus 3.45 uA a code step gives
-* 1.4 to 2.9 mA of tail, about 0.4 V single-ended swing at every code
+* the core diode is 1/12 of the tail; 100 uA plus 3.04 uA a code step gives
+* 1.2 to 2.33 mA of tail, about 0.4 V single-ended swing at every code
 XMPB pcore vbp vdd vdd sg13_lv_pmos w=14.5u l=0.5u ng=2
-XMP1 pb0 vbp vdd vdd sg13_lv_pmos w=0.5u l=0.5u
-XMP2 pb1 vbp vdd vdd sg13_lv_pmos w=1u l=0.5u
-XMP3 pb2 vbp vdd vdd sg13_lv_pmos w=2u l=0.5u
-XMP4 pb3 vbp vdd vdd sg13_lv_pmos w=4u l=0.5u
-XMP5 pb4 vbp vdd vdd sg13_lv_pmos w=8u l=0.5u
+XMP1 pb0 vbp vdd vdd sg13_lv_pmos w=0.44u l=0.5u
+XMP2 pb1 vbp vdd vdd sg13_lv_pmos w=0.88u l=0.5u
+XMP3 pb2 vbp vdd vdd sg13_lv_pmos w=1.76u l=0.5u
+XMP4 pb3 vbp vdd vdd sg13_lv_pmos w=3.52u l=0.5u
+XMP5 pb4 vbp vdd vdd sg13_lv_pmos w=7.04u l=0.5u
 XSW0 pb0 swb0 pcore vdd sg13_lv_pmos w=2u l=0.13u
 XSW1 pb1 swb1 pcore vdd sg13_lv_pmos w=2u l=0.13u
 XSW2 pb2 swb2 pcore vdd sg13_lv_pmos w=2u l=0.13u

@@ -1,4 +1,3 @@
-* cobandlock: LC VCO with its bank, bias, output buffer and divide-by-32.
 .subckt cobandlock vdd vss en iref vctrl code0 code1 code2 code3 code4 outp outn divout
 Xcoil tp tn vdd coil
 Xcore tp tn vctrl vbn_core sw0 sw1 sw2 sw3 sw4 swb0 swb1 swb2 swb3 swb4 vss vco_core

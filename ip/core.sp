@@ -1,4 +1,3 @@
-* Cross-coupled NMOS pair with one plain NMOS tail; the tank's centre tap is VDD.
 .subckt core tp tn tail vbn vss
 
 * PAIR
@@ -9,9 +8,11 @@ XM1 tp tn tail vss sg13_lv_nmos w=75u l=0.13u ng=30
 XM2 tn tp tail vss sg13_lv_nmos w=75u l=0.13u ng=30
 
 * TAIL
-* 40 x the bias block's core diode (2.5 um, 0.26 um), 2.0 to 4.5 mA with the code;
+* 12 x the bias block's core diode (8 um, 0.26 um), 1.2 to 2.33 mA with the code,
+* about 0.4 V a side at typical and at most 0.42 V at ff_cold, which keeps the
+* varactor under 1.5 V at 0.3 V of control;
 * 0.26 um length for output resistance and less flicker noise than minimum length
-XMT tail vbn vss vss sg13_lv_nmos w=112u l=0.26u ng=28
+XMT tail vbn vss vss sg13_lv_nmos w=96u l=0.26u ng=24
 
 * WIRE LOADS
 XCW1 tail vss cparasitic c=10f

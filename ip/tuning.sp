@@ -1,4 +1,3 @@
-* Inversion-mode varactors, a fixed MIM and a 5-bit binary MIM bank across the tank.
 .subckt tuning tp tn vctrl sw0 sw1 sw2 sw3 sw4 swb0 swb1 swb2 swb3 swb4 vss
 
 * VARACTORS

@@ -1,4 +1,3 @@
-* The drawn core: the pair and tail with the varactors and the bank.
 .subckt vco_core tp tn vctrl vbn sw0 sw1 sw2 sw3 sw4 swb0 swb1 swb2 swb3 swb4 vss
 Xcore tp tn tail vbn vss core
 Xtuning tp tn vctrl sw0 sw1 sw2 sw3 sw4 swb0 swb1 swb2 swb3 swb4 vss tuning

@@ -1,7 +1,7 @@
 import numpy
 import pytest
 
-from cobandlock.measure import (NotMeasured, cycle_peak_to_peak, first_reaching, last_outside, mean_over,
+from cobandlock.measure import (NotMeasured, cycle_peak_to_peak, first_reaching, last_outside, mean_over, running_mean,
                                 rising_crossings, settled_frequency)
 
 
@@ -58,3 +58,19 @@ def test_settled_frequency_needs_periods():
         settled_frequency(time, numpy.sin(2 * numpy.pi * 3e9 * time))
     with pytest.raises(NotMeasured, match="no signal"):
         settled_frequency(time, numpy.zeros_like(time))
+
+
+def test_running_mean_strips_ripple_and_follows_a_step():
+    time = numpy.linspace(0, 20e-9, 20001)
+    level = numpy.where(time < 10e-9, 0.2, 0.5)
+    signal = level + 0.05 * numpy.sin(2 * numpy.pi * 11e9 * time)
+    smooth = running_mean(time, signal, 1e-9)
+    settled = time > 11.2e-9
+    assert numpy.max(numpy.abs(smooth[settled] - 0.5)) < 0.002
+    assert abs(smooth[numpy.searchsorted(time, 9.5e-9)] - 0.2) < 0.002
+    assert abs(smooth[numpy.searchsorted(time, 10.5e-9)] - 0.35) < 0.01
+
+
+def test_running_mean_needs_a_window():
+    with pytest.raises(ValueError):
+        running_mean(numpy.arange(3.0), numpy.ones(3), 0)

@@ -15,6 +15,8 @@ RISE = 3e-9                  # tank envelope time constant
 SWING = 0.7                  # final differential peak
 BIAS = 0.62
 BIAS_RISE = 2e-9
+# the post judges vbn_core's trailing 1 ns mean, which lags an exponential by this factor
+BIAS_LAG = BIAS_RISE / 1e-9 * (math.exp(1e-9 / BIAS_RISE) - 1)
 CURRENT = 10e-3
 STOP = 135e-9
 
@@ -78,7 +80,7 @@ def test_wc_figures(wc):
     low, high = swing_instant()
     assert (low - ENABLE) * 1e9 - 0.01 <= figures["t_swing_ns"] <= (high - ENABLE) * 1e9
     assert figures["power_mw"] == pytest.approx(SUPPLY * CURRENT * 1e3, rel=1e-4)
-    assert figures["t_bias_ns"] == pytest.approx(BIAS_RISE * math.log(50) * 1e9, abs=0.01)
+    assert figures["t_bias_ns"] == pytest.approx(BIAS_RISE * math.log(50 * BIAS_LAG) * 1e9, abs=0.01)
     assert figures["swing_v"] == pytest.approx(SWING / 2, rel=1e-3)
     # Pair: gate tn at VDD + 0.35 V against the tail at 0.25 V
     assert figures["vstress_v"] == pytest.approx(SUPPLY + SWING / 2 - 0.25, abs=2e-3)
@@ -112,7 +114,7 @@ def test_wc_from_ngspice(ngspice_raw):
     reach = 3e-9 + math.asin(0.4 / 0.7) / (2 * math.pi * TANK)
     assert figures["t_swing_ns"] == pytest.approx((reach - ENABLE) * 1e9, abs=2e-3)
     assert figures["power_mw"] == pytest.approx(12.0, rel=1e-6)
-    assert figures["t_bias_ns"] == pytest.approx(BIAS_RISE * math.log(50) * 1e9, abs=0.01)
+    assert figures["t_bias_ns"] == pytest.approx(BIAS_RISE * math.log(50 * BIAS_LAG) * 1e9, abs=0.01)
     assert figures["swing_v"] == pytest.approx(0.35, rel=1e-4)
 
 

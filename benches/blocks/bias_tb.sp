@@ -22,14 +22,14 @@ Xdrv en code0 code1 code2 code3 code4 sw0 sw1 sw2 sw3 sw4 swb0 swb1 swb2 swb3 sw
 Xbias iref en swb0 swb1 swb2 swb3 swb4 vbn_core vbn_buf vbn_div1 vbn_div2 vbn_c2c vdd 0 bias
 
 * TAILS AS LOADS
-* core tail 14:1, buffer 20:1, divider stages 10:1 at a fixed 0.5 V drain
+* the tails at a fixed 0.5 V drain: core 12:1, buffer 18:1, divider stages 8:1 and 4:1, converter 2:1
 VT t 0 0.5
 VT1 t1 0 0.5
-XT1 t1 vbn_core 0 0 sg13_lv_nmos w=112u l=0.26u ng=28
-XT2 t vbn_buf 0 0 sg13_lv_nmos w=100u l=0.26u ng=20
-XT3 t vbn_div1 0 0 sg13_lv_nmos w=50u l=0.26u ng=10
-XT4 t vbn_div2 0 0 sg13_lv_nmos w=50u l=0.26u ng=10
-XT5 t vbn_c2c 0 0 sg13_lv_nmos w=50u l=0.26u ng=10
+XT1 t1 vbn_core 0 0 sg13_lv_nmos w=96u l=0.26u ng=24
+XT2 t vbn_buf 0 0 sg13_lv_nmos w=90u l=0.26u ng=18
+XT3 t vbn_div1 0 0 sg13_lv_nmos w=40u l=0.26u ng=8
+XT4 t vbn_div2 0 0 sg13_lv_nmos w=20u l=0.26u ng=4
+XT5 t vbn_c2c 0 0 sg13_lv_nmos w=10u l=0.26u ng=2
 
 .tran 10p 60n
 .control

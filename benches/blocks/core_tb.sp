@@ -38,8 +38,8 @@ R8 sb3 swb3 1k
 R9 sb4 swb4 1k
 
 * BIAS STAND-IN
-IB vdd vbn {0.857u*(29+code)}
-XD vbn vbn 0 0 sg13_lv_nmos w=2u l=0.26u
+IB vdd vbn {100u+3.04u*code}
+XD vbn vbn 0 0 sg13_lv_nmos w=8u l=0.26u ng=2
 RB vbn 0 100k
 CB vbn 0 50f
 

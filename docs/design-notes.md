@@ -16,9 +16,18 @@ schematic, bias from an ideal bench mirror) code 0 runs 6.16 to 6.33 GHz from 0.
 With 2.0 to 4.5 mA of tail and a 9.6 um fixed MIM, code 0 ran at 6.57 GHz at 0.6 V and the swing was 1.15 to 1.23 V
 differential peak (0.6 V a side), which puts the varactors over 1.5 V at ff_cold. The current-limited swing is
 (2/pi) x I x Rp, and Rp was higher than the plan's because the tank's loss is the coil's alone. We cut the tail to
-1.4 to 2.9 mA (100 uA + 3.45 uA a code step into a 1/14 diode) and grew the fixed MIM to 11.4 um; the swing is now
-0.65 to 0.93 V differential peak over all corners and both code ends, and code 0 at 0.9 V runs 6.24 to 6.38 GHz
-(core_tb, schematic).
+1.4 to 2.9 mA (100 uA + 3.45 uA a code step into a 1/14 diode) and grew the fixed MIM to 11.4 um; the swing was then
+0.65 to 0.93 V differential peak over all corners and both code ends, and code 0 at 0.9 V ran 6.24 to 6.38 GHz
+(core_tb, schematic). The stress at ff_cold (below) cut the current further.
+
+### The varactor passed 1.5 V at ff_cold
+The first whole-circuit run at every corner (signoff run, schematic) gave vstress_v = 1.555 V at ff_cold, code 31,
+0.3 V: the varactor's gate sits at VDD plus the swing and its channel at vctrl, and the swing there was 0.51 V a side
+against 0.31 V at ss_hot. The current-limited swing follows the tail current, which the uncascoded tail gives
+about 10 % high at ff (its drain sits 0.35 V above the diode's), and the coil's Rp, which grows as f^2. Cutting the
+tail from 14:1 to 12.5:1 left 1.508 V, with code 31 still 0.04 V above code 0; the tail is now 12:1 and the code
+step 3.04 uA (1.2 to 2.33 mA). The lowest swing, ss_hot at code 31, falls with it, so start-up there keeps less
+margin over the 400 mV differential threshold.
 
 ### The bias lines settled in 23 ns
 The first bias block had one PMOS gate line, at 50 uA, feeding every leg with 1 um lengths, about 1.5 pF of gate.
