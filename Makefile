@@ -2,10 +2,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-export PDK ?= ihp-sg13g2
 export PIP_DISABLE_PIP_VERSION_CHECK = 1
 
-.PHONY: all setup wc test pytest signoff pending blocks logic flow clean
+.PHONY: all setup wc test pytest signoff pending blocks logic flow plots clean
 
 # MAIN JOB
 # the whole circuit at typical, code 16 at 0.6 V
@@ -54,3 +53,8 @@ flow:
 
 clean:
 	rm -rf build
+
+# DATASHEET PLOTS
+# from the last whole signoff run in build/signoff/cobandlock
+plots: setup
+	$(PYTHON) scripts/plot_datasheet.py

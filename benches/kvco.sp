@@ -3,25 +3,9 @@ KVCO at code 0: the running frequency at seven control voltages
 .include ../ip/cml_div2.sp
 .options method=gear reltol=1e-4
 
-* SUPPLY, ENABLE AND REFERENCE
-VDD vdd 0 {vdd}
-VEN enx 0 pwl(0 0 1n 0 1.1n {vdd})
-REN enx en 200
-IREF vdd iref 50u
-RREF vdd iref 100k
-CREF vdd iref 50f
-
-* CONTROL VOLTAGE
-VCT vcx 0 0.3
-RCT vcx vctrl 1k
-CCT vctrl 0 10p
-
-* CODE 0
-RC0 code0 0 500
-RC1 code1 0 500
-RC2 code2 0 500
-RC3 code3 0 500
-RC4 code4 0 500
+* SUPPLY, ENABLE, REFERENCE, CONTROL AND CODE
+.param code=0 vctrl=0.3
+.include fixture.sp
 
 * CORE, BANK, BIAS AND BUFFER
 * the divider's first stage loads the buffer; the rest of the divider is left out to keep

@@ -3,35 +3,13 @@ monotonic bank: the running frequency at codes 15 and 16, 0.6 V
 .include ../ip/cml_div2.sp
 .options method=gear reltol=1e-4
 
-* SUPPLY, ENABLE AND REFERENCE
-VDD vdd 0 {vdd}
-VEN enx 0 pwl(0 0 1n 0 1.1n {vdd})
-REN enx en 200
-IREF vdd iref 50u
-RREF vdd iref 100k
-CREF vdd iref 50f
-
-* CONTROL VOLTAGE
-VCT vcx 0 0.6
-RCT vcx vctrl 1k
-CCT vctrl 0 10p
-
-* CODES 15 AND 16
-.param m0=1 m1=1 m2=1 m3=1 m4=0
-VB0 cx0 0 {m0*vdd}
-VB1 cx1 0 {m1*vdd}
-VB2 cx2 0 {m2*vdd}
-VB3 cx3 0 {m3*vdd}
-VB4 cx4 0 {m4*vdd}
-RC0 cx0 code0 500
-RC1 cx1 code1 500
-RC2 cx2 code2 500
-RC3 cx3 code3 500
-RC4 cx4 code4 500
+* SUPPLY, ENABLE, REFERENCE, CONTROL AND CODE
+.param code=15 vctrl=0.6
+.include fixture.sp
 
 * CORE, BANK, BIAS AND BUFFER
 * the divider's first stage loads the buffer; the rest of the divider is left out to keep
-* seven runs short, and the wc bench runs the whole chain
+* the runs short, and the wc bench runs the whole chain
 Xcoil tp tn vdd coil
 Xcore tp tn vctrl vbn_core sw0 sw1 sw2 sw3 sw4 swb0 swb1 swb2 swb3 swb4 0 vco_core
 Xdrv en code0 code1 code2 code3 code4 sw0 sw1 sw2 sw3 sw4 swb0 swb1 swb2 swb3 swb4 vdd 0 bank_drv
@@ -51,11 +29,7 @@ INZ1 xload.mp xload.mn dc 0 trrandom(2 10p 0 2.3u 0)
 .control
 tran 1p 45n 0 2p
 write mono_15.raw v(tp) v(tn)
-alterparam m0=0
-alterparam m1=0
-alterparam m2=0
-alterparam m3=0
-alterparam m4=1
+alterparam code=16
 reset
 tran 1p 45n 0 2p
 write mono_16.raw v(tp) v(tn)

@@ -24,7 +24,29 @@ divide-by-32 for the search and the PLL. One supply, VDD = 1.2 V (1.08 to 1.32 V
 
 ## Results
 
-RESULTS
+The figures below are from `signoff run signoff/cobandlock.toml` in CI at commit 2a7c35d
+(spec/table.md of that run), over the five corners. Every transistor figure is from the schematic:
+no block is drawn yet, so the rows that the specification sets on the extracted core (kvco, mono,
+pn_1mhz, model_agreement) are judged on the schematic for now. The rows of the model are open.
+
+| row | limit | worst | where | from |
+|---|---|---|---|---|
+| f_low: code 31 at 0.3 V | <= 4.95 GHz | 4.893 GHz | ff_hot | schematic |
+| f_high: code 0 at 0.9 V | >= 6.05 GHz | 6.225 GHz | ss_hot | schematic |
+| function_tt: code 16 at 0.6 V | 5.0 to 6.0 GHz | 5.340 GHz | tt | schematic |
+| function: divided over tank period, code 0 at 0.9 V | 31.95 to 32.05 | 32.000 | every corner | schematic |
+| kvco: steepest 0.1 V step at code 0 | <= 400 MHz/V | 374 MHz/V | ss_cold | schematic |
+| mono: f(15) - f(16) at 0.6 V | >= 0 | 62.7 MHz | ff_cold | schematic |
+| startup_code0: en to 400 mV differential | <= 50 ns | 8.3 ns | ss_hot | schematic |
+| startup_code31 | <= 50 ns | 11.0 ns | ss_hot | schematic |
+| power: code 16 at 0.6 V | <= 19 mW | 7.29 mW | tt | schematic |
+| vstress (own row): worst device voltage | <= 1.5 V | 1.469 V | ff_cold, code 31, 0.3 V | schematic |
+| logic_bench, logic_reset | 0 | 0, 0 | Icarus | RTL |
+| flow_drc, flow_setup, flow_hold | 0, >= 0, >= 0 | 0, 1.72 ns, 0.07 ns | slow and fast | routed band search |
+| band_search, overlap, model_agreement | | open | | model not built |
+| pn_1mhz (stretch -110) | <= -105 dBc/Hz | open | | model not built |
+
+The open rows and parts stand in signoff/pending, which `make test` prints.
 
 ## Use
 

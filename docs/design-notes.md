@@ -44,12 +44,15 @@ switch is on and every divider is at 0 V in power-down.
 The varactor's C-V moves one for one with VDD and Vth, because its gate sits at VDD. From small-signal C-V sweeps
 (schematic) the midpoint of a 0.13 um slice lies near 0.50 V at ss_cold, 0.68 V at tt and 0.87 V at ff_hot, and a
 0.5 um slice 0.12 V higher. The 0.13 um slices, whose reverse short-channel effect raises the threshold, are the
-ones that keep tuning below 0.6 V at the fast corners. At code 0 (core_tb, schematic) ff_cold tunes 47 MHz below and
-99 MHz above 0.6 V, against a step of about 68 MHz, and ss_cold 96 MHz below and 66 MHz above, against about 76 MHz:
-0.69 and 0.87 of a step on the short side. The band search with half_step at half a step and one count of
-rounding needs about 0.7 on each side, so the corner work must set half_step from these figures (about 0.6 of a step
-fits both) or add tuning; the steepest 0.1 V step of that sweep is 339 MHz/V at ff_cold, so the varactor cannot
-simply grow. The search bench that judges this is not built yet.
+ones that keep tuning below 0.6 V at the fast corners. This is still short. In the kvco bench of the CI run at
+commit 2a7c35d (schematic, code 0; docs/kvco.png) ff_cold tunes 45 MHz below and 100 MHz above 0.6 V and ss_cold
+107 MHz below and 65 MHz above, against a code-0 step of about 95 MHz at ff and 113 MHz at ss (the mono step scaled
+as f^3). That is 0.47 of a step below 0.6 V at ff_cold and 0.58 above it at ss_cold. A search that keeps a bit while
+count >= target - half_step needs the short side to cover half_step (above) and step - half_step (below), each with
+about 0.2 of a step for one count of rounding, and no single half_step meets both corners. Cutting the swing for the
+stress limit (below) narrowed the describing-function spread of the C-V and made this worse. The varactor cannot
+simply grow, since the steepest 0.1 V step is already 374 MHz/V at ss_cold against 400. The band_search row, judged
+on the model, is open; the corner work has to move the C-V's spread or the split of tuning, not the limit.
 
 ### A kvco run that depended on its order
 The kvco deck runs seven control voltages in one ngspice session. Its first run read 30 to 45 MHz lower than the
