@@ -25,7 +25,8 @@ divide-by-32 for the search and the PLL. One supply, VDD = 1.2 V (1.08 to 1.32 V
 ## Results
 
 The figures below are from `signoff run signoff/cobandlock.toml` in CI at commit 2a7c35d
-(spec/table.md of that run), over the five corners. Every transistor figure is from the schematic:
+(spec/table.md of that run), over the five corners; the run at dc82993, which shares the benches'
+stimulus through benches/fixture.sp, gave the same figures. Every transistor figure is from the schematic:
 no block is drawn yet, so the rows that the specification sets on the extracted core (kvco, mono,
 pn_1mhz, model_agreement) are judged on the schematic for now. The rows of the model are open.
 
