@@ -20,7 +20,7 @@ XMP0 vbp vbp vdd vdd sg13_lv_pmos w=14.5u l=0.5u ng=2
 
 * CORE LEG
 * the core diode is 1/12 of the tail; 100 uA plus 3.04 uA a code step gives
-* 1.2 to 2.33 mA of tail, about 0.4 V single-ended swing at every code
+* 1.2 to 2.33 mA of tail, 0.25 to 0.44 V a side over codes and corners
 XMPB pcore vbp vdd vdd sg13_lv_pmos w=14.5u l=0.5u ng=2
 XMP1 pb0 vbp vdd vdd sg13_lv_pmos w=0.44u l=0.5u
 XMP2 pb1 vbp vdd vdd sg13_lv_pmos w=0.88u l=0.5u

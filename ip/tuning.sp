@@ -10,7 +10,7 @@ XVP2 vctrl tp vctrl vss sg13_lv_nmos w=10u l=0.26u ng=4
 XVN2 vctrl tn vctrl vss sg13_lv_nmos w=10u l=0.26u ng=4
 
 * FIXED CAPACITANCE
-* makes up the top of the tank budget, 6.32 GHz at code 0 and 0.9 V
+* makes up the top of the tank budget, about 6.3 GHz at code 0 and 0.9 V
 XCF tp tn cap_cmim w=11.4u l=11.4u
 
 * BANK

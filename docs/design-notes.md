@@ -8,9 +8,10 @@ decks run by `signoff sim`), the RTL, or the routed band-search layout. Nothing 
 
 The tank is the lumped 1.5 nH coil (Q = 12 at 5.5 GHz), a cross-coupled NMOS pair (75 um, 0.13 um), inversion-mode
 varactors (60 um at 0.13 um and 10 um at 0.26 um a side), a fixed 11.4 um square cap_cmim across the tank and a 5-bit
-bank of 3.8 um square units with one NMOS switch a bit between the bottom plates. At typical (benches/blocks/core_tb.sp,
-schematic, bias from an ideal bench mirror) code 0 runs 6.16 to 6.33 GHz from 0.3 to 0.9 V and code 31 4.77 to
-4.85 GHz, with 0.79 to 0.83 V differential peak.
+bank of 3.8 um square units with one NMOS switch a bit between the bottom plates. At typical, in the CI run at
+commit dc82993 (schematic, whole circuit), code 0 runs 6.13 to 6.30 GHz from 0.3 to 0.9 V (kvco bench), code 31 at
+0.3 V 4.760 GHz and code 16 at 0.6 V 5.339 GHz (wc bench), with 0.35 to 0.39 V a side; over every corner and code
+end the swing is 0.25 to 0.44 V a side.
 
 ### The first cut ran too fast and too large
 With 2.0 to 4.5 mA of tail and a 9.6 um fixed MIM, code 0 ran at 6.57 GHz at 0.6 V and the swing was 1.15 to 1.23 V
