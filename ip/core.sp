@@ -13,7 +13,4 @@ XM2 tn tp tail vss sg13_lv_nmos w=75u l=0.13u ng=30
 * varactor under 1.5 V at 0.3 V of control;
 * 0.26 um length for output resistance and less flicker noise than minimum length
 XMT tail vbn vss vss sg13_lv_nmos w=96u l=0.26u ng=24
-
-* WIRE LOADS
-XCW1 tail vss cparasitic c=10f
 .ends core
