@@ -23,7 +23,8 @@ XRP bp mid vss rppd w=0.5u l=38.2u
 XRN bn mid vss rppd w=0.5u l=38.2u
 .ends bank_lead
 
-.subckt tuning tp tn vctrl sw0 sw1 sw2 sw3 sw4 swb0 swb1 swb2 swb3 swb4 vss
+.subckt tuning tp tn vctrl sw0 sw1 sw2 sw3 sw4 swb0 swb1 swb2 swb3 swb4 bp0 bp1 bp2 bp3 bp4 bn0 bn1 bn2 bn3 bn4
++ vss
 
 * VARACTORS
 * S/D on vctrl, gate on the tank, bulk at vss; short slices (halo, higher Vth) put

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Datasheet plots from the raw files of a signoff run of signoff/cobandlock.toml.
 
-Writes docs/startup_tt.png (wc bench, typical, code 16 at 0.6 V) and docs/kvco.png
+Writes doc/startup_tt.png (wc bench, typical, code 16 at 0.6 V) and doc/kvco.png
 (kvco bench, code 0, every corner). Each plot names the run folder it was read from;
 the figures are of the schematic until the core has a layout key.
 """
@@ -73,8 +73,8 @@ def main():
     parser.add_argument("--label", default="run: signoff run signoff/cobandlock.toml")
     args = parser.parse_args()
     spec = ROOT / args.run / "spec"
-    startup(spec, args.label, ROOT / "docs" / "startup_tt.png")
-    kvco(spec, args.label, ROOT / "docs" / "kvco.png")
+    startup(spec, args.label, ROOT / "doc" / "startup_tt.png")
+    kvco(spec, args.label, ROOT / "doc" / "kvco.png")
 
 
 if __name__ == "__main__":

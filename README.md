@@ -76,4 +76,4 @@ failed is listed in signoff/pending, which `make test` prints.
 | cobandlock/ | Python measurement code for the benches |
 | tests/ | pytest tests, own inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | sign-off configuration, the locked limits and the open rows |
-| docs/, doc/ | datasheet, design notes and the design review |
+| doc/ | datasheet, design notes, plots and the design review |

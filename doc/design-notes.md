@@ -46,7 +46,7 @@ The varactor's C-V moves one for one with VDD and Vth, because its gate sits at 
 (schematic) the midpoint of a 0.13 um slice lies near 0.50 V at ss_cold, 0.68 V at tt and 0.87 V at ff_hot, and a
 0.5 um slice 0.12 V higher. The 0.13 um slices, whose reverse short-channel effect raises the threshold, are the
 ones that keep tuning below 0.6 V at the fast corners. This is still short. In the kvco bench of the CI run at
-commit 2a7c35d (schematic, code 0; docs/kvco.png) ff_cold tunes 45 MHz below and 100 MHz above 0.6 V and ss_cold
+commit 2a7c35d (schematic, code 0; doc/kvco.png) ff_cold tunes 45 MHz below and 100 MHz above 0.6 V and ss_cold
 107 MHz below and 65 MHz above, against a code-0 step of about 95 MHz at ff and 113 MHz at ss (the mono step scaled
 as f^3). That is 0.47 of a step below 0.6 V at ff_cold and 0.58 above it at ss_cold. A search that keeps a bit while
 count >= target - half_step needs the short side to cover half_step (above) and step - half_step (below), each with
