@@ -1,4 +1,4 @@
-.subckt bias iref en swb0 swb1 swb2 swb3 swb4 vbn_core vbn_buf vbn_div1 vbn_div2 vbn_c2c vdd vss
+.subckt bias iref en swb0 swb1 swb2 swb3 swb4 vbn_core vcn_core vbn_buf vbn_div1 vbn_div2 vbn_c2c vdd vss
 
 * ENABLE
 XIP enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -33,7 +33,19 @@ XSW2 pb2 swb2 pcore vdd sg13_lv_pmos w=2u l=0.13u
 XSW3 pb3 swb3 pcore vdd sg13_lv_pmos w=4u l=0.13u
 XSW4 pb4 swb4 pcore vdd sg13_lv_pmos w=4u l=0.13u
 XRCORE pcore vbn_core vss rppd w=1u l=2u
-XDCORE vbn_core vbn_core vss vss sg13_lv_nmos w=8u l=0.26u ng=2
+* the core diode is 1/12 of the tail, under a 1/12 copy of the tail's cascode, so
+* that both drains sit at vcn less one cascode Vgs
+XCCORE vbn_core vcn_core ncore vss sg13_lv_nmos w=16u l=0.13u ng=4
+XDCORE ncore vbn_core vss vss sg13_lv_nmos w=16u l=0.52u ng=4
+
+* CORE CASCODE LEG
+* 50 uA into a cascode copy at the reference cascode's current density (6.25 uA/um
+* at code 0) over 20 um of rppd: vcn is one cascode Vgs above 0.2 to 0.26 V, which
+* keeps the tail out of triode and the reference cascode 0.1 V clear of it at every
+* corner; at ss_cold vcn reaches 0.88 V, leaving the PMOS 0.2 V
+XMPCN vcn_core vbp vdd vdd sg13_lv_pmos w=7.25u l=0.5u
+XDCN vcn_core vcn_core rcn vss sg13_lv_nmos w=8u l=0.13u ng=2
+XRCN rcn vss vss rppd w=1u l=20u
 
 * BUFFER AND DIVIDER LEGS
 * 100 uA into a 5 um / 0.26 um diode each, the tails' reference
@@ -51,6 +63,7 @@ XDC vbn_c2c vbn_c2c vss vss sg13_lv_nmos w=5u l=0.26u
 XOFF0 vbr enb vss vss sg13_lv_nmos w=1u l=0.13u
 XOFF1 vbp en vdd vdd sg13_lv_pmos w=1u l=0.13u
 XOFF2 vbn_core enb vss vss sg13_lv_nmos w=1u l=0.13u
+XOFF7 vcn_core enb vss vss sg13_lv_nmos w=1u l=0.13u
 XOFF3 vbn_buf enb vss vss sg13_lv_nmos w=1u l=0.13u
 XOFF4 vbn_div1 enb vss vss sg13_lv_nmos w=1u l=0.13u
 XOFF5 vbn_div2 enb vss vss sg13_lv_nmos w=1u l=0.13u
@@ -59,6 +72,7 @@ XOFF6 vbn_c2c enb vss vss sg13_lv_nmos w=1u l=0.13u
 * WIRE LOADS
 * vbn lines run across the IP to their blocks
 XCW1 vbn_core vss cparasitic c=15f
+XCW7 vcn_core vss cparasitic c=15f
 XCW2 vbn_buf vss cparasitic c=15f
 XCW3 vbn_div1 vss cparasitic c=20f
 XCW4 vbn_div2 vss cparasitic c=20f

@@ -1,4 +1,4 @@
-.subckt core tp tn tail vbn vss
+.subckt core tp tn tail vbn vcn vss
 
 * PAIR
 * gm/Id near 10 at 2.25 mA a side gives about 20 mS, loop gain >= 3 on the
@@ -8,9 +8,19 @@ XM1 tp tn tail vss sg13_lv_nmos w=75u l=0.13u ng=30
 XM2 tn tp tail vss sg13_lv_nmos w=75u l=0.13u ng=30
 
 * TAIL
-* 12 x the bias block's core diode (8 um, 0.26 um), 1.2 to 2.33 mA with the code,
-* 0.35 to 0.39 V a side at typical and at most 0.44 V at ff_cold, which keeps the
-* varactor under 1.5 V at 0.3 V of control;
-* 0.26 um length for output resistance and less flicker noise than minimum length
-XMT tail vbn vss vss sg13_lv_nmos w=96u l=0.26u ng=24
+* A low-voltage cascode: the bias block holds the tail device's drain (cas) and
+* its 1/12 diode's drain at the same 0.2 to 0.26 V, so the 12:1 ratio holds within
+* 3% over the 0.35 to 0.95 V that the pair's source sweeps with code and corner.
+* Without it the tail ran 13 to 20% above its design (weak inversion and DIBL).
+* 0.52 um for output resistance and less flicker noise; 4 um fingers as the diode
+XMT cas vbn vss vss sg13_lv_nmos w=192u l=0.52u ng=48
+* cascode: minimum length, 1/12 of it is the bias block's reference cascode; it needs
+* about 0.1 V, so the pair's source keeps working down to 0.35 V
+XMC tail vcn cas vss sg13_lv_nmos w=192u l=0.13u ng=48
+
+* DECOUPLING
+* the 2f ripple on the tail couples through the gate-drain overlap into vbn and vcn;
+* 0.5 pF each holds it off the lines, and the legs charge them within 10 ns of enable
+XCDB vbn vss cap_cmim w=18u l=18u
+XCDC vcn vss cap_cmim w=18u l=18u
 .ends core

@@ -19,7 +19,7 @@ VC3 code3 0 {b3*vdd}
 VC4 code4 0 {b4*vdd}
 
 Xdrv en code0 code1 code2 code3 code4 sw0 sw1 sw2 sw3 sw4 swb0 swb1 swb2 swb3 swb4 vdd 0 bank_drv
-Xbias iref en swb0 swb1 swb2 swb3 swb4 vbn_core vbn_buf vbn_div1 vbn_div2 vbn_c2c vdd 0 bias
+Xbias iref en swb0 swb1 swb2 swb3 swb4 vbn_core vcn_core vbn_buf vbn_div1 vbn_div2 vbn_c2c vdd 0 bias
 
 * TAILS AS LOADS
 * the tails at a fixed 0.5 V drain: core 12:1, buffer 18:1, divider stages 8:1 and 4:1, converter 2:1

@@ -12,10 +12,14 @@ VSB swb4 0 0
 VZ z 0 0
 VZB zb 0 {vdd}
 IB vdd vbn 155u
-XD vbn vbn 0 0 sg13_lv_nmos w=8u l=0.26u ng=2
+XC vbn vcn nd 0 sg13_lv_nmos w=16u l=0.13u ng=4
+XD nd vbn 0 0 sg13_lv_nmos w=16u l=0.52u ng=4
+IC vdd vcn 50u
+XDC vcn vcn rc 0 sg13_lv_nmos w=8u l=0.13u ng=2
+XRC rc 0 0 rppd w=1u l=20u
 
 Xcoil tp tn vdd coil
-Xdut tp tn vctrl vbn z z z z sw4 zb zb zb zb swb4 0 vco_core
+Xdut tp tn vctrl vbn vcn z z z z sw4 zb zb zb zb swb4 0 vco_core
 INZ tp tn dc 0 ac 1
 
 .control

@@ -39,13 +39,17 @@ R9 sb4 swb4 1k
 
 * BIAS STAND-IN
 IB vdd vbn {100u+3.04u*code}
-XD vbn vbn 0 0 sg13_lv_nmos w=8u l=0.26u ng=2
+XC vbn vcn nd 0 sg13_lv_nmos w=16u l=0.13u ng=4
+XD nd vbn 0 0 sg13_lv_nmos w=16u l=0.52u ng=4
+IC vdd vcn 50u
+XDC vcn vcn rc 0 sg13_lv_nmos w=8u l=0.13u ng=2
+XRC rc 0 0 rppd w=1u l=20u
 RB vbn 0 100k
 CB vbn 0 50f
 
 * CORE
 Xcoil tp tn vdd coil
-Xdut tp tn vctrl vbn sw0 sw1 sw2 sw3 sw4 swb0 swb1 swb2 swb3 swb4 0 vco_core
+Xdut tp tn vctrl vbn vcn sw0 sw1 sw2 sw3 sw4 swb0 swb1 swb2 swb3 swb4 0 vco_core
 * the tank's own noise, as in the wc bench
 INZ tp tn dc 0 trrandom(2 10p 0 2.5u 0)
 
