@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export PIP_DISABLE_PIP_VERSION_CHECK = 1
 
-.PHONY: all setup wc test pytest signoff pending blocks logic flow plots clean
+.PHONY: all setup wc test pytest rules signoff pending blocks logic flow plots clean
 
 # MAIN JOB
 # the whole circuit at typical, code 16 at 0.6 V
@@ -21,14 +21,19 @@ build/.setup: requirements.txt pyproject.toml
 	mkdir -p build && touch $@
 
 # TESTS
-# pytest, then every sign-off configuration whole, then the open rows
+# pytest, the layout rules of the drawn core, every sign-off configuration whole, then the open rows
 test: setup
 	$(MAKE) --no-print-directory pytest
+	$(MAKE) --no-print-directory rules
 	$(MAKE) --no-print-directory signoff
 	$(MAKE) --no-print-directory pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+# LU.b and wide-line spacing on the core's GDS; a missing GDS or an empty layer fails
+rules: setup
+	$(PYTHON) -m cobandlock.rules build/gds/vco_core.gds vco_core
 
 signoff:
 	@status=0; for config in $(CONFIGS); do \
