@@ -1,8 +1,13 @@
-.subckt bias iref en swb0 swb1 swb2 swb3 swb4 vbn_core vbn_buf vbn_div1 vbn_div2 vbn_c2c vdd vss
+.subckt bias iref_in en swb0 swb1 swb2 swb3 swb4 vbn_core vbn_buf vbn_div1 vbn_div2 vbn_c2c vdd vss
 
 * ENABLE
 XIP enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
 XIN enb en vss vss sg13_lv_nmos w=0.5u l=0.13u
+* The reference input passes through a PMOS switch that opens with en low, so that
+* the power-down pull-down on vbr can't sink the reference current through XRC.
+* 20 um drops about 15 mV at 50 uA. Opened, the pin rises to the source's own
+* ceiling, VDD for a PMOS mirror output, and draws only leakage.
+XPASS iref_in enb iref vdd sg13_lv_pmos w=20u l=0.13u ng=4
 
 * SELF-BIASED CASCODE REFERENCE
 * 50 uA x 4 kOhm puts the cascode gate 0.2 V above the mirror gate, so the
@@ -47,7 +52,8 @@ XMPC vbn_c2c vbp vdd vdd sg13_lv_pmos w=14.5u l=0.5u ng=2
 XDC vbn_c2c vbn_c2c vss vss sg13_lv_nmos w=5u l=0.26u
 
 * POWER-DOWN
-* en low: mirror gate to ground, PMOS gate to VDD, every line to ground
+* en low: reference input open, mirror and cascode gates to ground, PMOS gate
+* to VDD, every line to ground
 XOFF0 vbr enb vss vss sg13_lv_nmos w=1u l=0.13u
 XOFF1 vbp en vdd vdd sg13_lv_pmos w=1u l=0.13u
 XOFF2 vbn_core enb vss vss sg13_lv_nmos w=1u l=0.13u
