@@ -7,10 +7,16 @@ VEN enx 0 pwl(0 0 1n 0 1.1n {vdd})
 REN enx en 200
 
 * REFERENCE CURRENT
-* 50 uA into the mirror with 100 kOhm and 50 fF across the source
-IREF vdd iref 50u
-RREF vdd iref 100k
-CREF vdd iref 50f
+* A PMOS mirror output from VDD, as the system feeds the pin, so the pin sees a real
+* compliance: 1 um long, 40 um wide devices keep 47.4 to 50.1 uA from the system's
+* 50 uA with the pin at 0.85 V (schematic, .op over the five corners), above 100 kOhm.
+* The system's current is held at 50 uA here. A diode set by rppd from VDD instead
+* spreads it from 35 uA (ss_cold) to 69 uA (ff_hot), which the bias is not built for.
+ISYS refd 0 50u
+XRD refd refd vdd vdd sg13_lv_pmos w=40u l=1u ng=4
+XRO iref refd vdd vdd sg13_lv_pmos w=40u l=1u ng=4
+* route to the pin
+CREF iref 0 50f
 
 * CONTROL VOLTAGE
 * loop filter: 1 kOhm from the charge pump side, 10 pF at the pin
