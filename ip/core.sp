@@ -13,10 +13,10 @@ XM2 tn tp tail vss sg13_lv_nmos w=75u l=0.13u ng=30
 * 3% over the 0.35 to 0.95 V that the pair's source sweeps with code and corner.
 * Without it the tail ran 13 to 20% above its design (weak inversion and DIBL).
 * 0.52 um for output resistance and less flicker noise; 4 um fingers as the diode
-XMT cas vbn vss vss sg13_lv_nmos w=192u l=0.52u ng=48
+XMT cas vbn vss vss sg13_lv_nmos w=224u l=0.52u ng=56
 * cascode: minimum length, 1/12 of it is the bias block's reference cascode; it needs
 * about 0.1 V, so the pair's source keeps working down to 0.35 V
-XMC tail vcn cas vss sg13_lv_nmos w=192u l=0.13u ng=48
+XMC tail vcn cas vss sg13_lv_nmos w=224u l=0.13u ng=56
 
 * DECOUPLING
 * the 2f ripple on the tail couples through the gate-drain overlap into vbn and vcn;
