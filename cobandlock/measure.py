@@ -133,12 +133,11 @@ def cycle_peak_to_peak(time, signal, crossings):
     return numpy.array(result)
 
 
-def settled_frequency(time, differential, periods=100, least=50, amplitude_share=0.02, period_share=0.01):
-    """Frequency from the last clean periods of a running oscillator.
+def settled_frequency(time, differential, group=50, agreement=5e-4):
+    """Frequency over the last group of periods of a running oscillator, its period count and swing.
 
-    A period is clean when its peak-to-peak and its length lie within the given
-    shares of the final ones (medians of the last 20); the count runs back from
-    the end of the run to the first period that is not clean.
+    The mean period of the last group must agree with the mean period of the group
+    before it within the share given; a tank still pulling in frequency is not measured.
     """
     time = numpy.asarray(time, dtype=float)
     differential = numpy.asarray(differential, dtype=float)
@@ -147,20 +146,17 @@ def settled_frequency(time, differential, periods=100, least=50, amplitude_share
     if hysteresis <= 0:
         raise NotMeasured("no signal in the second half of the run")
     crossings = rising_crossings(time, differential, hysteresis)
-    if len(crossings) < least + 1:
-        raise NotMeasured(f"only {max(len(crossings) - 1, 0)} periods in the run, {least} needed")
-    lengths = numpy.diff(crossings)
-    swings = cycle_peak_to_peak(time, differential, crossings)
-    final_swing = numpy.median(swings[-20:])
-    final_length = numpy.median(lengths[-20:])
-    clean = (numpy.abs(swings - final_swing) <= amplitude_share * final_swing) & \
-            (numpy.abs(lengths - final_length) <= period_share * final_length)
-    unclean = numpy.flatnonzero(~clean)
-    count = len(clean) - (unclean[-1] + 1 if len(unclean) else 0)
-    if count < least:
-        raise NotMeasured(f"only {count} clean periods at the end of the run, {least} needed")
-    used = min(periods, count)
-    return used / (crossings[-1] - crossings[-1 - used]), used, final_swing
+    periods = len(crossings) - 1
+    if periods < 2 * group:
+        raise NotMeasured(f"only {max(periods, 0)} periods in the run, {2 * group} needed")
+    last = (crossings[-1] - crossings[-1 - group]) / group
+    before = (crossings[-1 - group] - crossings[-1 - 2 * group]) / group
+    drift = (before - last) / last
+    if abs(drift) > agreement:
+        raise NotMeasured(f"the mean period of the last {group} periods differs from the {group} before "
+                          f"by {drift * 100:+.3f} %, more than {agreement * 100:g} %: not settled")
+    swings = cycle_peak_to_peak(time, differential, crossings[-1 - group:])
+    return 1 / last, group, float(numpy.median(swings))
 
 
 # WORST PICKS

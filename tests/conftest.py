@@ -37,6 +37,15 @@ def tank_waves(frequency, stop, step=2e-12, swing=0.7, start=0.0, delay=0.0, ris
     return time, supply + differential / 2, supply - differential / 2
 
 
+def swept_waves(frequency, stop, step=2e-12, swing=0.7, supply=1.2):
+    """Time, tp, tn of a steady-swing tank whose frequency follows frequency(time)."""
+    time = numpy.arange(0.0, stop, step)
+    rate = frequency(time)
+    phase = numpy.concatenate(([0.0], numpy.cumsum((rate[1:] + rate[:-1]) / 2 * numpy.diff(time))))
+    differential = swing * numpy.sin(2 * numpy.pi * phase)
+    return time, supply + differential / 2, supply - differential / 2
+
+
 # RUNNING THE ENTRY POINTS
 
 def run_post(module, folder, **environment):

@@ -1,8 +1,11 @@
+import re
+
 import numpy
 import pytest
 
 from cobandlock.measure import (NotMeasured, cycle_peak_to_peak, first_reaching, last_outside, mean_over, running_mean,
                                 rising_crossings, settled_frequency)
+from conftest import swept_waves, tank_waves
 
 
 def test_hysteresis_ignores_ripple():
@@ -50,6 +53,77 @@ def test_peak_to_peak_between_samples():
     crossings = rising_crossings(time, signal, 0.05)
     swings = cycle_peak_to_peak(time, signal, crossings)
     assert numpy.allclose(swings, 1.0, rtol=1e-3)
+
+
+# SETTLED FREQUENCY
+
+def test_steady_tone():
+    time, tp, tn = tank_waves(5.4321e9, 30e-9, step=2e-12, swing=0.7, start=0.3e-9, rise=2e-9)
+    frequency, periods, swing = settled_frequency(time, tp - tn)
+    assert frequency == pytest.approx(5.4321e9, rel=1e-4)
+    assert periods == 50
+    assert swing == pytest.approx(1.4, rel=1e-3)
+
+
+def test_drifting_tone_is_not_measured():
+    # 50 MHz over the last 30 ns: about 0.27 % between the last two groups of 50 periods
+    stop, drift = 60e-9, 50e6
+
+    def frequency(time):
+        return 5.5e9 + drift * numpy.clip((time - (stop - 30e-9)) / 30e-9, 0, 1)
+
+    time, tp, tn = swept_waves(frequency, stop)
+    with pytest.raises(NotMeasured, match="not settled"):
+        settled_frequency(time, tp - tn)
+
+
+def chirp(share, centre=5.5e9, stop=40e-9):
+    """Differential of a tone whose frequency rises by share of itself every 50 periods."""
+    rate = share * centre * centre / 50
+
+    def frequency(time):
+        return centre + rate * (time - stop / 2)
+
+    time, tp, tn = swept_waves(frequency, stop, step=1e-12)
+    return time, tp - tn, frequency(stop)
+
+
+@pytest.mark.parametrize("share", [3e-4, -3e-4])
+def test_slow_chirp_inside_the_rule(share):
+    # The reading is the mean over the last 50 periods, 25 periods before the end
+    time, differential, final = chirp(share)
+    frequency, periods, swing = settled_frequency(time, differential)
+    assert frequency == pytest.approx(final * (1 - share / 2), rel=2e-5)
+
+
+@pytest.mark.parametrize("share", [7e-4, -7e-4])
+def test_slow_chirp_outside_the_rule(share):
+    time, differential, final = chirp(share)
+    with pytest.raises(NotMeasured, match="not settled"):
+        settled_frequency(time, differential)
+
+
+def period_step(first, last, stop_share=0.25):
+    """Differential of a tone at first for 120 periods, then at last for 50 and a share of a period."""
+    switch = 120 / first
+    stop = switch + (50 + stop_share) / last
+    time, tp, tn = swept_waves(lambda time: numpy.where(time < switch, first, last), stop, step=1e-12)
+    return time, tp - tn
+
+
+@pytest.mark.parametrize("share", [4e-4, -4e-4])
+def test_period_step_inside_the_rule(share):
+    # The last 50 periods alone are read, so the answer is the later tone, not a mean of both
+    last = 5.5e9 * (1 + share)
+    frequency, periods, swing = settled_frequency(*period_step(5.5e9, last))
+    assert frequency == pytest.approx(last, rel=2e-6)
+
+
+@pytest.mark.parametrize("share", [6e-4, -6e-4])
+def test_period_step_outside_the_rule(share):
+    # The later periods are shorter when the tone rises, so the drift carries the sign of the step
+    with pytest.raises(NotMeasured, match=re.escape(f"by {share * 100:+.3f} %")):
+        settled_frequency(*period_step(5.5e9, 5.5e9 * (1 + share)))
 
 
 def test_settled_frequency_needs_periods():

@@ -20,7 +20,7 @@ def sine(ngspice_raw):
 def test_ngspice_sine_frequency(sine):
     waves = read(sine, ["tp", "v(tn)", "differential", "itp"])
     frequency, periods, swing = settled_frequency(waves["time"], waves["tp"] - waves["v(tn)"])
-    assert periods == 100
+    assert periods == 50
     assert frequency == pytest.approx(FREQUENCY, rel=1e-4)
     assert swing == pytest.approx(1.2, rel=1e-3)
 
