@@ -1,6 +1,7 @@
-KVCO at code 0: the running frequency at seven control voltages
+KVCO at code 0 from 0.3 to 0.9 V, and code 1 at 0.6 and 0.9 V for the tuning split
 .include ../ip/coil.sp
 .include ../ip/cml_div2.sp
+.include excitation.sp
 .options method=gear reltol=1e-4
 
 * SUPPLY, ENABLE, REFERENCE, CONTROL AND CODE
@@ -9,7 +10,7 @@ KVCO at code 0: the running frequency at seven control voltages
 
 * CORE, BANK, BIAS AND BUFFER
 * the divider's first stage loads the buffer; the rest of the divider is left out to keep
-* seven runs short, and the wc bench runs the whole chain
+* the runs short, and the wc bench runs the whole chain
 Xcoil tp tn vdd coil
 Xcore tp tn vctrl vbn_core sw0 sw1 sw2 sw3 sw4 swb0 swb1 swb2 swb3 swb4 0 vco_core
 Xdrv en code0 code1 code2 code3 code4 sw0 sw1 sw2 sw3 sw4 swb0 swb1 swb2 swb3 swb4 vdd 0 bank_drv
@@ -20,17 +21,33 @@ CLP outp 0 20f
 CLN outn 0 20f
 
 * START-UP EXCITATION
-* the tank's own noise, as in the wc bench: 2.5 uA samples every 10 ps
-INZ tp tn dc 0 trrandom(2 10p 0 2.5u 0)
-* the loading latch's own noise, as in the wc bench
-INZ1 xload.mp xload.mn dc 0 trrandom(2 10p 0 2.3u 0)
+Xnoise tp tn tank_noise
+Xlatch xload.mp xload.mn latch_noise_first
 
+* RUNS
+* Every point starts from its own operating point: a run that followed the previous
+* solution skipped the bank's plate settling and read up to 45 MHz off. Each run is
+* 50 ns for the swing and the off plates to settle (start-up takes under 50 ns, the
+* plates' time constant is near 12 ns) and 20 ns, over 100 periods at 6 GHz, for the
+* two groups of 50 periods that the post compares.
 .save v(tp) v(tn)
 .control
+* CODE 0
 foreach vc 0.30 0.40 0.50 0.60 0.70 0.80 0.90
-  alter VCT dc=$vc
-  tran 1p 45n 0 2p
-  set rawfile = "kvco_{$vc}.raw"
+  alterparam vctrl = $vc
+  reset
+  tran 1p 70n 0 2p
+  set rawfile = "kvco_c00_v{$vc}.raw"
+  write $rawfile v(tp) v(tn)
+end
+
+* CODE 1
+alterparam code = 1
+foreach vc 0.60 0.90
+  alterparam vctrl = $vc
+  reset
+  tran 1p 70n 0 2p
+  set rawfile = "kvco_c01_v{$vc}.raw"
   write $rawfile v(tp) v(tn)
 end
 .endc

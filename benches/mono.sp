@@ -1,6 +1,7 @@
-monotonic bank: the running frequency at codes 15 and 16, 0.6 V
+monotonic bank and tuning split: codes 15, 16, 30 and 31 on each side of 0.6 V
 .include ../ip/coil.sp
 .include ../ip/cml_div2.sp
+.include excitation.sp
 .options method=gear reltol=1e-4
 
 * SUPPLY, ENABLE, REFERENCE, CONTROL AND CODE
@@ -20,18 +21,37 @@ CLP outp 0 20f
 CLN outn 0 20f
 
 * START-UP EXCITATION
-* the tank's own noise, as in the wc bench: 2.5 uA samples every 10 ps
-INZ tp tn dc 0 trrandom(2 10p 0 2.5u 0)
-* the loading latch's own noise, as in the wc bench
-INZ1 xload.mp xload.mn dc 0 trrandom(2 10p 0 2.3u 0)
+Xnoise tp tn tank_noise
+Xlatch xload.mp xload.mn latch_noise_first
 
+* RUNS
+* Every point starts from its own operating point, as in the kvco bench. Each run is
+* 50 ns for the swing and the off plates to settle and 25 ns, over 100 periods at
+* 4.6 GHz, for the two groups of 50 periods that the post compares.
 .save v(tp) v(tn)
 .control
-tran 1p 45n 0 2p
-write mono_15.raw v(tp) v(tn)
-alterparam code=16
-reset
-tran 1p 45n 0 2p
-write mono_16.raw v(tp) v(tn)
+* LOWER BAND OF EACH PAIR, 0.3 AND 0.6 V
+foreach code 15 30
+  alterparam code = $code
+  foreach vc 0.30 0.60
+    alterparam vctrl = $vc
+    reset
+    tran 1p 75n 0 2p
+    set rawfile = "mono_c{$code}_v{$vc}.raw"
+    write $rawfile v(tp) v(tn)
+  end
+end
+
+* UPPER BAND OF EACH PAIR, 0.6 AND 0.9 V
+foreach code 16 31
+  alterparam code = $code
+  foreach vc 0.60 0.90
+    alterparam vctrl = $vc
+    reset
+    tran 1p 75n 0 2p
+    set rawfile = "mono_c{$code}_v{$vc}.raw"
+    write $rawfile v(tp) v(tn)
+  end
+end
 .endc
 .end

@@ -1,27 +1,33 @@
 import sys
 
-from cobandlock.measure import NotMeasured
-from cobandlock.post import figure, main, note, tank_frequency
+from cobandlock import split
+from cobandlock.post import figure, lacking, main, sweep_frequencies
 
 PROGRAM = "mono_post"
-CODES = (15, 16)
+BENCH = "mono"
+
+# CARRY AT 0.6 V
+BELOW_CARRY, ABOVE_CARRY = (15, 0.6), (16, 0.6)
+
+# TUNING SPLIT
+PAIRS = [15, 30]
 
 
 def measure(folder):
-    frequencies = {}
-    failures = []
-    for code in CODES:
-        path = folder / f"mono_{code}.raw"
-        try:
-            frequencies[code] = tank_frequency(path)
-        except NotMeasured as reason:
-            failures.append(f"{path.name}: {reason}")
-    for code, frequency in frequencies.items():
-        figure(f"f{code}_ghz", frequency / 1e9)
-    if failures:
-        note(PROGRAM, "no frequency from " + "; ".join(failures) + "; step_15_16_mhz left out")
-        return
-    figure("step_15_16_mhz", (frequencies[15] - frequencies[16]) / 1e6)
+    frequencies, failures = sweep_frequencies(folder, BENCH)
+
+    # MONOTONIC CARRY
+    for point, name in ((BELOW_CARRY, "f15_ghz"), (ABOVE_CARRY, "f16_ghz")):
+        if frequencies.get(point) is not None:
+            figure(name, frequencies[point] / 1e9)
+    failure = lacking(frequencies, [BELOW_CARRY, ABOVE_CARRY], ["step_15_16_mhz"])
+    if failure:
+        failures.append(failure)
+    else:
+        figure("step_15_16_mhz", (frequencies[BELOW_CARRY] - frequencies[ABOVE_CARRY]) / 1e6)
+
+    failures += [split.report(PROGRAM, frequencies, lower) for lower in PAIRS]
+    return [failure for failure in failures if failure]
 
 
 if __name__ == "__main__":

@@ -1,12 +1,19 @@
 import os
+import re
 import sys
 from pathlib import Path
 
-from cobandlock.measure import settled_frequency
+from cobandlock.measure import NotMeasured, settled_frequency
 from cobandlock.raw import RawError, read
 
+# Exit status when a figure that the bench owes cannot be measured
+UNMEASURED = 1
 # Exit status when a file or a vector cannot be read
 UNREADABLE = 2
+
+# SWEEP FILES
+# A point's raw file carries its code and control voltage, as kvco_c00_v0.60.raw
+POINT_FILE = re.compile(r"^(?P<bench>[a-z]+)_c(?P<code>\d{2})_v(?P<vctrl>\d\.\d{2})\.raw$")
 
 
 def figure(name, value):
@@ -23,7 +30,11 @@ def note(program, text):
 
 
 def main(program, measure, arguments=None):
-    """Run measure(folder) on the run's folder; a RawError exits non-zero."""
+    """Run measure(folder) on the run's folder.
+
+    measure returns the list of what it could not measure; each is named and the exit
+    status is then non-zero, as it is for a file that cannot be read.
+    """
     arguments = sys.argv[1:] if arguments is None else arguments
     if arguments:
         folder = arguments[0]
@@ -33,11 +44,13 @@ def main(program, measure, arguments=None):
         note(program, "no run folder: set SIGNOFF_DIR or name the folder")
         return UNREADABLE
     try:
-        measure(Path(folder))
+        failures = measure(Path(folder)) or []
     except RawError as error:
         note(program, f"cannot read: {error}")
         return UNREADABLE
-    return 0
+    for failure in failures:
+        note(program, f"not measured: {failure}")
+    return UNMEASURED if failures else 0
 
 
 def tank_frequency(path):
@@ -45,3 +58,61 @@ def tank_frequency(path):
     waves = read(path, ["tp", "tn"])
     frequency, periods, swing = settled_frequency(waves["time"], waves["tp"] - waves["tn"])
     return frequency
+
+
+# SWEEPS
+
+def sweep(folder, bench):
+    """{(code, vctrl): path} of the bench's point files in folder, read from their names."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise RawError(f"{folder}: no such folder")
+    points = {}
+    for path in sorted(folder.glob(f"{bench}_*.raw")):
+        match = POINT_FILE.match(path.name)
+        if not match or match["bench"] != bench:
+            raise RawError(f"{path}: the name does not read as {bench}_cNN_vN.NN.raw")
+        points[int(match["code"]), round(float(match["vctrl"]), 2)] = path
+    if not points:
+        raise RawError(f"{folder}: no {bench}_cNN_vN.NN.raw file")
+    return points
+
+
+def point_name(code, vctrl):
+    """Figure name of one point's frequency; signoff reads no dot in a name."""
+    return f"f_c{code:02d}_v{vctrl:.2f}_ghz".replace(".", "p")
+
+
+def describe(point):
+    code, vctrl = point
+    return f"code {code} at {vctrl:.2f} V"
+
+
+def sweep_frequencies(folder, bench):
+    """({(code, vctrl): Hz or None}, [failure]) over every point file of the bench in folder.
+
+    A point whose tank has not settled maps to None and is named in the failures. Every
+    file is read before anything is printed, so a file that cannot be read leaves no
+    figure at all.
+    """
+    paths = sweep(folder, bench)
+    frequencies = {}
+    failures = []
+    for point, path in paths.items():
+        try:
+            frequencies[point] = tank_frequency(path)
+        except NotMeasured as reason:
+            frequencies[point] = None
+            failures.append(f"{describe(point)} ({path.name}): {reason}")
+    for point, frequency in sorted(frequencies.items()):
+        if frequency is not None:
+            figure(point_name(*point), frequency / 1e9)
+    return frequencies, failures
+
+
+def lacking(frequencies, points, figures):
+    """A failure naming the points without a frequency and the figures left out, or None."""
+    missing = [point for point in points if frequencies.get(point) is None]
+    if not missing:
+        return None
+    return f"no frequency at {', '.join(describe(point) for point in missing)}, so no {', '.join(figures)}"
