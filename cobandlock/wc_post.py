@@ -6,6 +6,8 @@ from cobandlock import raw
 from cobandlock.measure import (cycle_peak_to_peak, first_reaching, first_rising, last_outside, mean_over,
                                 rising_crossings, running_mean, worst_device_voltage)
 from cobandlock.post import figure, main, note
+from cobandlock.stress_post import DEVICES, TERMINALS
+from cobandlock.stress_post import VECTORS as STRESS_VECTORS
 
 PROGRAM = "wc_post"
 RAW_FILE = "wc.raw"
@@ -21,19 +23,7 @@ EDGE_HYSTERESIS = 0.1        # share of VDD about VDD/2
 BIAS_BAND = 0.02             # vbn_core settled within +-2% of final
 BIAS_WINDOW = 1e-9           # s; several tank periods
 
-# DEVICE TABLE (drain, gate, source)
-DEVICES = {
-    "pair, drain tp": ("tp", "tn", "tail"),
-    "pair, drain tn": ("tn", "tp", "tail"),
-    "varactor, gate tp": ("vctrl_int", "tp", "vctrl_int"),
-    "varactor, gate tn": ("vctrl_int", "tn", "vctrl_int"),
-    **{f"bank switch {bit}": (f"bp{bit}", f"sw{bit}", f"bn{bit}") for bit in range(5)},
-    "buffer, gate tp": ("bufon", "tp", "bufs"),
-    "buffer, gate tn": ("bufop", "tn", "bufs"),
-}
-TERMINALS = {"gs": "|Vgs|", "gd": "|Vgd|", "ds": "|Vds|"}
-VECTORS = sorted({"tp", "tn", "divout", "en", "vbn_core", "ivdd", "vdd"} |
-                 {node for nodes in DEVICES.values() for node in nodes})
+VECTORS = sorted({"tp", "tn", "divout", "en", "vbn_core", "ivdd", "vdd"} | set(STRESS_VECTORS))
 
 
 def measure(folder):
