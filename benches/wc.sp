@@ -1,6 +1,7 @@
 whole circuit: enable, start-up from noise, and the divided output at one code and control voltage
 .include ../ip/cobandlock.sp
 .include ../ip/coil.sp
+.include excitation.sp
 .options method=gear reltol=1e-4
 * the TSPC stages leave nodes with no DC path; 1 TOhm at every node lets the operating point converge
 .options rshunt=1e12
@@ -20,22 +21,22 @@ XLP dl divout vdd vdd sg13_lv_pmos w=1u l=0.13u
 XLN dl divout 0 0 sg13_lv_nmos w=0.5u l=0.13u
 
 * START-UP EXCITATION
-* The tank's own noise, sized from .noise of the core at code 16 (benches/blocks/core_noise.sp):
-* 11 pA/rtHz differential at 5.5 GHz. Held samples every 10 ps give a one-sided density
-* of sigma x sqrt(2 x 10 ps), so sigma = 11 pA/rtHz / sqrt(20 ps) = 2.5 uA. Seeded by the run.
-INZ xdut.tp xdut.tn dc 0 trrandom(2 10p 0 2.5u 0)
-* The divider latches' own noise, from .noise at their balanced point (benches/blocks/div_noise.sp):
-* 10.5 and 6.2 pA/rtHz across the masters of the first and second stage, 2.3 and 1.4 uA samples.
-INZ1 xdut.xdiv.x1.mp xdut.xdiv.x1.mn dc 0 trrandom(2 10p 0 2.3u 0)
-INZ2 xdut.xdiv.x2.mp xdut.xdiv.x2.mn dc 0 trrandom(2 10p 0 1.4u 0)
+Xnoise xdut.tp xdut.tn tank_noise
+Xlatch1 xdut.xdiv.x1.mp xdut.xdiv.x1.mn latch_noise_first
+Xlatch2 xdut.xdiv.x2.mp xdut.xdiv.x2.mn latch_noise_second
 
 .save v(xdut.tp) v(xdut.tn) v(divout) v(en) v(xdut.vbn_core) i(VDD) v(vdd) v(vctrl)
 .save v(xdut.xcore.tail) v(xdut.sw0) v(xdut.sw1) v(xdut.sw2) v(xdut.sw3) v(xdut.sw4)
-.save v(xdut.xcore.xtuning.bp0) v(xdut.xcore.xtuning.bp1) v(xdut.xcore.xtuning.bp2)
-.save v(xdut.xcore.xtuning.bp3) v(xdut.xcore.xtuning.bp4) v(xdut.xcore.xtuning.bn0)
-.save v(xdut.xcore.xtuning.bn1) v(xdut.xcore.xtuning.bn2) v(xdut.xcore.xtuning.bn3)
-.save v(xdut.xcore.xtuning.bn4) v(xdut.xbuf.tail) v(outp) v(outn)
-.tran 1p 250n 0 2p
+.save v(xdut.xcore.bp0) v(xdut.xcore.bp1) v(xdut.xcore.bp2)
+.save v(xdut.xcore.bp3) v(xdut.xcore.bp4) v(xdut.xcore.bn0)
+.save v(xdut.xcore.bn1) v(xdut.xcore.bn2) v(xdut.xcore.bn3)
+.save v(xdut.xcore.bn4) v(xdut.xbuf.tail) v(outp) v(outn)
+
+* RUN
+* en rises at 1 ns and the tank reaches 400 mV by 12 ns (11 ns after en at ss_hot, code 31).
+* The post skips the first divout period after that and measures 16, so the run needs
+* 12 ns and 18 divout periods, 137 ns at 4.6 GHz; 150 ns leaves about two periods in hand.
+.tran 1p 150n 0 2p
 
 .control
 run
@@ -50,16 +51,16 @@ let sw1 = v(xdut.sw1)
 let sw2 = v(xdut.sw2)
 let sw3 = v(xdut.sw3)
 let sw4 = v(xdut.sw4)
-let bp0 = v(xdut.xcore.xtuning.bp0)
-let bp1 = v(xdut.xcore.xtuning.bp1)
-let bp2 = v(xdut.xcore.xtuning.bp2)
-let bp3 = v(xdut.xcore.xtuning.bp3)
-let bp4 = v(xdut.xcore.xtuning.bp4)
-let bn0 = v(xdut.xcore.xtuning.bn0)
-let bn1 = v(xdut.xcore.xtuning.bn1)
-let bn2 = v(xdut.xcore.xtuning.bn2)
-let bn3 = v(xdut.xcore.xtuning.bn3)
-let bn4 = v(xdut.xcore.xtuning.bn4)
+let bp0 = v(xdut.xcore.bp0)
+let bp1 = v(xdut.xcore.bp1)
+let bp2 = v(xdut.xcore.bp2)
+let bp3 = v(xdut.xcore.bp3)
+let bp4 = v(xdut.xcore.bp4)
+let bn0 = v(xdut.xcore.bn0)
+let bn1 = v(xdut.xcore.bn1)
+let bn2 = v(xdut.xcore.bn2)
+let bn3 = v(xdut.xcore.bn3)
+let bn4 = v(xdut.xcore.bn4)
 let bufs = v(xdut.xbuf.tail)
 let bufop = v(outp)
 let bufon = v(outn)

@@ -14,7 +14,7 @@ RAW_FILE = "wc.raw"
 
 # WINDOW
 SWING_THRESHOLD = 0.4        # differential peak for start-up, V
-SKIPPED_EDGES = 4            # divout edges left for the divider to settle
+SKIPPED_EDGES = 1            # divout edge left for the divider to settle
 WINDOW_PERIODS = 16          # divout periods measured
 DIVISION = 32
 TANK_PERIODS = WINDOW_PERIODS * DIVISION

@@ -21,9 +21,9 @@ CURRENT = 10e-3
 STOP = 135e-9
 
 
-def wc_waves(tank_periods=512, swing=SWING, spike=None):
+def wc_waves(tank_periods=512, swing=SWING, spike=None, stop=STOP):
     """The wc bench's vectors; divout holds tank_periods tank periods in 16 of its own."""
-    time, tp, tn = tank_waves(TANK, STOP, step=2e-12, swing=swing, start=ENABLE, delay=0.123e-9,
+    time, tp, tn = tank_waves(TANK, stop, step=2e-12, swing=swing, start=ENABLE, delay=0.123e-9,
                               rise=RISE, supply=SUPPLY)
     after = numpy.clip(time - ENABLE, 0, None)
     divout_period = tank_periods / 16 / TANK
@@ -94,6 +94,17 @@ def test_wc_wrong_division(wc, tank_periods):
     assert figures["n_tank"] == tank_periods
     assert figures["div_ratio"] == pytest.approx(tank_periods / 16, abs=1e-3)
     assert f"{tank_periods} tank periods" in stderr
+
+
+@pytest.mark.parametrize("stop, measured", [(110e-9, True), (104e-9, False)])
+def test_wc_run_length(wc, stop, measured):
+    # divout rises at 2 ns + k x 5.82 ns; the window skips the first edge after the swing and
+    # takes 16 periods, so its last edge is the 18th after 3.7 ns, at 106.7 ns
+    status, figures, stderr = wc(stop=stop)
+    assert status == 0, stderr
+    assert ("fvco_ghz" in figures) == measured
+    if not measured:
+        assert "17 divout rising edges after the swing instant, 18 needed" in stderr
 
 
 def test_wc_never_starts(wc):
