@@ -30,7 +30,7 @@ Xlatch xload.mp xload.mn latch_noise_first
 * 50 ns for the swing and the off plates to settle (start-up takes under 50 ns, the
 * plates' time constant is near 12 ns) and 20 ns, over 100 periods at 6 GHz, for the
 * two groups of 50 periods that the post compares.
-.save v(tp) v(tn)
+.save v(tp) v(tn) v(vctrl) v(vdd) v(code0) v(code1) v(code2) v(code3) v(code4)
 .control
 * CODE 0
 foreach vc 0.30 0.40 0.50 0.60 0.70 0.80 0.90
@@ -38,7 +38,7 @@ foreach vc 0.30 0.40 0.50 0.60 0.70 0.80 0.90
   reset
   tran 1p 70n 0 2p
   set rawfile = "kvco_c00_v{$vc}.raw"
-  write $rawfile v(tp) v(tn)
+  write $rawfile v(tp) v(tn) v(vctrl) v(vdd) v(code0) v(code1) v(code2) v(code3) v(code4)
 end
 
 * CODE 1
@@ -48,7 +48,7 @@ foreach vc 0.60 0.90
   reset
   tran 1p 70n 0 2p
   set rawfile = "kvco_c01_v{$vc}.raw"
-  write $rawfile v(tp) v(tn)
+  write $rawfile v(tp) v(tn) v(vctrl) v(vdd) v(code0) v(code1) v(code2) v(code3) v(code4)
 end
 .endc
 .end

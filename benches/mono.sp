@@ -28,7 +28,7 @@ Xlatch xload.mp xload.mn latch_noise_first
 * Every point starts from its own operating point, as in the kvco bench. Each run is
 * 50 ns for the swing and the off plates to settle and 25 ns, over 100 periods at
 * 4.6 GHz, for the two groups of 50 periods that the post compares.
-.save v(tp) v(tn)
+.save v(tp) v(tn) v(vctrl) v(vdd) v(code0) v(code1) v(code2) v(code3) v(code4)
 .control
 * LOWER BAND OF EACH PAIR, 0.3 AND 0.6 V
 foreach code 15 30
@@ -38,7 +38,7 @@ foreach code 15 30
     reset
     tran 1p 75n 0 2p
     set rawfile = "mono_c{$code}_v{$vc}.raw"
-    write $rawfile v(tp) v(tn)
+    write $rawfile v(tp) v(tn) v(vctrl) v(vdd) v(code0) v(code1) v(code2) v(code3) v(code4)
   end
 end
 
@@ -50,7 +50,7 @@ foreach code 16 31
     reset
     tran 1p 75n 0 2p
     set rawfile = "mono_c{$code}_v{$vc}.raw"
-    write $rawfile v(tp) v(tn)
+    write $rawfile v(tp) v(tn) v(vctrl) v(vdd) v(code0) v(code1) v(code2) v(code3) v(code4)
   end
 end
 .endc

@@ -3,6 +3,8 @@ import re
 import sys
 from pathlib import Path
 
+import numpy
+
 from cobandlock.measure import NotMeasured, settled_frequency
 from cobandlock.raw import RawError, read
 
@@ -14,6 +16,9 @@ UNREADABLE = 2
 # SWEEP FILES
 # A point's raw file carries its code and control voltage, as kvco_c00_v0.60.raw
 POINT_FILE = re.compile(r"^(?P<bench>[a-z]+)_c(?P<code>\d{2})_v(?P<vctrl>\d\.\d{2})\.raw$")
+# and the run's own code pins and control voltage, which must agree with the name
+CODE_PINS = [f"code{bit}" for bit in range(5)]
+VCTRL_AGREEMENT = 5e-3
 
 
 def figure(name, value):
@@ -60,6 +65,14 @@ def tank_frequency(path):
     return frequency
 
 
+def simulated_point(path):
+    """(code, vctrl) that the run in path simulated, from its code pins and control voltage."""
+    waves = read(path, ["vdd", "vctrl", *CODE_PINS])
+    supply = float(numpy.mean(waves["vdd"]))
+    code = sum(2 ** bit for bit, pin in enumerate(CODE_PINS) if numpy.mean(waves[pin]) > supply / 2)
+    return code, float(numpy.mean(waves["vctrl"]))
+
+
 # SWEEPS
 
 def sweep(folder, bench):
@@ -72,7 +85,11 @@ def sweep(folder, bench):
         match = POINT_FILE.match(path.name)
         if not match or match["bench"] != bench:
             raise RawError(f"{path}: the name does not read as {bench}_cNN_vN.NN.raw")
-        points[int(match["code"]), round(float(match["vctrl"]), 2)] = path
+        point = int(match["code"]), round(float(match["vctrl"]), 2)
+        code, vctrl = simulated_point(path)
+        if code != point[0] or abs(vctrl - point[1]) > VCTRL_AGREEMENT:
+            raise RawError(f"{path}: the run simulated code {code} at {vctrl:.3f} V, not the point its name gives")
+        points[point] = path
     if not points:
         raise RawError(f"{folder}: no {bench}_cNN_vN.NN.raw file")
     return points

@@ -46,6 +46,14 @@ def swept_waves(frequency, stop, step=2e-12, swing=0.7, supply=1.2):
     return time, supply + differential / 2, supply - differential / 2
 
 
+def point_vectors(time, code, vctrl, supply=1.2):
+    """The supply, control voltage and code pins that a kvco or mono run writes beside the tank."""
+    vectors = {"v(vdd)": numpy.full_like(time, supply), "v(vctrl)": numpy.full_like(time, vctrl)}
+    for bit in range(5):
+        vectors[f"v(code{bit})"] = numpy.full_like(time, supply * ((code >> bit) & 1))
+    return vectors
+
+
 # RUNNING THE ENTRY POINTS
 
 def run_post(module, folder, **environment):

@@ -4,7 +4,7 @@ import pytest
 from cobandlock import split
 from cobandlock.measure import steepest_slope
 from cobandlock.post import point_name
-from conftest import run_post, swept_waves, tank_waves, write_raw
+from conftest import point_vectors, run_post, swept_waves, tank_waves, write_raw
 
 BASE = 6.1e9
 CORE_RUN = 40e-9
@@ -12,14 +12,14 @@ COUNT = 7.8125e6
 KVCO_CONTROLS = [0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9]
 
 
-def write_core(path, frequency, stop=CORE_RUN, rise=3e-9):
+def write_core(path, frequency, code, vctrl, stop=CORE_RUN, rise=3e-9):
     time, tp, tn = tank_waves(frequency, stop, step=2e-12, swing=0.7, start=0.2e-9, rise=rise)
-    return write_raw(path, {"time": time, "v(tp)": tp, "v(tn)": tn})
+    return write_raw(path, {"time": time, "v(tp)": tp, "v(tn)": tn, **point_vectors(time, code, vctrl)})
 
 
 def write_points(folder, bench, frequencies):
     for (code, vctrl), frequency in frequencies.items():
-        write_core(folder / f"{bench}_c{code:02d}_v{vctrl:.2f}.raw", frequency)
+        write_core(folder / f"{bench}_c{code:02d}_v{vctrl:.2f}.raw", frequency, code, vctrl)
 
 
 def kvco_sweep(steps_mhz, above_counts=6.5, step_counts=12.0):
@@ -155,7 +155,8 @@ def drifting_point(folder, frequencies, point, drift):
 
     code, vctrl = point
     time, tp, tn = swept_waves(frequency, stop)
-    write_raw(folder / f"kvco_c{code:02d}_v{vctrl:.2f}.raw", {"time": time, "v(tp)": tp, "v(tn)": tn})
+    write_raw(folder / f"kvco_c{code:02d}_v{vctrl:.2f}.raw",
+              {"time": time, "v(tp)": tp, "v(tn)": tn, **point_vectors(time, code, vctrl)})
 
 
 def test_kvco_drifting_point(tmp_path):
@@ -198,7 +199,7 @@ def test_kvco_too_few_periods(tmp_path, stop, rise):
     # About 49 and 92 periods at 6.15 GHz: the rule needs two groups of 50
     frequencies = kvco_sweep([25] * 6)
     write_points(tmp_path, "kvco", frequencies)
-    write_core(tmp_path / "kvco_c00_v0.50.raw", frequencies[0, 0.5], stop=stop, rise=rise)
+    write_core(tmp_path / "kvco_c00_v0.50.raw", frequencies[0, 0.5], 0, 0.5, stop=stop, rise=rise)
     status, figures, stderr = run_post("cobandlock.kvco_post", tmp_path)
     assert status == 1
     assert "kvco_mhz_per_v" not in figures and "f_c00_v0p50_ghz" not in figures
@@ -230,11 +231,42 @@ def test_kvco_garbled_file(tmp_path):
 @pytest.mark.parametrize("name", ["kvco_c0_v0.60.raw", "kvco_c00_v0.6.raw", "kvco_0.60.raw", "kvco_c00_v0.60.raw.raw"])
 def test_kvco_unparsed_name(tmp_path, name):
     write_points(tmp_path, "kvco", kvco_sweep([25] * 6))
-    write_core(tmp_path / name, BASE)
+    write_core(tmp_path / name, BASE, 0, 0.6)
     status, figures, stderr = run_post("cobandlock.kvco_post", tmp_path)
     assert status != 0
     assert figures == {}
     assert name in stderr
+
+
+@pytest.mark.parametrize("code, vctrl", [(0, 0.5), (1, 0.4), (16, 0.4), (4, 0.4), (0, 0.394), (0, 0.406)])
+def test_kvco_point_not_as_named(tmp_path, code, vctrl):
+    # A run whose code pins or control voltage differ from its file's name: the deck did not set its point
+    write_points(tmp_path, "kvco", kvco_sweep([25] * 6))
+    write_core(tmp_path / "kvco_c00_v0.40.raw", BASE, code, vctrl)
+    status, figures, stderr = run_post("cobandlock.kvco_post", tmp_path)
+    assert status == 2
+    assert figures == {}
+    assert f"simulated code {code} at {vctrl:.3f} V" in stderr
+
+
+@pytest.mark.parametrize("code, vctrl", [(0, 0.396), (0, 0.404)])
+def test_kvco_point_within_agreement(tmp_path, code, vctrl):
+    write_points(tmp_path, "kvco", kvco_sweep([25] * 6))
+    write_core(tmp_path / "kvco_c00_v0.40.raw", BASE + 25e6, code, vctrl)
+    status, figures, stderr = run_post("cobandlock.kvco_post", tmp_path)
+    assert status == 0, stderr
+
+
+def test_kvco_without_point_vectors(tmp_path):
+    write_points(tmp_path, "kvco", kvco_sweep([25] * 6))
+    time, tp, tn = tank_waves(BASE, CORE_RUN, start=0.2e-9)
+    vectors = {"time": time, "v(tp)": tp, "v(tn)": tn, **point_vectors(time, 0, 0.6)}
+    del vectors["v(code3)"]
+    write_raw(tmp_path / "kvco_c00_v0.60.raw", vectors)
+    status, figures, stderr = run_post("cobandlock.kvco_post", tmp_path)
+    assert status == 2
+    assert figures == {}
+    assert "code3" in stderr
 
 
 def test_kvco_no_files(tmp_path):
@@ -283,7 +315,7 @@ def test_mono_missing_point(tmp_path):
 
 def test_mono_not_running(tmp_path):
     write_points(tmp_path, "mono", mono_points(5.52e9, 5.47e9))
-    write_core(tmp_path / "mono_c16_v0.60.raw", BASE, stop=8e-9, rise=1e-9)
+    write_core(tmp_path / "mono_c16_v0.60.raw", BASE, 16, 0.6, stop=8e-9, rise=1e-9)
     status, figures, stderr = run_post("cobandlock.mono_post", tmp_path)
     assert status == 1
     assert "step_15_16_mhz" not in figures
