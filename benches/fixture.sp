@@ -2,8 +2,10 @@
 VDD vdd 0 {vdd}
 
 * ENABLE
-* 100 ps edge at 1 ns through 200 Ohm
-VEN enx 0 pwl(0 0 1n 0 1.1n {vdd})
+* 100 ps edge at 1 ns through 200 Ohm; a bench that reads the running tank sets
+* en0 = 1, so that en is high from the start and the operating point holds the bias
+* lines and the bank's off plates already settled (start-up needs en0 = 0)
+VEN enx 0 pwl(0 {en0*vdd} 1n {en0*vdd} 1.1n {vdd})
 REN enx en 200
 
 * REFERENCE CURRENT

@@ -6,6 +6,7 @@ KVCO at code 0 from 0.3 to 0.9 V, and code 1 at 0.6 and 0.9 V for the tuning spl
 
 * SUPPLY, ENABLE, REFERENCE, CONTROL AND CODE
 .param code=0 vctrl=0.3
+.param en0=1
 .include fixture.sp
 
 * CORE, BANK, BIAS AND BUFFER
@@ -26,17 +27,18 @@ Xlatch xload.mp xload.mn latch_noise_first
 
 * RUNS
 * Every point starts from its own operating point: a run that followed the previous
-* solution skipped the bank's plate settling and read up to 45 MHz off. Each run is
-* 50 ns for the swing and the off plates to settle (start-up takes under 50 ns, the
-* plates' time constant is near 12 ns) and 20 ns, over 100 periods at 6 GHz, for the
-* two groups of 50 periods that the post compares.
+* solution skipped the bank's plate settling and read up to 45 MHz off. With en high
+* from the start, that operating point holds the bias and the off plates settled, and
+* the swing is full within 8 ns (schematic, tt and ss_cold); each run is 12 ns for that
+* and 18 ns, over 100 periods at 5.6 GHz and more, for the two groups of 50 periods
+* that the post compares.
 .save v(tp) v(tn) v(vctrl) v(vdd) v(code0) v(code1) v(code2) v(code3) v(code4)
 .control
 * CODE 0
 foreach vc 0.30 0.40 0.50 0.60 0.70 0.80 0.90
   alterparam vctrl = $vc
   reset
-  tran 1p 70n 0 2p
+  tran 1p 30n 0 2p
   set rawfile = "kvco_c00_v{$vc}.raw"
   write $rawfile v(tp) v(tn) v(vctrl) v(vdd) v(code0) v(code1) v(code2) v(code3) v(code4)
 end
@@ -46,7 +48,7 @@ alterparam code = 1
 foreach vc 0.60 0.90
   alterparam vctrl = $vc
   reset
-  tran 1p 70n 0 2p
+  tran 1p 30n 0 2p
   set rawfile = "kvco_c01_v{$vc}.raw"
   write $rawfile v(tp) v(tn) v(vctrl) v(vdd) v(code0) v(code1) v(code2) v(code3) v(code4)
 end

@@ -6,6 +6,7 @@ monotonic bank and tuning split: codes 15, 16, 30 and 31 on each side of 0.6 V
 
 * SUPPLY, ENABLE, REFERENCE, CONTROL AND CODE
 .param code=15 vctrl=0.6
+.param en0=1
 .include fixture.sp
 
 * CORE, BANK, BIAS AND BUFFER
@@ -25,9 +26,9 @@ Xnoise tp tn tank_noise
 Xlatch xload.mp xload.mn latch_noise_first
 
 * RUNS
-* Every point starts from its own operating point, as in the kvco bench. Each run is
-* 50 ns for the swing and the off plates to settle and 25 ns, over 100 periods at
-* 4.6 GHz, for the two groups of 50 periods that the post compares.
+* Every point starts from its own operating point, as in the kvco bench, with en high
+* from the start: 12 ns for the swing and 23 ns, over 100 periods at 4.4 GHz and more,
+* for the two groups of 50 periods that the post compares.
 .save v(tp) v(tn) v(vctrl) v(vdd) v(code0) v(code1) v(code2) v(code3) v(code4)
 .control
 * LOWER BAND OF EACH PAIR, 0.3 AND 0.6 V
@@ -36,7 +37,7 @@ foreach code 15 30
   foreach vc 0.30 0.60
     alterparam vctrl = $vc
     reset
-    tran 1p 75n 0 2p
+    tran 1p 35n 0 2p
     set rawfile = "mono_c{$code}_v{$vc}.raw"
     write $rawfile v(tp) v(tn) v(vctrl) v(vdd) v(code0) v(code1) v(code2) v(code3) v(code4)
   end
@@ -48,7 +49,7 @@ foreach code 16 31
   foreach vc 0.60 0.90
     alterparam vctrl = $vc
     reset
-    tran 1p 75n 0 2p
+    tran 1p 35n 0 2p
     set rawfile = "mono_c{$code}_v{$vc}.raw"
     write $rawfile v(tp) v(tn) v(vctrl) v(vdd) v(code0) v(code1) v(code2) v(code3) v(code4)
   end

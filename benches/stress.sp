@@ -5,6 +5,7 @@ device voltages of the running core at one code and control voltage
 .options method=gear reltol=1e-4
 
 * SUPPLY, ENABLE, REFERENCE, CONTROL AND CODE
+.param en0=1
 .include fixture.sp
 
 * CORE, BANK, BIAS AND BUFFER
@@ -23,16 +24,15 @@ Xnoise tp tn tank_noise
 Xlatch xload.mp xload.mn latch_noise_first
 
 * RUN
-* The worst voltage settles with the swing: at typical it is within 0.3 mV of its final
-* value 20 ns after en. The bank's off plates settle more slowly (a time constant near
-* 12 ns), but their switches sit about 0.4 V under the worst device. The post compares
-* the peaks of the last 5 ns with the 5 ns before, and 35 ns starts both windows at
-* least 5 ns after that.
+* With en high from the start, the bias and the bank's off plates begin settled and the
+* swing is full within 8 ns (schematic, tt and ss_cold). The post compares the peaks of
+* the last 5 ns with the 5 ns before, and 22 ns starts both windows at least 4 ns after
+* that.
 .save v(tp) v(tn) v(vctrl) v(xcore.tail) v(sw0) v(sw1) v(sw2) v(sw3) v(sw4)
 .save v(xcore.bp0) v(xcore.bp1) v(xcore.bp2) v(xcore.bp3) v(xcore.bp4)
 .save v(xcore.bn0) v(xcore.bn1) v(xcore.bn2) v(xcore.bn3) v(xcore.bn4)
 .save v(xbuf.tail) v(outp) v(outn)
-.tran 1p 35n 0 2p
+.tran 1p 22n 0 2p
 
 .control
 run

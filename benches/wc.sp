@@ -7,6 +7,7 @@ whole circuit: enable, start-up from noise, and the divided output at one code a
 .options rshunt=1e12
 
 * SUPPLY, ENABLE, REFERENCE, CONTROL AND CODE
+.param en0=0
 .include fixture.sp
 
 * THE IP
