@@ -1,0 +1,592 @@
+"""Layout of the VCO core: subcircuit vco_core of ip/vco_core.sp, ip/core.sp and ip/tuning.sp.
+
+Writes build/gds/vco_core.gds (top cell vco_core) from the IHP SG13G2 kit's PCells:
+
+    KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout $PYTHON_EXE layout/vco_core.py [OUT.gds]
+
+Floor plan, x = 0 on the axis of the pair, top to bottom:
+  coil landing   tp (left) and tn (right) on TopMetal2; trunks run down both sides to the bank
+  XCF            the fixed MIM; its top plate goes left to tp, its bottom plate right to tn
+  pair band      XVP1 XVP2 | XM1/XM2 in one row, ABBA, tp bus above, tn bus below | XVN2 XVN1
+                 (the varactor group turned 180 degrees about the pair's centre); vctrl above
+  tail band      XMT under the pair; room on its left for a decoupling MIM on vbn
+  bank           4 x 8 slots of identical cells, each bit point-symmetric about the centre; tp
+                 and tn straps on TopMetal1, fed from the left and right trunks; the plate
+                 dividers left of the tp trunk, the switch lines right of the tn trunk
+Ports are labelled on metal in the top cell. Every size comes from SIZES: a change in the
+schematic is one line there, and ROOM keeps space for the sizes planned.
+"""
+import math
+import os
+import sys
+
+KIT = os.environ.get("KLAYOUT_PATH") or os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
+sys.path += [os.path.join(KIT, "python"), os.path.join(KIT, "python/pycell4klayout-api/source/python")]
+import klayout.db as db  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  (registers the kit's PCell library SG13_dev)
+
+# SIZES: one line a schematic instance; um
+SIZES = dict(
+    pair=dict(w=75, l=0.13, ng=30),      # XM1, XM2 (core): the cross-coupled pair
+    tail=dict(w=96, l=0.26, ng=24),      # XMT (core): the tail
+    var1=dict(w=60, l=0.13, ng=24),      # XVP1, XVN1 (tuning): short varactor slices
+    var2=dict(w=10, l=0.26, ng=4),       # XVP2, XVN2 (tuning): long varactor slices
+    cf=11.4,                             # XCF (tuning): fixed MIM, w = l
+    decap=0,                             # decoupling MIM from vbn to vss, w = l; 0 while the core has none
+    mim=3.9,                             # XCP, XCN (bank_unit, bank_lead): bank MIMs, w = l
+    switch=dict(w=6, l=0.13, ng=2),      # XS (bank_unit, bank_lead): bank switch
+    bias=dict(w=0.5, l=38.2),            # XRP, XRN (bank_lead): plate bias resistors
+    dummy=dict(w=0.5, l=18.5),           # XDP, XDN (bank_unit): shorted dummy resistors
+    divider={0: (0.5, 60), 1: (0.5, 60), 2: (0.5, 60), 3: (1, 30), 4: (1, 15)},  # XRA<b>, XRB<b>: (w, l)
+)
+# ROOM: the floor plan keeps space for sizes up to these
+ROOM = dict(tail_w=192, tail_l=0.52, var_scale=1.5, cf=14, decap=20, mim=4.4)
+# Drawing choices: fingers a pair unit and a tail unit (the pair is 12 units in ABBA order)
+PAIR_UNIT_NG, TAIL_UNIT_NG = 5, 4
+# BANK SLOTS, bottom row first: each cell's bit, '*' the bank_lead of the bit, '-' the empty slot
+SLOTS = ["4* 4  4  4  4  4  4  4",
+         "4  4  4  4  4  4  4  4",
+         "3* 3  3  3  3  3  3  3",
+         "2* 2  2  2  1* 1  0* -"]
+
+LAYERS = dict(act=(1, 0), poly=(5, 0), cont=(6, 0), psd=(14, 0), m1=(8, 0), v1=(19, 0), m2=(10, 0),
+              v2=(29, 0), m3=(30, 0), v3=(49, 0), m4=(50, 0), v4=(66, 0), m5=(67, 0), tv1=(125, 0),
+              tm1=(126, 0), tv2=(133, 0), tm2=(134, 0))
+# cut: lower metal, upper metal, size, space, enclosure
+CUTS = dict(v1=("m1", "m2", 0.19, 0.29, 0.05), v2=("m2", "m3", 0.19, 0.29, 0.05),
+            v3=("m3", "m4", 0.19, 0.29, 0.05), v4=("m4", "m5", 0.19, 0.29, 0.05),
+            tv1=("m5", "tm1", 0.42, 0.42, 0.42), tv2=("tm1", "tm2", 0.9, 1.06, 0.5))
+METALS = ["m1", "m2", "m3", "m4", "m5", "tm1", "tm2"]
+GRID = 0.005
+
+ly = db.Layout()
+ly.dbu = 0.001
+LY = {k: ly.layer(*v) for k, v in LAYERS.items()}
+
+
+def nm(v):
+    return int(round(v / GRID)) * 5
+
+
+class Pen:
+    """Draws boxes, via arrays, rings and labels into one cell (um)."""
+
+    def __init__(self, name):
+        self.cell = ly.create_cell(name)
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.cell.shapes(LY[layer]).insert(db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
+
+    def cuts(self, cut, x1, y1, x2, y2, size=None, space=None, enc=None):
+        _, _, a, s, e = CUTS[cut] if cut in CUTS else (None, None, size, space, enc)
+        nx = max(1, int((abs(x2 - x1) - 2 * e + s + 1e-6) // (a + s)))
+        ny = max(1, int((abs(y2 - y1) - 2 * e + s + 1e-6) // (a + s)))
+        ox = nm((x1 + x2) / 2 - (nx * a + (nx - 1) * s) / 2) / 1000
+        oy = nm((y1 + y2) / 2 - (ny * a + (ny - 1) * s) / 2) / 1000
+        for i in range(nx):
+            for j in range(ny):
+                x, y = ox + i * (a + s), oy + j * (a + s)
+                self.box(cut, x, y, x + a, y + a)
+
+    def contacts(self, x1, y1, x2, y2):
+        self.cuts("cont", x1, y1, x2, y2, 0.16, 0.2, 0.07)
+
+    def stack(self, lo, hi, x1, y1, x2, y2):
+        """Metals lo..hi over the box, with every via array between them."""
+        ms = METALS[METALS.index(lo):METALS.index(hi) + 1]
+        for m in ms:
+            self.box(m, x1, y1, x2, y2)
+        for cut, (a, b, *_rest) in CUTS.items():
+            if a in ms and b in ms:
+                self.cuts(cut, x1, y1, x2, y2)
+
+    def via1(self, cx, cy, pad=0.145):
+        """Via1 with Metal1 and Metal2 pads; pad is the Metal2 pad's half height (a lone pad needs 0.3)."""
+        self.box("m1", cx - 0.145, cy - 0.145, cx + 0.145, cy + 0.145)
+        self.box("v1", cx - 0.095, cy - 0.095, cx + 0.095, cy + 0.095)
+        self.box("m2", cx - 0.145, cy - pad, cx + 0.145, cy + pad)
+
+    def tie(self, x1, y1, x2, y2):
+        """A substrate tie bar: p+ Activ with contacts and Metal1."""
+        self.box("act", x1, y1, x2, y2)
+        self.box("psd", x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)
+        self.box("m1", x1, y1, x2, y2)
+        self.contacts(x1, y1, x2, y2)
+
+    def ring(self, x1, y1, x2, y2, w=0.6):
+        """A substrate ring whose inside is the box; contacts kept off the corners."""
+        sides = [(x1 - w, y1 - w, x2 + w, y1), (x1 - w, y2, x2 + w, y2 + w),
+                 (x1 - w, y1 - w, x1, y2 + w), (x2, y1 - w, x2 + w, y2 + w)]
+        for (a, b, c, d) in sides:
+            self.box("act", a, b, c, d)
+            self.box("psd", a - 0.1, b - 0.1, c + 0.1, d + 0.1)
+            self.box("m1", a, b, c, d)
+        self.contacts(x1 - w, y1 - w, x2 + w, y1)
+        self.contacts(x1 - w, y2, x2 + w, y2 + w)
+        self.contacts(x1 - w, y1 + 0.25, x1, y2 - 0.25)
+        self.contacts(x2, y1 + 0.25, x2 + w, y2 - 0.25)
+
+    def put(self, child, x, y, rot=0, mirror=False):
+        self.cell.insert(db.CellInstArray(child.cell_index(), db.Trans(rot, mirror, nm(x), nm(y))))
+
+    def label(self, metal, text, x, y):
+        a, _ = LAYERS[metal]
+        self.cell.shapes(ly.layer(a, 25)).insert(db.Text(text, db.Trans(nm(x), nm(y))))
+
+
+def pcell(name, **params):
+    cell = ly.create_cell(name, "SG13_dev", {k: str(v) for k, v in params.items()})
+    assert cell is not None, (name, params)
+    return cell
+
+
+def shapes(cell, layer):
+    """Boxes of one layer of a PCell, in um, sorted by x."""
+    out = [(b.left / 1000, b.bottom / 1000, b.right / 1000, b.top / 1000)
+           for b in (s.bbox() for s in cell.shapes(LY[layer]).each())]
+    return sorted(out)
+
+
+def u(v):
+    return f"{round(v / 0.01) * 0.01:.2f}u"
+
+
+def fet(wf, l, ng):
+    """An nmos PCell of ng fingers of wf; its S/D columns and gate fingers (x ranges, um)."""
+    cell = pcell("nmos", w=u(wf * ng), l=u(l), ng=ng)
+    cols = [(b[0], b[2]) for b in shapes(cell, "m1") if abs(b[3] - b[1] - wf) < 1e-3]
+    cols = sorted(set(cols))
+    polys = sorted(set((b[0], b[2]) for b in shapes(cell, "poly")))
+    width = max(b[2] for b in shapes(cell, "act"))
+    return cell, cols, polys, width
+
+
+def resistor_l(w, l, legs):
+    """PCell leg length for a bent rppd that Magic extracts as length l (it counts w + 0.18 + w a bend)."""
+    return (l - (legs - 1) * (2 * w + 0.18)) / legs
+
+
+# ---------------------------------------------------------------- units with a gate bar
+BAR = (0.12, 0.55)     # poly bar, distance from the active edge
+BARM1 = (0.19, 0.48)   # Metal1 over the bar
+BUS = (1.6, 2.8)       # buses (Metal3), distance from the active edge
+TLINE = (0.75, 1.25)   # the pair's tail lines (Metal1), distance from the active edge
+
+
+def gate_bar(pen, cols, polys, wf, top):
+    """Poly bar joining the fingers on one side, with contacts and Metal1; returns the Metal1 y range."""
+    s = 1 if top else -1
+    y0 = wf if top else 0.0
+    yb = sorted((y0 + s * BAR[0], y0 + s * BAR[1]))
+    pen.box("poly", polys[0][0], yb[0], polys[-1][1], yb[1])
+    for (a, b) in cols[1:-1]:
+        cx = (a + b) / 2
+        pen.box("cont", cx - 0.08, (yb[0] + yb[1]) / 2 - 0.08, cx + 0.08, (yb[0] + yb[1]) / 2 + 0.08)
+    ym = sorted((y0 + s * BARM1[0], y0 + s * BARM1[1]))
+    pen.box("m1", cols[0][0], ym[0], cols[-1][1], ym[1])
+    return ym
+
+
+def column_strap(pen, col, wf, y_end):
+    """A drain column widened on Metal1, Via1 along it and a Metal2 strap to y_end."""
+    cx = (col[0] + col[1]) / 2
+    pen.box("m1", cx - 0.145, 0, cx + 0.145, wf)
+    n = max(1, int((wf - 0.2) // 0.48))
+    y = (wf - (n * 0.19 + (n - 1) * 0.29)) / 2
+    for i in range(n):
+        pen.box("v1", cx - 0.095, y + i * 0.48, cx + 0.095, y + i * 0.48 + 0.19)
+    pen.box("m2", cx - 0.145, min(y - 0.05, y_end), cx + 0.145, max(wf - y + 0.05, y_end))
+    return cx
+
+
+def bus_via(pen, cx, y_lo, y_hi):
+    pen.cuts("v2", cx - 0.145, y_lo, cx + 0.145, y_hi)
+
+
+def pair_unit():
+    """One unit of XM1 (or, turned 180 degrees, of XM2): gate bar below, drains up to the bus above,
+    sources up to the tail line above, gates down to the bus below."""
+    p = SIZES["pair"]
+    wf = p["w"] / p["ng"]
+    pen = Pen("pair_unit")
+    cell, cols, polys, width = fet(wf, p["l"], PAIR_UNIT_NG)
+    pen.put(cell, 0, 0)
+    ym = gate_bar(pen, cols, polys, wf, top=False)
+    for k, col in enumerate(cols):
+        cx = (col[0] + col[1]) / 2
+        if k % 2:   # drain: up to the bus
+            column_strap(pen, col, wf, wf + BUS[1])
+            bus_via(pen, cx, wf + BUS[0], wf + BUS[1])
+        else:       # source: up into the tail line; gate strap down to the other bus
+            pen.box("m1", col[0], wf, col[1], wf + (TLINE[0] + TLINE[1]) / 2)
+            pen.via1(cx, (ym[0] + ym[1]) / 2)
+            pen.box("m2", cx - 0.145, -BUS[1], cx + 0.145, ym[1] + 0.005)
+            bus_via(pen, cx, -BUS[1], -BUS[0])
+    return pen.cell, width, wf
+
+
+def tail_unit():
+    """One unit of XMT: gate bar above, drains up to the tail line, sources down to the ring."""
+    p = SIZES["tail"]
+    wf = p["w"] / p["ng"]
+    pen = Pen("tail_unit")
+    cell, cols, polys, width = fet(wf, p["l"], TAIL_UNIT_NG)
+    pen.put(cell, 0, 0)
+    gate_bar(pen, cols, polys, wf, top=True)
+    for k, col in enumerate(cols):
+        if k % 2:
+            cx = column_strap(pen, col, wf, wf + BUS[1])
+            bus_via(pen, cx, wf + BUS[0], wf + BUS[1])
+        else:
+            pen.box("m1", col[0], -1.1, col[1], 0)
+    return pen.cell, width, wf
+
+
+def varactor(name, size, wmax):
+    """One varactor slice: gate bar above with straps up to the bus, S/D columns down to the vctrl
+    line, which lies under the tallest slice of the group (fingers wmax)."""
+    wf = size["w"] / size["ng"]
+    pen = Pen(name)
+    cell, cols, polys, width = fet(wf, size["l"], size["ng"])
+    pen.put(cell, 0, 0)
+    ym = gate_bar(pen, cols, polys, wf, top=True)
+    for k, col in enumerate(cols):
+        cx = (col[0] + col[1]) / 2
+        pen.box("m1", col[0], wf - wmax - (TLINE[0] + TLINE[1]) / 2, col[1], 0)
+        if k % 2 == 0 and 0 < k < len(cols) - 1 or len(cols) == 2:
+            pen.via1(cx, (ym[0] + ym[1]) / 2)
+            pen.box("m2", cx - 0.145, ym[0] - 0.005, cx + 0.145, wf + BUS[1])
+            bus_via(pen, cx, wf + BUS[0], wf + BUS[1])
+    return pen.cell, width, wf
+
+
+# ---------------------------------------------------------------- bank cells
+def bank_resistor(lead):
+    """The bias resistor of a bank_lead in 8 legs, or the dummy of a bank_unit in 4 of the same legs."""
+    r = SIZES["bias"] if lead else SIZES["dummy"]
+    legs = 8 if lead else 4
+    return pcell("rppd", w=u(r["w"]), l=u(resistor_l(r["w"], r["l"], legs)), b=legs - 1)
+
+
+def bank_half(lead):
+    """The tp half of a bank cell (its tn half is the same turned 180 degrees): XCP at top left, the
+    plate resistors at top right, the tp-side row of the switch. Origin at the cell's centre."""
+    m, sw = SIZES["mim"], SIZES["switch"]
+    pen = Pen("bank_half_lead" if lead else "bank_half_unit")
+    wf = sw["w"] / sw["ng"]
+    dev, cols, polys, width = fet(wf, sw["l"], 1)
+    # switch slice a: fingers along x, this half's plate on its upper row; slice b is the image
+    xa = -0.8 - wf
+    pen.put(dev, xa, (width / 2), rot=3)
+    # plate comb over both slices' upper rows, and the line joining them
+    pen.box("m1", xa, width / 2 - cols[0][1], xa + wf, 0.95)
+    pen.box("m1", 0.8, width / 2 - cols[0][1], 0.8 + wf, 0.95)
+    pen.box("m1", xa, 0.55, 0.8 + wf, 0.95)
+    # resistors above slice b: both ends at the bottom, on the comb (the bias resistor's far end is mid)
+    res = bank_resistor(lead)
+    pen.put(res, 1.0, 1.3)
+    if lead:
+        far = shapes(res, "m1")[-1]
+        cx, cy = 1.0 + (far[0] + far[2]) / 2, 1.3 + (far[1] + far[3]) / 2
+        pen.box("v1", cx - 0.095, cy - 0.095, cx + 0.095, cy + 0.095)
+        pen.box("m2", cx - 0.145, cy - 0.145, cx + 0.145, HALF_H)
+    # XCP: top plate on TopMetal1 (strapped by the row), bottom plate on Metal5, down to the comb
+    cap = pcell("cmim", w=u(m), l=u(m))
+    xc = -XQ
+    pen.put(cap, xc - m / 2, YC - m / 2)
+    pen.box("m5", xc - 0.5, 0.55, xc + 0.5, YC)
+    pen.stack("m1", "m5", xc - 0.5, 0.55, xc + 0.5, 0.95)
+    pen.box("m2", xc - 0.145, 0.55, xc + 0.145, HALF_H)      # plate tap, up to the channel
+    return pen.cell
+
+
+def bank_cell(lead):
+    """A bank_lead or bank_unit: two halves and the switch gate, tapped up on Metal2 at x = 0."""
+    half = bank_half(lead)
+    pen = Pen("bank_lead" if lead else "bank_unit")
+    pen.put(half, 0, 0)
+    pen.put(half, 0, 0, rot=2)
+    sw = SIZES["switch"]
+    wf = sw["w"] / sw["ng"]
+    ext = 0.8 - 0.18      # poly ends of the two slices
+    pen.box("poly", -ext, -0.065, ext, 0.065)
+    pen.box("poly", -0.15, -0.15, 0.15, 0.15)
+    pen.box("cont", -0.08, -0.08, 0.08, 0.08)
+    pen.box("m1", -0.2, -0.145, 0.2, 0.145)
+    pen.box("v1", -0.095, -0.095, 0.095, 0.095)
+    pen.box("m2", -0.145, -0.145, 0.145, HALF_H)
+    return pen.cell
+
+
+# bank cell geometry: quadrant centre (XQ, YC), half height; sized for ROOM's MIM
+XQ = 0.6 + (ROOM["mim"] + 1.2) / 2 + 0.2
+YC = 1.3 + 2.5
+HALF_H = max(YC + ROOM["mim"] / 2 + 0.6, 1.3 + resistor_l(0.5, SIZES["bias"]["l"], 8) + 1.3) + 0.3
+HALF_W = XQ + (ROOM["mim"] + 1.2) / 2 + 0.2
+
+
+def main(out):
+    top = Pen("vco_core")
+    t = top
+
+    # ------------------------------------------------------------ bank array
+    rows = [row.split() for row in SLOTS]
+    nrow, ncol = len(rows), len(rows[0])
+    lead_cell, unit_cell = bank_cell(True), bank_cell(False)
+    far = shapes(bank_resistor(True), "m1")[-1]
+    mid_dx = 1.0 + (far[0] + far[2]) / 2     # the lead's mid tap, from the cell's centre
+    # Each cell taps, on Metal2, its switch gate (at x = 0), its tp-side plate (x = -XQ) and a lead's
+    # tp-side mid (x = mid_dx) up into the channel above its row, and its tn-side plate and mid (the
+    # same turned) down into the channel below. Channel k lies under row k; it carries a Metal3 track
+    # for each net tapped there. A net in several channels joins on a Metal2 bus at the side: sw and
+    # bn at the right, bp and mid at the left (mid on to the dividers). Plates of one cell need none.
+    taps = {}
+    for r, row in enumerate(rows):
+        for c, s in enumerate(row):
+            if s == "-":
+                continue
+            b, lead = s[0], s.endswith("*")
+            for k, net, dx in [(r + 1, "sw", 0.0), (r + 1, "bp", -XQ), (r, "bn", XQ)] + \
+                    ([(r + 1, "mid", mid_dx), (r, "mid", -mid_dx)] if lead else []):
+                taps.setdefault((k, net + b), []).append((c, dx, k == r + 1))
+    count = {}
+    for (k, net), tl_ in taps.items():
+        count[net] = count.get(net, 0) + len(tl_)
+    taps = {key: v for key, v in taps.items() if count[key[1]] > 1 or key[1].startswith(("sw", "mid"))}
+    chans = {}
+    for (k, net), tl_ in taps.items():
+        chans.setdefault(k, []).append(net)
+    for k in chans:     # nets from the row above first (top of the channel), then from below
+        chans[k].sort(key=lambda n: (taps[(k, n)][0][2], n))
+    pitch = 0.5
+    chan_h = pitch * max(len(n) for n in chans.values()) + 1.0
+    px = 2 * HALF_W + 2.2                # a substrate tie column between cells
+    py = 2 * HALF_H + chan_h
+    x0 = -px * (ncol - 1) / 2
+    y0 = chan_h + HALF_H
+    xs = [x0 + c * px for c in range(ncol)]
+    ys = [y0 + r * py for r in range(nrow)]
+    ax1, ax2 = xs[0] - px / 2, xs[-1] + px / 2
+    ay1, ay2 = 0.0, ys[-1] + HALF_H + chan_h
+    for r in range(nrow):
+        for c in range(ncol):
+            s = rows[r][c]
+            if s != "-":
+                t.put(lead_cell if s.endswith("*") else unit_cell, xs[c], ys[r])
+    # substrate ties between columns and round the array
+    for c in range(1, ncol):
+        t.tie(xs[c] - px / 2 - 0.3, ay1, xs[c] - px / 2 + 0.3, ay2)
+    t.ring(ax1 + 0.3, ay1, ax2 - 0.3, ay2)
+    # buses: plates just outside the ring, then the trunks, then sw (ports) and mid (to the dividers)
+    multi = sorted({net for (k, net) in taps if sum(1 for (k2, n2) in taps if n2 == net) > 1})
+    bp_bus = {n: ax1 - 0.8 - 0.5 * i for i, n in enumerate(x for x in multi if x.startswith("bp"))}
+    bn_bus = {n: ax2 + 0.8 + 0.5 * i for i, n in enumerate(x for x in multi if x.startswith("bn"))}
+    xl_trunk = min(bp_bus.values(), default=ax1) - 3.0
+    xr_trunk = max(bn_bus.values(), default=ax2) + 3.0
+    sw_bus = {f"sw{b}": xr_trunk + 4.0 + 0.8 * b for b in range(5)}
+    mid_bus = {f"mid{b}": xl_trunk - 4.0 - 0.8 * (4 - b) for b in range(5)}
+    bus_x = {**bp_bus, **bn_bus, **sw_bus, **mid_bus}
+    bus_y = {}
+    for k, nets in chans.items():
+        top_ = (ys[k] - HALF_H) if k < nrow else ay2
+        for i, net in enumerate(nets):
+            yt = top_ - 0.75 - pitch * i
+            xt = []
+            for (c, dx, from_below) in taps[(k, net)]:
+                x, y = xs[c] + dx, (ys[k - 1] + HALF_H) if from_below else (ys[k] - HALF_H)
+                t.box("m2", x - 0.145, min(y, yt - 0.15), x + 0.145, max(y, yt + 0.15))
+                t.cuts("v2", x - 0.145, yt - 0.12, x + 0.145, yt + 0.12)
+                xt.append(x)
+            if net in bus_x:
+                xb = bus_x[net]
+                xt.append(xb)
+                t.box("m2", xb - 0.15, yt - 0.15, xb + 0.15, yt + 0.15)
+                t.cuts("v2", xb - 0.15, yt - 0.12, xb + 0.15, yt + 0.12)
+                bus_y.setdefault(net, []).append(yt)
+            t.box("m3", min(xt) - 0.3, yt - 0.12, max(xt) + 0.3, yt + 0.12)
+    for b in range(5):
+        x = sw_bus[f"sw{b}"]
+        yl = bus_y[f"sw{b}"]
+        t.box("m2", x - 0.15, min(yl) - 0.15, x + 0.15, ay2 + 2.0 + 0.8 * b)
+        t.label("m2", f"sw{b}", x, ay2 + 1.5 + 0.8 * b)
+    for net, x in list(bp_bus.items()) + list(bn_bus.items()):
+        t.box("m2", x - 0.15, min(bus_y[net]) - 0.15, x + 0.15, max(bus_y[net]) + 0.15)
+    mid_y = {int(n[-1]): v for n, v in bus_y.items() if n.startswith("mid")}
+    mid_bus = {int(n[-1]): x for n, x in mid_bus.items()}
+    # tp and tn straps on TopMetal1 over each row, into the trunks
+    for r in range(nrow):
+        yp, yn = ys[r] + YC, ys[r] - YC
+        t.box("tm1", xl_trunk - 2.0, yp - 1.5, ax2, yp + 1.5)
+        t.box("tm1", ax1, yn - 1.5, xr_trunk + 2.0, yn + 1.5)
+        t.cuts("tv2", xl_trunk - 2.0, yp - 1.5, xl_trunk + 2.0, yp + 1.5)
+        t.cuts("tv2", xr_trunk - 2.0, yn - 1.5, xr_trunk + 2.0, yn + 1.5)
+
+    # ------------------------------------------------------------ plate dividers (left of the tp trunk)
+    # Each divider, XRA<b> (swb to mid) beside XRB<b> (mid to vss), stands inside one cell row, where
+    # no channel track runs, so that its mid goes straight on Metal3 to the mid bus. Bits 0 to 3 in
+    # the column next to the buses, bit 4 in a second one, mirrored (vss end outward, to the left).
+    dx0 = min(mid_bus.values()) - 2.5          # right edge of the first column
+    places = {0: (0, 0), 1: (1, 0), 2: (2, 0), 3: (3, 0), 4: (1, 1)}
+    col_w = {}
+    xlo, xhi = dx0, dx0
+    for b in sorted(places, key=lambda b: places[b][1]):
+        row, col = places[b]
+        w, l = SIZES["divider"][b]
+        legs = max(2, math.ceil(l / 10.0))     # legs of at most about 10 um, both ends at the bottom
+        legs += legs % 2
+        res = pcell("rppd", w=u(w), l=u(resistor_l(w, l, legs)), b=legs - 1)
+        bb = res.bbox()
+        rl, rw = bb.left / 1000, bb.width() / 1000
+        e0, e1 = [((e[0] + e[2]) / 2, (e[1] + e[3]) / 2) for e in shapes(res, "m1")]
+        right = dx0 if col == 0 else dx0 - col_w[0] - 3.0
+        x_r = right - rw - rl                  # the right resistor, and the left one beside it
+        x_l = x_r - rw - 1.5
+        y = ys[row] - 4.5 + 1.0 * col
+        t.put(res, x_l, y)
+        t.put(res, x_r, y)
+        lo = [(x_l + e0[0], y + e0[1]), (x_l + e1[0], y + e1[1])]
+        hi = [(x_r + e0[0], y + e0[1]), (x_r + e1[0], y + e1[1])]
+        if col == 0:                           # XRA left, XRB right: swb, mid | mid, vss
+            sa, ma, mb, vb = lo[0], lo[1], hi[0], hi[1]
+            xv = right + 1.8
+        else:                                  # XRB left, XRA right: vss, mid | mid, swb
+            vb, mb, ma, sa = lo[0], lo[1], hi[0], hi[1]
+            xv = x_l + rl - 1.8
+        col_w[col] = max(col_w.get(col, 0.0), right - (x_l + rl))
+        xlo = min(xlo, x_l + rl)
+        ym = mb[1]
+        t.box("m1", min(ma[0], mb[0]) - 0.23, ym - 0.15, max(ma[0], mb[0]) + 0.23, ym + 0.15)
+        t.via1(mb[0], ym, pad=0.3)
+        t.cuts("v2", mb[0] - 0.145, ym - 0.12, mb[0] + 0.145, ym + 0.12)
+        t.box("m3", mb[0] - 0.15, ym - 0.12, mid_bus[b] + 0.15, ym + 0.12)
+        t.box("m2", mid_bus[b] - 0.15, ym - 0.15, mid_bus[b] + 0.15, ym + 0.15)
+        t.cuts("v2", mid_bus[b] - 0.15, ym - 0.12, mid_bus[b] + 0.15, ym + 0.12)
+        mid_y.setdefault(b, []).append(ym)
+        t.via1(sa[0], sa[1], pad=0.3)
+        t.label("m2", f"swb{b}", sa[0], sa[1])
+        t.box("m1", min(vb[0], xv) - 0.23, vb[1] - 0.15, max(vb[0], xv) + 0.23, vb[1] + 0.15)
+    for b, yl in mid_y.items():
+        x = mid_bus[b]
+        t.box("m2", x - 0.15, min(yl) - 0.15, x + 0.15, max(yl) + 0.15)
+    t.ring(xlo - 1.8, ys[0] - HALF_H, dx0 + 1.8, ys[-1] + HALF_H)
+    t.box("m1", dx0 + 1.8, ys[0] - 0.3, ax1, ys[0] + 0.3)       # divider ring to the array ring
+
+    # ------------------------------------------------------------ tail band (room on its left for a decap)
+    tu, tw, twf = tail_unit()
+    n_tail = SIZES["tail"]["ng"] // TAIL_UNIT_NG
+    tpitch = tw + 0.6
+    tx0 = -(n_tail * tpitch - 0.6) / 2
+    tx1 = -tx0
+    ty0 = ay2 + 2.2 + max(ROOM["decap"] + 2.0, twf + 6.0) - (twf + 3.0)
+    for i in range(n_tail):
+        t.put(tu, tx0 + i * tpitch, ty0)
+    # gate line (vbn) along the bars, out to the left on Metal2
+    vbn_y = ty0 + twf + (BARM1[0] + BARM1[1]) / 2
+    t.box("m1", tx0 - 1.2, ty0 + twf + BARM1[0], tx1 - 0.07, ty0 + twf + BARM1[1])
+    t.via1(tx0 - 0.9, vbn_y)
+    t.ring(tx0 - 1.8, ty0 - 1.0, tx1 + 1.0, ty0 + twf + 0.8)
+    xvbn = tx0 - 6.0
+    t.box("m2", xvbn, vbn_y - 0.145, tx0 - 0.9 + 0.145, vbn_y + 0.145)
+    t.label("m2", "vbn", xvbn + 0.5, vbn_y)
+    tl = (ty0 + twf + BUS[0], ty0 + twf + BUS[1])                 # tail line (Metal3) above the ring
+    t.box("m1", -0.5, ay2, 0.5, ty0 - 1.6)                       # tail ring to the array ring
+    d = SIZES["decap"]
+    if d:   # decoupling MIM: top plate to vbn, bottom plate to the array ring (vss)
+        xd, yd = xvbn - 3.0 - d, ay2 + 3.0
+        t.put(pcell("cmim", w=u(d), l=u(d)), xd, yd)
+        t.box("tm1", xd + d / 2, yd + d / 2 - 1.5, xd + d + 3.0, yd + d / 2 + 1.5)
+        t.stack("m2", "tm1", xd + d + 1.0, yd + d / 2 - 1.5, xd + d + 3.0, yd + d / 2 + 1.5)
+        t.box("m2", xd + d + 1.0, yd + d / 2 - 1.5, xvbn + 0.3, yd + d / 2 - 1.2)
+        t.box("m2", xvbn, yd + d / 2 - 1.5, xvbn + 0.3, vbn_y + 0.145)
+        t.box("m5", xd - 2.6, yd - 0.6, xd - 0.6, yd + 2.0)
+        t.stack("m1", "m5", xd - 2.6, yd - 0.6, xd - 1.0, yd + 2.0)
+        t.box("m1", xd - 2.6, ay2, xd - 1.0, yd + 2.0)
+
+    # ------------------------------------------------------------ pair band
+    pu, pw, pwf = pair_unit()
+    n_pair = SIZES["pair"]["ng"] // PAIR_UNIT_NG * 2
+    pattern = ("ABBA" * n_pair)[:n_pair]
+    ppitch = pw + 0.6
+    px0 = -(n_pair * ppitch - 0.6) / 2
+    px1 = -px0
+    py0 = tl[1] + 0.5 + BUS[1]
+    for i, kind in enumerate(pattern):
+        x = px0 + i * ppitch
+        if kind == "A":
+            t.put(pu, x, py0)
+        else:
+            t.put(pu, x + pw, py0 + pwf, rot=2)
+    # tail lines above and below the row, joined at both ends, down to the tail line
+    t1 = (py0 + pwf + TLINE[0], py0 + pwf + TLINE[1])
+    t2 = (py0 - TLINE[1], py0 - TLINE[0])
+    t.box("m1", px0 - 1.2, t1[0], px1 + 1.2, t1[1])
+    t.box("m1", px0 - 1.2, t2[0], px1 + 1.2, t2[1])
+    for xe in (px0 - 0.95, px1 + 0.95):
+        t.box("m1", xe - 0.25, t2[0], xe + 0.25, t1[1])
+        t.box("m2", xe - 0.25, tl[0], xe + 0.25, t2[1])
+        t.cuts("v1", xe - 0.25, t2[0], xe + 0.25, t2[1])
+        t.cuts("v2", xe - 0.25, tl[0], xe + 0.25, tl[1])
+    t.box("m3", min(tx0, px0 - 1.2), tl[0], max(tx1, px1 + 1.2), tl[1])
+    t.ring(px0 - 1.9, t2[0] - 0.6, px1 + 1.9, t1[1] + 0.6)
+    t.box("m1", -0.5, ty0 + twf + 0.8, 0.5, t2[0] - 0.6)              # pair ring to tail ring
+    # buses: tp above (out to the left trunk), tn below (out to the right trunk)
+    bp_ = (py0 + pwf + BUS[0], py0 + pwf + BUS[1])
+    bn_ = (py0 - BUS[1], py0 - BUS[0])
+    t.box("m3", xl_trunk - 2.0, bp_[0], px1 + 0.5, bp_[1])
+    t.box("m3", px0 - 0.5, bn_[0], xr_trunk + 2.0, bn_[1])
+    for xt, bb_ in ((xl_trunk, bp_), (xr_trunk, bn_)):
+        yc = (bb_[0] + bb_[1]) / 2
+        t.stack("m3", "tm2", xt - 2.0, yc - 1.2, xt + 2.0, yc + 1.2)
+
+    # varactor groups: XVP left of the pair; XVN is the same group turned 180 degrees about the pair's centre
+    pcx, pcy = 0.0, py0 + pwf / 2
+    grp = Pen("varactors")
+    wmax = max(v["w"] / v["ng"] for v in (SIZES["var1"], SIZES["var2"]))
+    v1c, v1w, v1wf = varactor("varactor1", SIZES["var1"], wmax)
+    v2c, v2w, v2wf = varactor("varactor2", SIZES["var2"], wmax)
+    gx1 = px0 - 1.9 - 0.6 - 2.5 - pcx          # right end of the group, relative to the centre
+    xv2 = gx1 - v2w
+    xv1 = xv2 - 1.5 - v1w
+    for (cell, x, wf) in ((v1c, xv1, v1wf), (v2c, xv2, v2wf)):
+        grp.put(cell, x, pwf / 2 - wf)          # tops level with the pair's
+    vy = (pwf / 2 - max(v1wf, v2wf) - TLINE[1], pwf / 2 - max(v1wf, v2wf) - TLINE[0])
+    grp.box("m1", xv1 - 0.2, vy[0], gx1 + 0.2, vy[1])
+    gl = min(xv1, gx1 - ROOM["var_scale"] * (v1w + v2w) - 1.5)
+    grp.stack("m1", "m4", gl - 1.2, vy[0], gl - 0.2, vy[1])
+    grp.box("m1", gl - 1.2, vy[0], xv1, vy[1])
+    grp.ring(gl - 1.9, vy[0] - 0.6, gx1 + 1.0, pwf / 2 + BARM1[1] + 0.8)
+    t.put(grp.cell, pcx, pcy)
+    t.put(grp.cell, pcx, pcy, rot=2)
+    # vctrl on Metal4: from both groups' outer ends up to a line above the tp bus
+    yv = bp_[1] + 1.5
+    xl_v, xr_v = pcx + gl - 0.7, pcx - gl + 0.7
+    t.box("m4", xl_v - 0.5, pcy + vy[0], xl_v + 0.5, yv + 0.6)
+    t.box("m4", xr_v - 0.5, pcy - vy[1], xr_v + 0.5, yv + 0.6)
+    t.box("m4", xl_v - 0.5, yv, xr_v + 0.5, yv + 0.6)
+    t.label("m4", "vctrl", 0, yv + 0.3)
+    t.box("m1", pcx + gx1 + 1.0, pcy - 0.3, px0 - 1.9, pcy + 0.3)    # group rings to the pair ring
+    t.box("m1", px1 + 1.9, pcy - 0.3, pcx - gx1 - 1.0, pcy + 0.3)
+
+    # ------------------------------------------------------------ XCF and the coil landing
+    cf = SIZES["cf"]
+    ycf = yv + 3.0 + (ROOM["cf"] - cf) / 2
+    cap = pcell("cmim", w=u(cf), l=u(cf))
+    t.put(cap, -cf / 2, ycf)
+    ycc = ycf + cf / 2
+    t.box("tm1", xl_trunk - 2.0, ycc - 1.5, 0, ycc + 1.5)
+    t.cuts("tv2", xl_trunk - 2.0, ycc - 1.5, xl_trunk + 2.0, ycc + 1.5)
+    t.box("m5", 0, ycc - 1.5, xr_trunk + 2.0, ycc + 1.5)
+    t.stack("m5", "tm2", xr_trunk - 2.0, ycc - 1.5, xr_trunk + 2.0, ycc + 1.5)
+    ytop = ycf + ROOM["cf"] + 3.0
+    for xt, name in ((xl_trunk, "tp"), (xr_trunk, "tn")):
+        t.box("tm2", xt - 2.0, ay1, xt + 2.0, ytop)
+        t.box("tm2", xt - 4.0, ytop - 8.0, xt + 4.0, ytop)
+        t.label("tm2", name, xt, ytop - 4.0)
+    t.label("m1", "vss", ax1, ay1 + 3.0)
+
+    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
+    ly.write(out)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else "build/gds/vco_core.gds")
