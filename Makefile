@@ -1,10 +1,13 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
+# KLayout's Python (klayout.db) and the kit's PCells, for the drawn core
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export PIP_DISABLE_PIP_VERSION_CHECK = 1
 
-.PHONY: all setup wc test pytest signoff pending blocks logic flow plots clean
+.PHONY: all setup wc test pytest signoff pending layout layout-png blocks logic flow plots clean
 
 # MAIN JOB
 # the whole circuit at typical, code 16 at 0.6 V
@@ -21,9 +24,10 @@ build/.setup: requirements.txt pyproject.toml
 	mkdir -p build && touch $@
 
 # TESTS
-# pytest, then every sign-off configuration whole, then the open rows
+# pytest, the drawn core's layout, then every sign-off configuration whole, then the open rows
 test: setup
 	$(MAKE) --no-print-directory pytest
+	$(MAKE) --no-print-directory layout
 	$(MAKE) --no-print-directory signoff
 	$(MAKE) --no-print-directory pending
 
@@ -38,6 +42,16 @@ signoff:
 
 pending:
 	@echo "== open rows (signoff/pending)"; cat signoff/pending
+
+# LAYOUT
+# the drawn core, from its script and the kit's PCells; its picture for the docs
+layout: build/gds/vco_core.gds
+
+build/gds/vco_core.gds: layout/vco_core.py
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT_PYTHON) layout/vco_core.py $@
+
+layout-png: build/gds/vco_core.gds
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT_PYTHON) scripts/plot_layout.py $< doc/vco_core_layout.png
 
 # DESIGN BENCHES
 blocks: setup

@@ -39,15 +39,18 @@ SIZES = dict(
     dummy=dict(w=0.5, l=18.5),           # XDP, XDN (bank_unit): shorted dummy resistors
     divider={0: (0.5, 60), 1: (0.5, 60), 2: (0.5, 60), 3: (1, 30), 4: (1, 15)},  # XRA<b>, XRB<b>: (w, l)
 )
-# ROOM: the floor plan keeps space for sizes up to these
-ROOM = dict(tail_w=192, tail_l=0.52, var_scale=1.5, cf=14, decap=20, mim=4.4)
+# ROOM: the floor plan keeps space for sizes up to these (the tail has room to its left and right)
+ROOM = dict(var_scale=1.5, cf=14, decap=20, mim=4.4)
 # Drawing choices: fingers a pair unit and a tail unit (the pair is 12 units in ABBA order)
 PAIR_UNIT_NG, TAIL_UNIT_NG = 5, 4
-# BANK SLOTS, bottom row first: each cell's bit, '*' the bank_lead of the bit, '-' the empty slot
+# BANK SLOTS, bottom row first: each cell's bit, '*' the bank_lead of the bit, '-' the empty slot.
+# Each bit but bit 0 is point-symmetric about the array's centre (slot r, c pairs with 3 - r, 7 - c),
+# so that a linear gradient moves no bit's centroid, and each bit's cells lie in two runs, so that
+# its plates join on short tracks; bit 0 and the empty slot sit beside the centre.
 SLOTS = ["4* 4  4  4  4  4  4  4",
-         "4  4  4  4  4  4  4  4",
-         "3* 3  3  3  3  3  3  3",
-         "2* 2  2  2  1* 1  0* -"]
+         "3* 3  3  3  1* 0* 2  2",
+         "2* 2  -  1  3  3  3  3",
+         "4  4  4  4  4  4  4  4"]
 
 LAYERS = dict(act=(1, 0), poly=(5, 0), cont=(6, 0), psd=(14, 0), m1=(8, 0), v1=(19, 0), m2=(10, 0),
               v2=(29, 0), m3=(30, 0), v3=(49, 0), m4=(50, 0), v4=(66, 0), m5=(67, 0), tv1=(125, 0),
@@ -171,6 +174,8 @@ BAR = (0.12, 0.55)     # poly bar, distance from the active edge
 BARM1 = (0.19, 0.48)   # Metal1 over the bar
 BUS = (1.6, 2.8)       # buses (Metal3), distance from the active edge
 TLINE = (0.75, 1.25)   # the pair's tail lines (Metal1), distance from the active edge
+STRAP, TRUNK, ARM = 1.64, 3.0, 2.0  # TopMetal1 straps, TopMetal2 trunks and arms: widths
+LAND = 2.0                           # TopMetal1 under a TopVia2, and a stack's side
 
 
 def gate_bar(pen, cols, polys, wf, top):
@@ -188,19 +193,20 @@ def gate_bar(pen, cols, polys, wf, top):
 
 
 def column_strap(pen, col, wf, y_end):
-    """A drain column widened on Metal1, Via1 along it and a Metal2 strap to y_end."""
+    """A drain column widened on Metal1 to hold Via1 along it, and a Metal2 strap to y_end; both as
+    narrow as the vias allow, for the least drain capacitance."""
     cx = (col[0] + col[1]) / 2
-    pen.box("m1", cx - 0.145, 0, cx + 0.145, wf)
+    pen.box("m1", cx - 0.105, 0, cx + 0.105, wf)
     n = max(1, int((wf - 0.2) // 0.48))
     y = (wf - (n * 0.19 + (n - 1) * 0.29)) / 2
     for i in range(n):
         pen.box("v1", cx - 0.095, y + i * 0.48, cx + 0.095, y + i * 0.48 + 0.19)
-    pen.box("m2", cx - 0.145, min(y - 0.05, y_end), cx + 0.145, max(wf - y + 0.05, y_end))
+    pen.box("m2", cx - 0.105, min(y - 0.05, y_end), cx + 0.105, max(wf - y + 0.05, y_end))
     return cx
 
 
 def bus_via(pen, cx, y_lo, y_hi):
-    pen.cuts("v2", cx - 0.145, y_lo, cx + 0.145, y_hi)
+    pen.cuts("v2", cx - 0.105, y_lo, cx + 0.105, y_hi)
 
 
 def pair_unit():
@@ -220,7 +226,7 @@ def pair_unit():
         else:       # source: up into the tail line; gate strap down to the other bus
             pen.box("m1", col[0], wf, col[1], wf + (TLINE[0] + TLINE[1]) / 2)
             pen.via1(cx, (ym[0] + ym[1]) / 2)
-            pen.box("m2", cx - 0.145, -BUS[1], cx + 0.145, ym[1] + 0.005)
+            pen.box("m2", cx - 0.105, -BUS[1], cx + 0.105, ym[1])
             bus_via(pen, cx, -BUS[1], -BUS[0])
     return pen.cell, width, wf
 
@@ -233,13 +239,15 @@ def tail_unit():
     cell, cols, polys, width = fet(wf, p["l"], TAIL_UNIT_NG)
     pen.put(cell, 0, 0)
     gate_bar(pen, cols, polys, wf, top=True)
+    straps = []
     for k, col in enumerate(cols):
         if k % 2:
             cx = column_strap(pen, col, wf, wf + BUS[1])
             bus_via(pen, cx, wf + BUS[0], wf + BUS[1])
+            straps.append(cx)
         else:
             pen.box("m1", col[0], -1.1, col[1], 0)
-    return pen.cell, width, wf
+    return pen.cell, width, wf, straps
 
 
 def varactor(name, size, wmax):
@@ -255,7 +263,7 @@ def varactor(name, size, wmax):
         pen.box("m1", col[0], wf - wmax - (TLINE[0] + TLINE[1]) / 2, col[1], 0)
         if k % 2 == 0 and 0 < k < len(cols) - 1 or len(cols) == 2:
             pen.via1(cx, (ym[0] + ym[1]) / 2)
-            pen.box("m2", cx - 0.145, ym[0] - 0.005, cx + 0.145, wf + BUS[1])
+            pen.box("m2", cx - 0.105, ym[0], cx + 0.105, wf + BUS[1])
             bus_via(pen, cx, wf + BUS[0], wf + BUS[1])
     return pen.cell, width, wf
 
@@ -272,6 +280,7 @@ def bank_half(lead):
     """The tp half of a bank cell (its tn half is the same turned 180 degrees): XCP at top left, the
     plate resistors at top right, the tp-side row of the switch. Origin at the cell's centre."""
     m, sw = SIZES["mim"], SIZES["switch"]
+    assert sw["ng"] == 2, "the switch is drawn as two slices of one finger"
     pen = Pen("bank_half_lead" if lead else "bank_half_unit")
     wf = sw["w"] / sw["ng"]
     dev, cols, polys, width = fet(wf, sw["l"], 1)
@@ -296,7 +305,7 @@ def bank_half(lead):
     pen.put(cap, xc - m / 2, YC - m / 2)
     pen.box("m5", xc - 0.5, 0.55, xc + 0.5, YC)
     pen.stack("m1", "m5", xc - 0.5, 0.55, xc + 0.5, 0.95)
-    pen.box("m2", xc - 0.145, 0.55, xc + 0.145, HALF_H)      # plate tap, up to the channel
+    pen.box("m4", xc - 0.15, 0.55, xc + 0.15, HALF_H)        # plate tap, up to the channel
     return pen.cell
 
 
@@ -306,8 +315,6 @@ def bank_cell(lead):
     pen = Pen("bank_lead" if lead else "bank_unit")
     pen.put(half, 0, 0)
     pen.put(half, 0, 0, rot=2)
-    sw = SIZES["switch"]
-    wf = sw["w"] / sw["ng"]
     ext = 0.8 - 0.18      # poly ends of the two slices
     pen.box("poly", -ext, -0.065, ext, 0.065)
     pen.box("poly", -0.15, -0.15, 0.15, 0.15)
@@ -321,7 +328,7 @@ def bank_cell(lead):
 # bank cell geometry: quadrant centre (XQ, YC), half height; sized for ROOM's MIM
 XQ = 0.6 + (ROOM["mim"] + 1.2) / 2 + 0.2
 YC = 1.3 + 2.5
-HALF_H = max(YC + ROOM["mim"] / 2 + 0.6, 1.3 + resistor_l(0.5, SIZES["bias"]["l"], 8) + 1.3) + 0.3
+HALF_H = max(YC + ROOM["mim"] / 2 + 0.6, 1.3 + resistor_l(SIZES["bias"]["w"], SIZES["bias"]["l"], 8) + 1.3) + 0.3
 HALF_W = XQ + (ROOM["mim"] + 1.2) / 2 + 0.2
 
 
@@ -335,11 +342,12 @@ def main(out):
     lead_cell, unit_cell = bank_cell(True), bank_cell(False)
     far = shapes(bank_resistor(True), "m1")[-1]
     mid_dx = 1.0 + (far[0] + far[2]) / 2     # the lead's mid tap, from the cell's centre
-    # Each cell taps, on Metal2, its switch gate (at x = 0), its tp-side plate (x = -XQ) and a lead's
-    # tp-side mid (x = mid_dx) up into the channel above its row, and its tn-side plate and mid (the
-    # same turned) down into the channel below. Channel k lies under row k; it carries a Metal3 track
-    # for each net tapped there. A net in several channels joins on a Metal2 bus at the side: sw and
-    # bn at the right, bp and mid at the left (mid on to the dividers). Plates of one cell need none.
+    # Each cell taps its switch gate (at x = 0) and a lead's tp-side mid (x = mid_dx) on Metal2, and
+    # its tp-side plate (x = -XQ) on Metal4, up into the channel above its row; its tn-side plate and
+    # mid (the same turned) go down into the channel below. Channel k lies under row k. In a channel,
+    # sw and mid run on Metal3 tracks to buses at the sides (sw right, to the ports; mid left, to the
+    # dividers); plates run on Metal5 tracks, wide apart, and a plate tapped in several channels joins
+    # on a Metal4 riser in the column gap nearest the middle of its taps. Tracks are packed by extent.
     taps = {}
     for r, row in enumerate(rows):
         for c, s in enumerate(row):
@@ -348,25 +356,44 @@ def main(out):
             b, lead = s[0], s.endswith("*")
             for k, net, dx in [(r + 1, "sw", 0.0), (r + 1, "bp", -XQ), (r, "bn", XQ)] + \
                     ([(r + 1, "mid", mid_dx), (r, "mid", -mid_dx)] if lead else []):
-                taps.setdefault((k, net + b), []).append((c, dx, k == r + 1))
-    count = {}
-    for (k, net), tl_ in taps.items():
-        count[net] = count.get(net, 0) + len(tl_)
-    taps = {key: v for key, v in taps.items() if count[key[1]] > 1 or key[1].startswith(("sw", "mid"))}
-    chans = {}
-    for (k, net), tl_ in taps.items():
-        chans.setdefault(k, []).append(net)
-    for k in chans:     # nets from the row above first (top of the channel), then from below
-        chans[k].sort(key=lambda n: (taps[(k, n)][0][2], n))
-    pitch = 0.5
-    chan_h = pitch * max(len(n) for n in chans.values()) + 1.0
+                taps.setdefault(net + b, []).append((k, c, dx, k == r + 1))
+    taps = {n: v for n, v in taps.items() if len(v) > 1 or n.startswith(("sw", "mid"))}
     px = 2 * HALF_W + 2.2                # a substrate tie column between cells
-    py = 2 * HALF_H + chan_h
     x0 = -px * (ncol - 1) / 2
-    y0 = chan_h + HALF_H
     xs = [x0 + c * px for c in range(ncol)]
-    ys = [y0 + r * py for r in range(nrow)]
     ax1, ax2 = xs[0] - px / 2, xs[-1] + px / 2
+    xl_trunk, xr_trunk = ax1 - 3.5, ax2 + 3.5
+    sw_bus = {f"sw{b}": xr_trunk + 4.0 + 0.8 * b for b in range(5)}
+    mid_bus = {f"mid{b}": xl_trunk - 4.0 - 0.8 * (4 - b) for b in range(5)}
+    gaps = [xs[c] + px / 2 + d for c in range(ncol - 1) for d in (-0.7, 0.0, 0.7)]
+    riser = {}
+    for net in sorted(taps, key=lambda n: -len(taps[n])):
+        if net.startswith("b") and len({k for k, *_ in taps[net]} ) > 1:
+            xm = sum(xs[c] + dx for _, c, dx, _ in taps[net]) / len(taps[net])
+            riser[net] = min((g for g in gaps if g not in riser.values()), key=lambda g: abs(g - xm))
+    segs = {}                            # (channel, net) -> x extent of its track
+    for net, tl_ in taps.items():
+        for (k, c, dx, _) in tl_:
+            x = xs[c] + dx
+            lo, hi = segs.get((k, net), (x, x))
+            segs[(k, net)] = (min(lo, x), max(hi, x))
+    for (k, net), (lo, hi) in list(segs.items()):
+        xe = sw_bus.get(net, mid_bus.get(net, riser.get(net, lo)))
+        segs[(k, net)] = (min(lo, xe), max(hi, xe))
+    PITCH = {"m3": 0.5, "m5": 1.2}
+    track = {}
+    for k in range(nrow + 1):
+        for layer in PITCH:
+            ends = []                          # last x of each track
+            items = sorted((v, n) for (kk, n), v in segs.items() if kk == k and (layer == "m5") == n.startswith("b"))
+            for (lo, hi), net in items:
+                i = next((i for i, e in enumerate(ends) if e + 1.0 < lo), len(ends))
+                ends[i:i + 1] = [hi]
+                track[(k, net)] = (layer, i)
+    chan_h = max(PITCH[m] * (i + 1) for (m, i) in track.values()) + 1.0
+    py = 2 * HALF_H + chan_h
+    y0 = chan_h + HALF_H
+    ys = [y0 + r * py for r in range(nrow)]
     ay1, ay2 = 0.0, ys[-1] + HALF_H + chan_h
     for r in range(nrow):
         for c in range(ncol):
@@ -377,49 +404,47 @@ def main(out):
     for c in range(1, ncol):
         t.tie(xs[c] - px / 2 - 0.3, ay1, xs[c] - px / 2 + 0.3, ay2)
     t.ring(ax1 + 0.3, ay1, ax2 - 0.3, ay2)
-    # buses: plates just outside the ring, then the trunks, then sw (ports) and mid (to the dividers)
-    multi = sorted({net for (k, net) in taps if sum(1 for (k2, n2) in taps if n2 == net) > 1})
-    bp_bus = {n: ax1 - 0.8 - 0.5 * i for i, n in enumerate(x for x in multi if x.startswith("bp"))}
-    bn_bus = {n: ax2 + 0.8 + 0.5 * i for i, n in enumerate(x for x in multi if x.startswith("bn"))}
-    xl_trunk = min(bp_bus.values(), default=ax1) - 3.0
-    xr_trunk = max(bn_bus.values(), default=ax2) + 3.0
-    sw_bus = {f"sw{b}": xr_trunk + 4.0 + 0.8 * b for b in range(5)}
-    mid_bus = {f"mid{b}": xl_trunk - 4.0 - 0.8 * (4 - b) for b in range(5)}
-    bus_x = {**bp_bus, **bn_bus, **sw_bus, **mid_bus}
     bus_y = {}
-    for k, nets in chans.items():
-        top_ = (ys[k] - HALF_H) if k < nrow else ay2
-        for i, net in enumerate(nets):
-            yt = top_ - 0.75 - pitch * i
-            xt = []
-            for (c, dx, from_below) in taps[(k, net)]:
-                x, y = xs[c] + dx, (ys[k - 1] + HALF_H) if from_below else (ys[k] - HALF_H)
-                t.box("m2", x - 0.145, min(y, yt - 0.15), x + 0.145, max(y, yt + 0.15))
-                t.cuts("v2", x - 0.145, yt - 0.12, x + 0.145, yt + 0.12)
-                xt.append(x)
-            if net in bus_x:
-                xb = bus_x[net]
-                xt.append(xb)
-                t.box("m2", xb - 0.15, yt - 0.15, xb + 0.15, yt + 0.15)
-                t.cuts("v2", xb - 0.15, yt - 0.12, xb + 0.15, yt + 0.12)
-                bus_y.setdefault(net, []).append(yt)
-            t.box("m3", min(xt) - 0.3, yt - 0.12, max(xt) + 0.3, yt + 0.12)
+    for (k, net), (layer, i) in track.items():
+        yt = ((ys[k] - HALF_H) if k < nrow else ay2) - 0.75 - PITCH[layer] * i
+        lo, hi = segs[(k, net)]
+        hw = 0.12 if layer == "m3" else 0.15
+        t.box(layer, lo - 0.3, yt - hw, hi + 0.3, yt + hw)
+        for (kk, c, dx, from_below) in taps[net]:
+            if kk != k:
+                continue
+            x, y = xs[c] + dx, (ys[k - 1] + HALF_H) if from_below else (ys[k] - HALF_H)
+            tap, cut = ("m4", "v4") if layer == "m5" else ("m2", "v2")
+            t.box(tap, x - 0.15, min(y, yt - 0.15), x + 0.15, max(y, yt + 0.15))
+            t.cuts(cut, x - 0.15, yt - hw, x + 0.15, yt + hw)
+        xb = sw_bus.get(net, mid_bus.get(net, riser.get(net)))
+        if xb is not None:
+            t.box("m4" if layer == "m5" else "m2", xb - 0.15, yt - 0.15, xb + 0.15, yt + 0.15)
+            t.cuts("v4" if layer == "m5" else "v2", xb - 0.15, yt - hw, xb + 0.15, yt + hw)
+            bus_y.setdefault(net, []).append(yt)
     for b in range(5):
         x = sw_bus[f"sw{b}"]
-        yl = bus_y[f"sw{b}"]
-        t.box("m2", x - 0.15, min(yl) - 0.15, x + 0.15, ay2 + 2.0 + 0.8 * b)
+        t.box("m2", x - 0.15, min(bus_y[f"sw{b}"]) - 0.15, x + 0.15, ay2 + 2.0 + 0.8 * b)
         t.label("m2", f"sw{b}", x, ay2 + 1.5 + 0.8 * b)
-    for net, x in list(bp_bus.items()) + list(bn_bus.items()):
-        t.box("m2", x - 0.15, min(bus_y[net]) - 0.15, x + 0.15, max(bus_y[net]) + 0.15)
+    for net, x in riser.items():
+        t.box("m4", x - 0.15, min(bus_y[net]) - 0.15, x + 0.15, max(bus_y[net]) + 0.15)
     mid_y = {int(n[-1]): v for n, v in bus_y.items() if n.startswith("mid")}
     mid_bus = {int(n[-1]): x for n, x in mid_bus.items()}
-    # tp and tn straps on TopMetal1 over each row, into the trunks
+    # tp and tn straps on TopMetal1 over each row, into the trunks; each over the outer part of its
+    # MIMs' top plates, to keep the tp and tn straps of a row apart
+    # (a strap ends over the last MIM it serves; it widens to LAND at the trunk, under the TopVia2s)
+    ystrap = YC + SIZES["mim"] / 2 - 0.3 - STRAP / 2
+    xend = XQ - 0.3 + SIZES["mim"] / 2 - 0.5
     for r in range(nrow):
-        yp, yn = ys[r] + YC, ys[r] - YC
-        t.box("tm1", xl_trunk - 2.0, yp - 1.5, ax2, yp + 1.5)
-        t.box("tm1", ax1, yn - 1.5, xr_trunk + 2.0, yn + 1.5)
-        t.cuts("tv2", xl_trunk - 2.0, yp - 1.5, xl_trunk + 2.0, yp + 1.5)
-        t.cuts("tv2", xr_trunk - 2.0, yn - 1.5, xr_trunk + 2.0, yn + 1.5)
+        yp, yn = ys[r] + ystrap, ys[r] - ystrap
+        xp = max(xs[c] for c in range(ncol) if rows[r][c] != "-") - xend
+        xn = min(xs[c] for c in range(ncol) if rows[r][c] != "-") + xend
+        t.box("tm1", xl_trunk - TRUNK / 2, yp - STRAP / 2, xp, yp + STRAP / 2)
+        t.box("tm1", xn, yn - STRAP / 2, xr_trunk + TRUNK / 2, yn + STRAP / 2)
+        for xt, y in ((xl_trunk, yp), (xr_trunk, yn)):
+            t.box("tm1", xt - TRUNK / 2, y - LAND / 2, xt + TRUNK / 2, y + LAND / 2)
+            t.cuts("tv2", xt - TRUNK / 2, y - LAND / 2, xt + TRUNK / 2, y + LAND / 2)
+    ytrunk = ys[0] - ystrap - LAND / 2
 
     # ------------------------------------------------------------ plate dividers (left of the tp trunk)
     # Each divider, XRA<b> (swb to mid) beside XRB<b> (mid to vss), stands inside one cell row, where
@@ -472,7 +497,7 @@ def main(out):
     t.box("m1", dx0 + 1.8, ys[0] - 0.3, ax1, ys[0] + 0.3)       # divider ring to the array ring
 
     # ------------------------------------------------------------ tail band (room on its left for a decap)
-    tu, tw, twf = tail_unit()
+    tu, tw, twf, tstraps = tail_unit()
     n_tail = SIZES["tail"]["ng"] // TAIL_UNIT_NG
     tpitch = tw + 0.6
     tx0 = -(n_tail * tpitch - 0.6) / 2
@@ -491,8 +516,9 @@ def main(out):
     tl = (ty0 + twf + BUS[0], ty0 + twf + BUS[1])                 # tail line (Metal3) above the ring
     t.box("m1", -0.5, ay2, 0.5, ty0 - 1.6)                       # tail ring to the array ring
     d = SIZES["decap"]
+    xd, yd = xl_trunk + TRUNK / 2 + 3.6, ay2 + 3.0     # the decap's room, at the left of the band
+    assert xvbn > xd + ROOM["decap"] + 3.0, "the tail outgrows its band"
     if d:   # decoupling MIM: top plate to vbn, bottom plate to the array ring (vss)
-        xd, yd = xvbn - 3.0 - d, ay2 + 3.0
         t.put(pcell("cmim", w=u(d), l=u(d)), xd, yd)
         t.box("tm1", xd + d / 2, yd + d / 2 - 1.5, xd + d + 3.0, yd + d / 2 + 1.5)
         t.stack("m2", "tm1", xd + d + 1.0, yd + d / 2 - 1.5, xd + d + 3.0, yd + d / 2 + 1.5)
@@ -509,7 +535,7 @@ def main(out):
     ppitch = pw + 0.6
     px0 = -(n_pair * ppitch - 0.6) / 2
     px1 = -px0
-    py0 = tl[1] + 0.5 + BUS[1]
+    py0 = tl[1] + 1.7 + BUS[1]
     for i, kind in enumerate(pattern):
         x = px0 + i * ppitch
         if kind == "A":
@@ -521,22 +547,21 @@ def main(out):
     t2 = (py0 - TLINE[1], py0 - TLINE[0])
     t.box("m1", px0 - 1.2, t1[0], px1 + 1.2, t1[1])
     t.box("m1", px0 - 1.2, t2[0], px1 + 1.2, t2[1])
-    for xe in (px0 - 0.95, px1 + 0.95):
+    straps = [tx0 + i * tpitch + x for i in range(n_tail) for x in tstraps]
+    for xe, out_ in ((px0 - 0.95, -1), (px1 + 0.95, 1)):
         t.box("m1", xe - 0.25, t2[0], xe + 0.25, t1[1])
-        t.box("m2", xe - 0.25, tl[0], xe + 0.25, t2[1])
         t.cuts("v1", xe - 0.25, t2[0], xe + 0.25, t2[1])
-        t.cuts("v2", xe - 0.25, tl[0], xe + 0.25, tl[1])
+        xv = xe                              # down to the tail line clear of the tail's own straps
+        while any(abs(xv - x) < 0.7 for x in straps):
+            xv += 0.2 * out_
+        t.box("m2", min(xe, xv) - 0.25, t2[0], max(xe, xv) + 0.25, t2[1])
+        t.box("m2", xv - 0.25, tl[0], xv + 0.25, t2[1])
+        t.cuts("v2", xv - 0.25, tl[0], xv + 0.25, tl[1])
     t.box("m3", min(tx0, px0 - 1.2), tl[0], max(tx1, px1 + 1.2), tl[1])
-    t.ring(px0 - 1.9, t2[0] - 0.6, px1 + 1.9, t1[1] + 0.6)
-    t.box("m1", -0.5, ty0 + twf + 0.8, 0.5, t2[0] - 0.6)              # pair ring to tail ring
-    # buses: tp above (out to the left trunk), tn below (out to the right trunk)
-    bp_ = (py0 + pwf + BUS[0], py0 + pwf + BUS[1])
+    bp_ = (py0 + pwf + BUS[0], py0 + pwf + BUS[1])                # tp bus above, tn bus below
     bn_ = (py0 - BUS[1], py0 - BUS[0])
-    t.box("m3", xl_trunk - 2.0, bp_[0], px1 + 0.5, bp_[1])
-    t.box("m3", px0 - 0.5, bn_[0], xr_trunk + 2.0, bn_[1])
-    for xt, bb_ in ((xl_trunk, bp_), (xr_trunk, bn_)):
-        yc = (bb_[0] + bb_[1]) / 2
-        t.stack("m3", "tm2", xt - 2.0, yc - 1.2, xt + 2.0, yc + 1.2)
+    t.ring(px0 - 1.9, bn_[0] - 0.5, px1 + 1.9, bp_[1] + 0.5)     # outside the buses
+    t.box("m1", -0.5, ty0 + twf + 0.8, 0.5, bn_[0] - 0.5)            # pair ring to tail ring
 
     # varactor groups: XVP left of the pair; XVN is the same group turned 180 degrees about the pair's centre
     pcx, pcy = 0.0, py0 + pwf / 2
@@ -554,32 +579,47 @@ def main(out):
     gl = min(xv1, gx1 - ROOM["var_scale"] * (v1w + v2w) - 1.5)
     grp.stack("m1", "m4", gl - 1.2, vy[0], gl - 0.2, vy[1])
     grp.box("m1", gl - 1.2, vy[0], xv1, vy[1])
-    grp.ring(gl - 1.9, vy[0] - 0.6, gx1 + 1.0, pwf / 2 + BARM1[1] + 0.8)
+    grp.ring(gl - 1.9, vy[0] - 0.6, gx1 + 1.0, pwf / 2 + BUS[1] + 0.5)
     t.put(grp.cell, pcx, pcy)
     t.put(grp.cell, pcx, pcy, rot=2)
-    # vctrl on Metal4: from both groups' outer ends up to a line above the tp bus
-    yv = bp_[1] + 1.5
+    t.box("m1", pcx + gx1 + 1.0, pcy - 0.3, px0 - 1.9, pcy + 0.3)    # group rings to the pair ring
+    t.box("m1", px1 + 1.9, pcy - 0.3, pcx - gx1 - 1.0, pcy + 0.3)
+    # buses (Metal3) from the varactors' straps across the pair, lifted every few um to a TopMetal2
+    # arm that runs to the trunk: tp above and to the left, tn below and to the right
+    for (yb, xa, xb, xt) in ((bp_, pcx + xv1 - 0.5, px1 + 0.5, xl_trunk), (bn_, px0 - 0.5, pcx - xv1 + 0.5, xr_trunk)):
+        yc = (yb[0] + yb[1]) / 2
+        t.box("m3", xa, yb[0], xb, yb[1])
+        t.box("tm2", min(xa, xt - TRUNK / 2), yc - ARM / 2, max(xb, xt + TRUNK / 2), yc + ARM / 2)
+        n = max(2, int((xb - xa) // 9.0) + 1)
+        for i in range(n):
+            x = xa + 1.0 + i * (xb - xa - 2.0) / (n - 1)
+            t.stack("m3", "tm2", x - LAND / 2, yc - LAND / 2, x + LAND / 2, yc + LAND / 2)
+    # vctrl on Metal4: from both groups' outer ends up to a line above the tp arm
+    yv = bp_[1] + 2.5
     xl_v, xr_v = pcx + gl - 0.7, pcx - gl + 0.7
     t.box("m4", xl_v - 0.5, pcy + vy[0], xl_v + 0.5, yv + 0.6)
     t.box("m4", xr_v - 0.5, pcy - vy[1], xr_v + 0.5, yv + 0.6)
     t.box("m4", xl_v - 0.5, yv, xr_v + 0.5, yv + 0.6)
     t.label("m4", "vctrl", 0, yv + 0.3)
-    t.box("m1", pcx + gx1 + 1.0, pcy - 0.3, px0 - 1.9, pcy + 0.3)    # group rings to the pair ring
-    t.box("m1", px1 + 1.9, pcy - 0.3, pcx - gx1 - 1.0, pcy + 0.3)
 
     # ------------------------------------------------------------ XCF and the coil landing
+    # XCF's top plate goes left to tp on TopMetal1; its bottom plate right on Metal5, up to TopMetal1
+    # clear of the MIM, and on to tn
     cf = SIZES["cf"]
     ycf = yv + 3.0 + (ROOM["cf"] - cf) / 2
     cap = pcell("cmim", w=u(cf), l=u(cf))
     t.put(cap, -cf / 2, ycf)
     ycc = ycf + cf / 2
-    t.box("tm1", xl_trunk - 2.0, ycc - 1.5, 0, ycc + 1.5)
-    t.cuts("tv2", xl_trunk - 2.0, ycc - 1.5, xl_trunk + 2.0, ycc + 1.5)
-    t.box("m5", 0, ycc - 1.5, xr_trunk + 2.0, ycc + 1.5)
-    t.stack("m5", "tm2", xr_trunk - 2.0, ycc - 1.5, xr_trunk + 2.0, ycc + 1.5)
-    ytop = ycf + ROOM["cf"] + 3.0
+    t.box("tm1", xl_trunk - TRUNK / 2, ycc - STRAP / 2, 0, ycc + STRAP / 2)
+    t.box("m5", 0, ycc - LAND / 2, cf / 2 + 3.6, ycc + LAND / 2)
+    t.stack("m5", "tm1", cf / 2 + 1.8, ycc - LAND / 2, cf / 2 + 3.6, ycc + LAND / 2)
+    t.box("tm1", cf / 2 + 1.8, ycc - STRAP / 2, xr_trunk + TRUNK / 2, ycc + STRAP / 2)
+    for xt in (xl_trunk, xr_trunk):
+        t.box("tm1", xt - TRUNK / 2, ycc - LAND / 2, xt + TRUNK / 2, ycc + LAND / 2)
+        t.cuts("tv2", xt - TRUNK / 2, ycc - LAND / 2, xt + TRUNK / 2, ycc + LAND / 2)
+    ytop = yv + 3.0 + ROOM["cf"] + 3.0
     for xt, name in ((xl_trunk, "tp"), (xr_trunk, "tn")):
-        t.box("tm2", xt - 2.0, ay1, xt + 2.0, ytop)
+        t.box("tm2", xt - TRUNK / 2, ytrunk, xt + TRUNK / 2, ytop)
         t.box("tm2", xt - 4.0, ytop - 8.0, xt + 4.0, ytop)
         t.label("tm2", name, xt, ytop - 4.0)
     t.label("m1", "vss", ax1, ay1 + 3.0)
