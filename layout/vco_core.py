@@ -453,7 +453,7 @@ def main(out):
     dx0 = min(mid_bus.values()) - 2.5          # right edge of the first column
     places = {0: (0, 0), 1: (1, 0), 2: (2, 0), 3: (3, 0), 4: (1, 1)}
     col_w = {}
-    xlo, xhi = dx0, dx0
+    xlo = dx0
     for b in sorted(places, key=lambda b: places[b][1]):
         row, col = places[b]
         w, l = SIZES["divider"][b]
