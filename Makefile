@@ -1,16 +1,19 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
+# KLayout's Python (klayout.db) and the kit's PCells, for the drawn core
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export PIP_DISABLE_PIP_VERSION_CHECK = 1
 
-.PHONY: all setup wc test pytest rules signoff pending blocks logic flow plots clean
+.PHONY: all setup wc test pytest rules signoff pending layout layout-png blocks logic flow plots clean
 
 # MAIN JOB
 # the whole circuit at typical, code 16 at 0.6 V
 all: wc
 
-wc: setup
+wc: setup layout
 	$(SIGNOFF) sim signoff/cobandlock.toml wc --corner tt --at code=16 --at vctrl=0.6
 
 # SET-UP
@@ -21,9 +24,10 @@ build/.setup: requirements.txt pyproject.toml
 	mkdir -p build && touch $@
 
 # TESTS
-# pytest, the layout rules of the drawn core, every sign-off configuration whole, then the open rows
+# pytest, the drawn core's layout and its rule check, every sign-off configuration whole, then the open rows
 test: setup
 	$(MAKE) --no-print-directory pytest
+	$(MAKE) --no-print-directory layout
 	$(MAKE) --no-print-directory rules
 	$(MAKE) --no-print-directory signoff
 	$(MAKE) --no-print-directory pending
@@ -32,7 +36,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # LU.b and wide-line spacing on the core's GDS; a missing GDS or an empty layer fails
-rules: setup
+rules: setup layout
 	$(PYTHON) -m cobandlock.rules build/gds/vco_core.gds vco_core
 
 signoff:
@@ -43,6 +47,16 @@ signoff:
 
 pending:
 	@echo "== open rows (signoff/pending)"; cat signoff/pending
+
+# LAYOUT
+# the drawn core, from its script and the kit's PCells; its picture for the docs
+layout: build/gds/vco_core.gds
+
+build/gds/vco_core.gds: layout/vco_core.py
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT_PYTHON) layout/vco_core.py $@
+
+layout-png: build/gds/vco_core.gds
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT_PYTHON) scripts/plot_layout.py $< doc/vco_core_layout.png
 
 # DESIGN BENCHES
 blocks: setup
