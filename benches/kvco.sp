@@ -29,8 +29,8 @@ Xlatch xload.mp xload.mn latch_noise_first
 * Every point starts from its own operating point: a run that followed the previous
 * solution skipped the bank's plate settling and read up to 45 MHz off. With en high
 * from the start, that operating point holds the bias and the off plates settled, and
-* the swing is full within 8 ns (schematic, tt and ss_cold); each run is 12 ns for that
-* and 18 ns, over 100 periods at 5.6 GHz and more, for the two groups of 50 periods
+* the swing is full within 8 ns (schematic, tt and ss_cold); each run is 9 ns for that
+* and 17 ns, over 100 periods at 5.9 GHz and more, for the two groups of 50 periods
 * that the post compares.
 .save v(tp) v(tn) v(vctrl) v(vdd) v(code0) v(code1) v(code2) v(code3) v(code4)
 .control
@@ -38,7 +38,7 @@ Xlatch xload.mp xload.mn latch_noise_first
 foreach vc 0.30 0.40 0.50 0.60 0.70 0.80 0.90
   alterparam vctrl = $vc
   reset
-  tran 1p 30n 0 2p
+  tran 1p 26n 0 2p
   set rawfile = "kvco_c00_v{$vc}.raw"
   write $rawfile v(tp) v(tn) v(vctrl) v(vdd) v(code0) v(code1) v(code2) v(code3) v(code4)
 end
@@ -48,7 +48,7 @@ alterparam code = 1
 foreach vc 0.60 0.90
   alterparam vctrl = $vc
   reset
-  tran 1p 30n 0 2p
+  tran 1p 26n 0 2p
   set rawfile = "kvco_c01_v{$vc}.raw"
   write $rawfile v(tp) v(tn) v(vctrl) v(vdd) v(code0) v(code1) v(code2) v(code3) v(code4)
 end

@@ -27,7 +27,7 @@ Xlatch xload.mp xload.mn latch_noise_first
 
 * RUNS
 * Every point starts from its own operating point, as in the kvco bench, with en high
-* from the start: 12 ns for the swing and 23 ns, over 100 periods at 4.4 GHz and more,
+* from the start: 10 ns for the swing and 23 ns, over 100 periods at 4.4 GHz and more,
 * for the two groups of 50 periods that the post compares.
 .save v(tp) v(tn) v(vctrl) v(vdd) v(code0) v(code1) v(code2) v(code3) v(code4)
 .control
@@ -37,7 +37,7 @@ foreach code 15 30
   foreach vc 0.30 0.60
     alterparam vctrl = $vc
     reset
-    tran 1p 35n 0 2p
+    tran 1p 33n 0 2p
     set rawfile = "mono_c{$code}_v{$vc}.raw"
     write $rawfile v(tp) v(tn) v(vctrl) v(vdd) v(code0) v(code1) v(code2) v(code3) v(code4)
   end
@@ -49,7 +49,7 @@ foreach code 16 31
   foreach vc 0.60 0.90
     alterparam vctrl = $vc
     reset
-    tran 1p 35n 0 2p
+    tran 1p 33n 0 2p
     set rawfile = "mono_c{$code}_v{$vc}.raw"
     write $rawfile v(tp) v(tn) v(vctrl) v(vdd) v(code0) v(code1) v(code2) v(code3) v(code4)
   end

@@ -1,0 +1,43 @@
+monotonic carry of the drawn core: codes 15 and 16 at 0.6 V
+.include ../ip/coil.sp
+.include ../ip/cml_div2.sp
+.include excitation.sp
+.options method=gear reltol=1e-4
+
+* SUPPLY, ENABLE, REFERENCE, CONTROL AND CODE
+.param code=15 vctrl=0.6
+.param en0=1
+.include fixture.sp
+
+* CORE, BANK, BIAS AND BUFFER
+* the divider's first stage loads the buffer; the rest of the divider is left out to keep
+* the runs short, and the wc bench runs the whole chain
+Xcoil tp tn vdd coil
+Xcore tp tn vctrl vbn_core vcn_core sw0 sw1 sw2 sw3 sw4 swb0 swb1 swb2 swb3 swb4 0 vco_core
+Xdrv en code0 code1 code2 code3 code4 sw0 sw1 sw2 sw3 sw4 swb0 swb1 swb2 swb3 swb4 vdd 0 bank_drv
+Xbias iref en swb0 swb1 swb2 swb3 swb4 vbn_core vcn_core vbn_buf vbn_div1 vbn_div2 vbn_c2c vdd 0 bias
+Xbuf tp tn outp outn vbn_buf vdd 0 cml_buffer
+Xload outp outn half1p half1n vbn_div1 vdd 0 cml_div2 itail=400u wdata=8u whold=6u wclock=8u swing=0.6
+CLP outp 0 20f
+CLN outn 0 20f
+
+* START-UP EXCITATION
+Xnoise tp tn tank_noise
+Xlatch xload.mp xload.mn latch_noise_first
+
+* RUNS
+* Every point starts from its own operating point, as in the kvco bench, with en high
+* from the start: 10 ns for the swing and 23 ns, over 100 periods at 4.4 GHz and more,
+* for the two groups of 50 periods that the post compares.
+.save v(tp) v(tn) v(vctrl) v(vdd) v(code0) v(code1) v(code2) v(code3) v(code4)
+.control
+* CODES 15 AND 16 AT 0.6 V
+foreach code 15 16
+  alterparam code = $code
+  reset
+  tran 1p 33n 0 2p
+  set rawfile = "mono_c{$code}_v0.60.raw"
+  write $rawfile v(tp) v(tn) v(vctrl) v(vdd) v(code0) v(code1) v(code2) v(code3) v(code4)
+end
+.endc
+.end
