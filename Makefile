@@ -5,6 +5,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+JOBS ?= $(shell nproc)
 export PIP_DISABLE_PIP_VERSION_CHECK = 1
 
 .PHONY: all setup wc test pytest rules signoff pending layout layout-png blocks logic flow plots clean
@@ -39,10 +40,16 @@ pytest:
 rules: setup layout
 	$(PYTHON) -m cobandlock.rules build/gds/vco_core.gds vco_core
 
+# the configurations run side by side, each on every core, and print their logs in turn
 signoff:
-	@status=0; for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  $(SIGNOFF) run $$config || status=1; \
+	@mkdir -p build; status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	  log=build/$$(basename $$config .toml).signoff.log; \
+	  $(SIGNOFF) run $$config -j $(JOBS) > $$log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; cat build/$$(basename $$config .toml).signoff.log; \
 	done; exit $$status
 
 pending:

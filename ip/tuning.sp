@@ -37,7 +37,7 @@ XVN2 vctrl tn vctrl vss sg13_lv_nmos w=10u l=0.26u ng=4
 
 * FIXED CAPACITANCE
 * makes up the top of the tank budget, about 6.3 GHz at code 0 and 0.9 V
-XCF tp tn cap_cmim w=11.0u l=11.0u
+XCF tp tn cap_cmim w=8.6u l=8.6u
 
 * BANK
 * 2^b cells a bit, each its own instance so that mismatch draws apart
