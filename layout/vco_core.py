@@ -9,7 +9,8 @@ Floor plan, x = 0 on the axis of the pair, top to bottom:
   XCF            the fixed MIM; its top plate goes left to tp, its bottom plate right to tn
   pair band      XVP1 XVP2 | XM1/XM2 in one row, ABBA, tp bus above, tn bus below | XVN2 XVN1
                  (the varactor group turned 180 degrees about the pair's centre); vctrl above
-  tail band      XMT under the pair; room on its left for a decoupling MIM on vbn
+  tail band      XMT with its cascode XMC above it, column by column, under the pair; the
+                 decoupling MIMs on vbn (left) and vcn (right)
   bank           4 x 8 slots of identical cells, each bit point-symmetric about the centre; tp
                  and tn straps on TopMetal1, fed from the left and right trunks; the plate
                  dividers left of the tp trunk, the switch lines right of the tn trunk
@@ -28,21 +29,23 @@ import sg13g2_pycell_lib  # noqa: E402,F401  (registers the kit's PCell library 
 # SIZES: one line a schematic instance; um
 SIZES = dict(
     pair=dict(w=75, l=0.13, ng=30),      # XM1, XM2 (core): the cross-coupled pair
-    tail=dict(w=96, l=0.26, ng=24),      # XMT (core): the tail
-    var1=dict(w=60, l=0.13, ng=24),      # XVP1, XVN1 (tuning): short varactor slices
+    tail=dict(w=224, l=0.52, ng=56),     # XMT (core): the tail, drain on cas
+    cascode=dict(w=224, l=0.13, ng=56),  # XMC (core): the tail's cascode, from cas to tail
+    var1=dict(w=66, l=0.13, ng=24),      # XVP1, XVN1 (tuning): short varactor slices
     var2=dict(w=10, l=0.26, ng=4),       # XVP2, XVN2 (tuning): long varactor slices
-    cf=11.4,                             # XCF (tuning): fixed MIM, w = l
-    decap=0,                             # decoupling MIM from vbn to vss, w = l; 0 while the core has none
-    mim=3.9,                             # XCP, XCN (bank_unit, bank_lead): bank MIMs, w = l
+    cf=8.6,                              # XCF (tuning): fixed MIM, w = l
+    decap=18,                            # XCDB (vbn), XCDC (vcn) (core): decoupling MIMs to vss, w = l
+    mim=4.0,                             # XCP, XCN (bank_unit, bank_lead): bank MIMs, w = l
     switch=dict(w=6, l=0.13, ng=2),      # XS (bank_unit, bank_lead): bank switch
     bias=dict(w=0.5, l=38.2),            # XRP, XRN (bank_lead): plate bias resistors
     dummy=dict(w=0.5, l=18.5),           # XDP, XDN (bank_unit): shorted dummy resistors
     divider={0: (0.5, 60), 1: (0.5, 60), 2: (0.5, 60), 3: (1, 30), 4: (1, 15)},  # XRA<b>, XRB<b>: (w, l)
 )
 # ROOM: the floor plan keeps space for sizes up to these (the tail has room to its left and right)
-ROOM = dict(var_scale=1.5, cf=14, decap=20, mim=4.4)
-# Drawing choices: fingers a pair unit and a tail unit (the pair is 12 units in ABBA order)
-PAIR_UNIT_NG, TAIL_UNIT_NG = 5, 4
+ROOM = dict(var_scale=1.5, cf=11, decap=20, mim=4.4)
+# Drawing choices: fingers a pair unit, and a tail unit with its cascode unit above it (the pair is
+# 12 units in ABBA order, the tail 7 columns)
+PAIR_UNIT_NG, TAIL_UNIT_NG = 5, 8
 # BANK SLOTS, bottom row first: each cell's bit, '*' the bank_lead of the bit, '-' the empty slot.
 # Each bit but bit 0 is point-symmetric about the array's centre (slot r, c pairs with 3 - r, 7 - c),
 # so that a linear gradient moves no bit's centroid, and each bit's cells lie in two runs, so that
@@ -231,23 +234,44 @@ def pair_unit():
     return pen.cell, width, wf
 
 
-def tail_unit():
-    """One unit of XMT: gate bar above, drains up to the tail line, sources down to the ring."""
-    p = SIZES["tail"]
-    wf = p["w"] / p["ng"]
-    pen = Pen("tail_unit")
-    cell, cols, polys, width = fet(wf, p["l"], TAIL_UNIT_NG)
+CAS = (0.66, 0.96, 1.2)  # the cas line (Metal1) over XMT's gate bar, and the cascode's foot, from XMT's top
+
+
+def tail_column():
+    """One column of the tail: a unit of XMT with a unit of XMC centred above it, so that cas stays in the
+    column. XMT: sources down to the ring, gate bar (vbn) above, drains up on Metal2 to the cas line
+    over the bar. XMC: sources down on Metal1 into the cas line, gate bar (vcn) above, drains up to
+    the tail line. Returns the cell, its width, the top of XMC from XMT's foot, XMC's drain straps."""
+    t, c = SIZES["tail"], SIZES["cascode"]
+    assert t["ng"] == c["ng"], "XMT and XMC share the columns finger for finger"
+    wt, wc = t["w"] / t["ng"], c["w"] / c["ng"]
+    pen = Pen("tail_column")
+    cell, cols, polys, width = fet(wt, t["l"], TAIL_UNIT_NG)
     pen.put(cell, 0, 0)
-    gate_bar(pen, cols, polys, wf, top=True)
-    straps = []
+    gate_bar(pen, cols, polys, wt, top=True)
+    yl = wt + (CAS[0] + CAS[1]) / 2
     for k, col in enumerate(cols):
-        if k % 2:
-            cx = column_strap(pen, col, wf, wf + BUS[1])
-            bus_via(pen, cx, wf + BUS[0], wf + BUS[1])
-            straps.append(cx)
+        if k % 2:       # drain: up over the bar into the cas line
+            cx = column_strap(pen, col, wt, yl + 0.145)
+            pen.box("v1", cx - 0.095, yl - 0.095, cx + 0.095, yl + 0.095)
         else:
             pen.box("m1", col[0], -1.1, col[1], 0)
-    return pen.cell, width, wf, straps
+    ccell, ccols, cpolys, cwidth = fet(wc, c["l"], TAIL_UNIT_NG)
+    xc, yc = (width - cwidth) / 2, wt + CAS[2]
+    pen.put(ccell, xc, yc)
+    sub = Pen("cascode_unit")
+    gate_bar(sub, ccols, cpolys, wc, top=True)
+    straps = []
+    for k, col in enumerate(ccols):
+        if k % 2:       # drain: up to the tail line
+            cx = column_strap(sub, col, wc, wc + BUS[1])
+            bus_via(sub, cx, wc + BUS[0], wc + BUS[1])
+            straps.append(xc + cx)
+        else:           # source: down into the cas line
+            sub.box("m1", col[0], wt + CAS[0] - yc, col[1], 0)
+    pen.put(sub.cell, xc, yc)
+    pen.box("m1", 0, wt + CAS[0], width, wt + CAS[1])
+    return pen.cell, width, yc + wc, straps
 
 
 def varactor(name, size, wmax):
@@ -496,37 +520,52 @@ def main(out):
     t.ring(xlo - 1.8, ys[0] - HALF_H, dx0 + 1.8, ys[-1] + HALF_H)
     t.box("m1", dx0 + 1.8, ys[0] - 0.3, ax1, ys[0] + 0.3)       # divider ring to the array ring
 
-    # ------------------------------------------------------------ tail band (room on its left for a decap)
-    tu, tw, twf, tstraps = tail_unit()
+    # ------------------------------------------------------------ tail band: XMT with XMC above, a decap each side
+    tc, tw, htop, tstraps = tail_column()
+    wt = SIZES["tail"]["w"] / SIZES["tail"]["ng"]
     n_tail = SIZES["tail"]["ng"] // TAIL_UNIT_NG
     tpitch = tw + 0.6
     tx0 = -(n_tail * tpitch - 0.6) / 2
     tx1 = -tx0
-    ty0 = ay2 + 2.2 + max(ROOM["decap"] + 2.0, twf + 6.0) - (twf + 3.0)
+    ty0 = ay2 + 2.2 + max(ROOM["decap"] + 2.0, htop + 6.0) - (htop + 3.0)
     for i in range(n_tail):
-        t.put(tu, tx0 + i * tpitch, ty0)
-    # gate line (vbn) along the bars, out to the left on Metal2
-    vbn_y = ty0 + twf + (BARM1[0] + BARM1[1]) / 2
-    t.box("m1", tx0 - 1.2, ty0 + twf + BARM1[0], tx1 - 0.07, ty0 + twf + BARM1[1])
+        t.put(tc, tx0 + i * tpitch, ty0)
+    # gate lines along the bars, out on Metal2: vbn (XMT) to the left, vcn (XMC) to the right;
+    # the cas line joins the columns
+    vbn_y = ty0 + wt + (BARM1[0] + BARM1[1]) / 2
+    vcn_y = ty0 + htop + (BARM1[0] + BARM1[1]) / 2
+    t.box("m1", tx0 - 1.2, ty0 + wt + BARM1[0], tx1 - 0.07, ty0 + wt + BARM1[1])
+    t.box("m1", tx0 + 0.07, ty0 + htop + BARM1[0], tx1 + 1.2, ty0 + htop + BARM1[1])
+    t.box("m1", tx0, ty0 + wt + CAS[0], tx1, ty0 + wt + CAS[1])
     t.via1(tx0 - 0.9, vbn_y)
-    t.ring(tx0 - 1.8, ty0 - 1.0, tx1 + 1.0, ty0 + twf + 0.8)
-    xvbn = tx0 - 6.0
-    t.box("m2", xvbn, vbn_y - 0.145, tx0 - 0.9 + 0.145, vbn_y + 0.145)
-    t.label("m2", "vbn", xvbn + 0.5, vbn_y)
-    tl = (ty0 + twf + BUS[0], ty0 + twf + BUS[1])                 # tail line (Metal3) above the ring
+    t.via1(tx1 + 0.9, vcn_y)
+    t.ring(tx0 - 1.8, ty0 - 1.0, tx1 + 1.8, ty0 + htop + 0.8)
+    tl = (ty0 + htop + BUS[0], ty0 + htop + BUS[1])               # tail line (Metal3) above the ring
     t.box("m1", -0.5, ay2, 0.5, ty0 - 1.6)                       # tail ring to the array ring
+    # decoupling MIMs, XCDB (vbn) on the left and XCDC (vcn) on the right, each in its room beside the
+    # ring: top plate on TopMetal1 to a riser at the side facing the band, down to the gate line on
+    # Metal2; bottom plate at the outer foot, down to the array ring (vss). Drawn for the left, mirrored.
     d = SIZES["decap"]
-    xd, yd = xl_trunk + TRUNK / 2 + 3.6, ay2 + 3.0     # the decap's room, at the left of the band
-    assert xvbn > xd + ROOM["decap"] + 3.0, "the tail outgrows its band"
-    if d:   # decoupling MIM: top plate to vbn, bottom plate to the array ring (vss)
-        t.put(pcell("cmim", w=u(d), l=u(d)), xd, yd)
-        t.box("tm1", xd + d / 2, yd + d / 2 - 1.5, xd + d + 3.0, yd + d / 2 + 1.5)
-        t.stack("m2", "tm1", xd + d + 1.0, yd + d / 2 - 1.5, xd + d + 3.0, yd + d / 2 + 1.5)
-        t.box("m2", xd + d + 1.0, yd + d / 2 - 1.5, xvbn + 0.3, yd + d / 2 - 1.2)
-        t.box("m2", xvbn, yd + d / 2 - 1.5, xvbn + 0.3, vbn_y + 0.145)
-        t.box("m5", xd - 2.6, yd - 0.6, xd - 0.6, yd + 2.0)
-        t.stack("m1", "m5", xd - 2.6, yd - 0.6, xd - 1.0, yd + 2.0)
-        t.box("m1", xd - 2.6, ay2, xd - 1.0, yd + 2.0)
+    yd = ay2 + 3.0
+    xr = tx0 - 2.4 - 1.0                       # right edge of the riser
+    xd = xr - 3.0 - d                          # the MIM
+    assert xr - 3.0 - ROOM["decap"] - 2.6 > xl_trunk + TRUNK / 2 + 1.0, "the tail band outgrows its room"
+    for sx, net, yn, xv in ((1, "vbn", vbn_y, tx0 - 0.9), (-1, "vcn", vcn_y, tx1 + 0.9)):
+        def bx(layer, x1, y1, x2, y2, stack=None):
+            if stack:
+                t.stack(layer, stack, sx * x1, y1, sx * x2, y2)
+            else:
+                t.box(layer, sx * x1, y1, sx * x2, y2)
+        yk = min(max(yn, yd + 2.0), yd + d - 2.0)  # the plate's link, level with the gate line if it can be
+        t.put(pcell("cmim", w=u(d), l=u(d)), xd if sx > 0 else -xd - d, yd)
+        bx("tm1", xd + d - 1.0, yk - 1.5, xr, yk + 1.5)
+        bx("m2", xr - 2.0, yk - 1.5, xr, yk + 1.5, stack="tm1")
+        bx("m2", xr - 2.0, min(yn - 0.145, yk - 1.5), xr, max(yn + 0.145, yk + 1.5))
+        bx("m2", xr - 2.0, yn - 0.145, sx * xv, yn + 0.145)
+        t.label("m2", net, sx * (xr - 1.0), yn)
+        bx("m5", xd - 2.6, yd - 0.6, xd - 0.6, yd + 2.0)
+        bx("m1", xd - 2.6, yd - 0.6, xd - 1.0, yd + 2.0, stack="m5")
+        bx("m1", xd - 2.6, ay2, xd - 1.0, yd + 2.0)
 
     # ------------------------------------------------------------ pair band
     pu, pw, pwf = pair_unit()
@@ -561,7 +600,7 @@ def main(out):
     bp_ = (py0 + pwf + BUS[0], py0 + pwf + BUS[1])                # tp bus above, tn bus below
     bn_ = (py0 - BUS[1], py0 - BUS[0])
     t.ring(px0 - 1.9, bn_[0] - 0.5, px1 + 1.9, bp_[1] + 0.5)     # outside the buses
-    t.box("m1", -0.5, ty0 + twf + 0.8, 0.5, bn_[0] - 0.5)            # pair ring to tail ring
+    t.box("m1", -0.5, ty0 + htop + 0.8, 0.5, bn_[0] - 0.5)            # pair ring to tail ring
 
     # varactor groups: XVP left of the pair; XVN is the same group turned 180 degrees about the pair's centre
     pcx, pcy = 0.0, py0 + pwf / 2
