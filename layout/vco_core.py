@@ -5,15 +5,17 @@ Writes build/gds/vco_core.gds (top cell vco_core) from the IHP SG13G2 kit's PCel
     KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout $PYTHON_EXE layout/vco_core.py [OUT.gds]
 
 Floor plan, x = 0 on the axis of the pair, top to bottom:
-  coil landing   tp (left) and tn (right) on TopMetal2; trunks run down both sides to the bank
-  XCF            the fixed MIM; its top plate goes left to tp, its bottom plate right to tn
-  pair band      XVP1 XVP2 | XM1/XM2 in one row, ABBA, tp bus above, tn bus below | XVN2 XVN1
-                 (the varactor group turned 180 degrees about the pair's centre); vctrl above
-  tail band      XMT with its cascode XMC above it, column by column, under the pair; the
+  tail band      XMT over its cascode XMC, column by column, the tail line under them; the
                  decoupling MIMs on vbn (left) and vcn (right)
+  pair band      XVP1 XVP2 | XM1/XM2 in one row, ABBA, tp bus above, tn bus below | XVN2 XVN1
+                 (the varactor group turned 180 degrees about the pair's centre); vctrl under it
   bank           4 x 8 slots of identical cells, each bit point-symmetric about the centre; tp
-                 and tn straps on TopMetal1, fed from the left and right trunks; the plate
-                 dividers left of the tp trunk, the switch lines right of the tn trunk
+                 and tn straps on TopMetal1 over each row; the plate dividers at the left, the
+                 switch lines at the right
+  landing        tp and tn pads on TopMetal2 for the coil, XCF between them
+The tank's two trunks run on TopMetal2 straight down from the pair's arms across the bank to the
+landing, in the gaps between the pair and the varactor groups, so that the tank wiring is the
+bank's straps, two short trunks and the arms over the buses.
 Ports are labelled on metal in the top cell. Every size comes from SIZES: a change in the
 schematic is one line there, and ROOM keeps space for the sizes planned.
 """
@@ -33,7 +35,7 @@ SIZES = dict(
     cascode=dict(w=224, l=0.13, ng=56),  # XMC (core): the tail's cascode, from cas to tail
     var1=dict(w=66, l=0.13, ng=24),      # XVP1, XVN1 (tuning): short varactor slices
     var2=dict(w=10, l=0.26, ng=4),       # XVP2, XVN2 (tuning): long varactor slices
-    cf=8.6,                              # XCF (tuning): fixed MIM, w = l
+    cf=8.6,                              # XCF (tuning): fixed MIM, w = l (its room holds 6 to 11)
     decap=18,                            # XCDB (vbn), XCDC (vcn) (core): decoupling MIMs to vss, w = l
     mim=4.0,                             # XCP, XCN (bank_unit, bank_lead): bank MIMs, w = l
     switch=dict(w=6, l=0.13, ng=2),      # XS (bank_unit, bank_lead): bank switch
@@ -42,7 +44,7 @@ SIZES = dict(
     divider={0: (0.5, 60), 1: (0.5, 60), 2: (0.5, 60), 3: (1, 30), 4: (1, 15)},  # XRA<b>, XRB<b>: (w, l)
 )
 # ROOM: the floor plan keeps space for sizes up to these (the tail has room to its left and right)
-ROOM = dict(var_scale=1.5, cf=11, decap=20, mim=4.4)
+ROOM = dict(var_scale=1.5, cf=11, decap=20, mim=4.2)
 # Drawing choices: fingers a pair unit, and a tail unit with its cascode unit above it (the pair is
 # 12 units in ABBA order, the tail 7 columns)
 PAIR_UNIT_NG, TAIL_UNIT_NG = 5, 8
@@ -178,6 +180,8 @@ BARM1 = (0.19, 0.48)   # Metal1 over the bar
 BUS = (1.6, 2.8)       # buses (Metal3), distance from the active edge
 TLINE = (0.75, 1.25)   # the pair's tail lines (Metal1), distance from the active edge
 STRAP, TRUNK, ARM = 1.64, 3.0, 2.0  # TopMetal1 straps, TopMetal2 trunks and arms: widths
+TM2_MIN = 2.0                        # TopMetal2's least width and space (TM2.a, TM2.b)
+TL_GAP = 3.0                         # the tail line from the tp bus: space, against their coupling
 LAND = 2.0                           # TopMetal1 under a TopVia2, and a stack's side
 
 
@@ -386,9 +390,8 @@ def main(out):
     x0 = -px * (ncol - 1) / 2
     xs = [x0 + c * px for c in range(ncol)]
     ax1, ax2 = xs[0] - px / 2, xs[-1] + px / 2
-    xl_trunk, xr_trunk = ax1 - 3.5, ax2 + 3.5
-    sw_bus = {f"sw{b}": xr_trunk + 4.0 + 0.8 * b for b in range(5)}
-    mid_bus = {f"mid{b}": xl_trunk - 4.0 - 0.8 * (4 - b) for b in range(5)}
+    sw_bus = {f"sw{b}": ax2 + 2.0 + 0.8 * b for b in range(5)}
+    mid_bus = {f"mid{b}": ax1 - 2.0 - 0.8 * (4 - b) for b in range(5)}
     gaps = [xs[c] + px / 2 + d for c in range(ncol - 1) for d in (-0.7, 0.0, 0.7)]
     riser = {}
     for net in sorted(taps, key=lambda n: -len(taps[n])):
@@ -454,23 +457,7 @@ def main(out):
         t.box("m4", x - 0.15, min(bus_y[net]) - 0.15, x + 0.15, max(bus_y[net]) + 0.15)
     mid_y = {int(n[-1]): v for n, v in bus_y.items() if n.startswith("mid")}
     mid_bus = {int(n[-1]): x for n, x in mid_bus.items()}
-    # tp and tn straps on TopMetal1 over each row, into the trunks; each over the outer part of its
-    # MIMs' top plates, to keep the tp and tn straps of a row apart
-    # (a strap ends over the last MIM it serves; it widens to LAND at the trunk, under the TopVia2s)
-    ystrap = YC + SIZES["mim"] / 2 - 0.3 - STRAP / 2
-    xend = XQ - 0.3 + SIZES["mim"] / 2 - 0.5
-    for r in range(nrow):
-        yp, yn = ys[r] + ystrap, ys[r] - ystrap
-        xp = max(xs[c] for c in range(ncol) if rows[r][c] != "-") - xend
-        xn = min(xs[c] for c in range(ncol) if rows[r][c] != "-") + xend
-        t.box("tm1", xl_trunk - TRUNK / 2, yp - STRAP / 2, xp, yp + STRAP / 2)
-        t.box("tm1", xn, yn - STRAP / 2, xr_trunk + TRUNK / 2, yn + STRAP / 2)
-        for xt, y in ((xl_trunk, yp), (xr_trunk, yn)):
-            t.box("tm1", xt - TRUNK / 2, y - LAND / 2, xt + TRUNK / 2, y + LAND / 2)
-            t.cuts("tv2", xt - TRUNK / 2, y - LAND / 2, xt + TRUNK / 2, y + LAND / 2)
-    ytrunk = ys[0] - ystrap - LAND / 2
-
-    # ------------------------------------------------------------ plate dividers (left of the tp trunk)
+    # ------------------------------------------------------------ plate dividers (left of the array)
     # Each divider, XRA<b> (swb to mid) beside XRB<b> (mid to vss), stands inside one cell row, where
     # no channel track runs, so that its mid goes straight on Metal3 to the mid bus. Bits 0 to 3 in
     # the column next to the buses, bit 4 in a second one, mirrored (vss end outward, to the left).
@@ -520,36 +507,58 @@ def main(out):
     t.ring(xlo - 1.8, ys[0] - HALF_H, dx0 + 1.8, ys[-1] + HALF_H)
     t.box("m1", dx0 + 1.8, ys[0] - 0.3, ax1, ys[0] + 0.3)       # divider ring to the array ring
 
-    # ------------------------------------------------------------ tail band: XMT with XMC above, a decap each side
+    # ------------------------------------------------------------ pair band (above the bank)
+    # The band's lowest shapes lie 3.9 um under the pair's foot (py0); the vctrl line runs under them
+    pu, pw, pwf = pair_unit()
+    n_pair = SIZES["pair"]["ng"] // PAIR_UNIT_NG * 2
+    pattern = ("ABBA" * n_pair)[:n_pair]
+    ppitch = pw + 0.6
+    px0 = -(n_pair * ppitch - 0.6) / 2
+    px1 = -px0
+    py0 = ay2 + 0.6 + 1.0 + 0.6 + 1.0 + 3.9
+    for i, kind in enumerate(pattern):
+        x = px0 + i * ppitch
+        if kind == "A":
+            t.put(pu, x, py0)
+        else:
+            t.put(pu, x + pw, py0 + pwf, rot=2)
+    bp_ = (py0 + pwf + BUS[0], py0 + pwf + BUS[1])                # tp bus above, tn bus below
+    bn_ = (py0 - BUS[1], py0 - BUS[0])
+    t.ring(px0 - 1.9, bn_[0] - 0.5, px1 + 1.9, bp_[1] + 0.5)     # outside the buses
+    t.box("m1", -0.5, ay2, 0.5, bn_[0] - 0.5)                    # pair ring to the array ring
+    tl = (bp_[1] + TL_GAP, bp_[1] + TL_GAP + BUS[1] - BUS[0])     # the tail line (Metal3) above
+
+    # ------------------------------------------------------------ tail band (above the pair, turned upside down)
+    # XMC's drains reach down to the tail line, XMT's sources up to the ring; a decap each side
     tc, tw, htop, tstraps = tail_column()
     wt = SIZES["tail"]["w"] / SIZES["tail"]["ng"]
     n_tail = SIZES["tail"]["ng"] // TAIL_UNIT_NG
     tpitch = tw + 0.6
     tx0 = -(n_tail * tpitch - 0.6) / 2
     tx1 = -tx0
-    ty0 = ay2 + 2.2 + max(ROOM["decap"] + 2.0, htop + 6.0) - (htop + 3.0)
+    yT = tl[0] + htop + BUS[1]                 # XMT's foot; the column is mirrored, y down from here
     for i in range(n_tail):
-        t.put(tc, tx0 + i * tpitch, ty0)
+        t.cell.insert(db.CellInstArray(tc.cell_index(), db.Trans(0, True, nm(tx0 + i * tpitch), nm(yT))))
     # gate lines along the bars, out on Metal2: vbn (XMT) to the left, vcn (XMC) to the right;
     # the cas line joins the columns
-    vbn_y = ty0 + wt + (BARM1[0] + BARM1[1]) / 2
-    vcn_y = ty0 + htop + (BARM1[0] + BARM1[1]) / 2
-    t.box("m1", tx0 - 1.2, ty0 + wt + BARM1[0], tx1 - 0.07, ty0 + wt + BARM1[1])
-    t.box("m1", tx0 + 0.07, ty0 + htop + BARM1[0], tx1 + 1.2, ty0 + htop + BARM1[1])
-    t.box("m1", tx0, ty0 + wt + CAS[0], tx1, ty0 + wt + CAS[1])
+    vbn_y = yT - wt - (BARM1[0] + BARM1[1]) / 2
+    vcn_y = yT - htop - (BARM1[0] + BARM1[1]) / 2
+    t.box("m1", tx0 - 1.2, yT - wt - BARM1[0], tx1 - 0.07, yT - wt - BARM1[1])
+    t.box("m1", tx0 + 0.07, yT - htop - BARM1[0], tx1 + 1.2, yT - htop - BARM1[1])
+    t.box("m1", tx0, yT - wt - CAS[0], tx1, yT - wt - CAS[1])
     t.via1(tx0 - 0.9, vbn_y)
     t.via1(tx1 + 0.9, vcn_y)
-    t.ring(tx0 - 1.8, ty0 - 1.0, tx1 + 1.8, ty0 + htop + 0.8)
-    tl = (ty0 + htop + BUS[0], ty0 + htop + BUS[1])               # tail line (Metal3) above the ring
-    t.box("m1", -0.5, ay2, 0.5, ty0 - 1.6)                       # tail ring to the array ring
+    t.ring(tx0 - 1.8, yT - htop - 0.8, tx1 + 1.8, yT + 1.0)
+    t.box("m1", -0.5, bp_[1] + 0.5, 0.5, yT - htop - 0.8)       # pair ring to tail ring
     # decoupling MIMs, XCDB (vbn) on the left and XCDC (vcn) on the right, each in its room beside the
     # ring: top plate on TopMetal1 to a riser at the side facing the band, down to the gate line on
-    # Metal2; bottom plate at the outer foot, down to the array ring (vss). Drawn for the left, mirrored.
+    # Metal2; bottom plate tapped at the outer foot, along the MIM's foot on Metal1 to the ring (vss).
+    # Drawn for the left, mirrored.
     d = SIZES["decap"]
-    yd = ay2 + 3.0
+    yd = yT - htop - 0.8                       # level with the ring's inner foot
     xr = tx0 - 2.4 - 1.0                       # right edge of the riser
     xd = xr - 3.0 - d                          # the MIM
-    assert xr - 3.0 - ROOM["decap"] - 2.6 > xl_trunk + TRUNK / 2 + 1.0, "the tail band outgrows its room"
+    assert xr - 3.0 - ROOM["decap"] - 2.6 > ax1, "the tail band outgrows the bank's width"
     for sx, net, yn, xv in ((1, "vbn", vbn_y, tx0 - 0.9), (-1, "vcn", vcn_y, tx1 + 0.9)):
         def bx(layer, x1, y1, x2, y2, stack=None):
             if stack:
@@ -565,23 +574,10 @@ def main(out):
         t.label("m2", net, sx * (xr - 1.0), yn)
         bx("m5", xd - 2.6, yd - 0.6, xd - 0.6, yd + 2.0)
         bx("m1", xd - 2.6, yd - 0.6, xd - 1.0, yd + 2.0, stack="m5")
-        bx("m1", xd - 2.6, ay2, xd - 1.0, yd + 2.0)
+        bx("m1", xd - 2.6, yd - 0.6, tx0 - 2.0, yd)
 
-    # ------------------------------------------------------------ pair band
-    pu, pw, pwf = pair_unit()
-    n_pair = SIZES["pair"]["ng"] // PAIR_UNIT_NG * 2
-    pattern = ("ABBA" * n_pair)[:n_pair]
-    ppitch = pw + 0.6
-    px0 = -(n_pair * ppitch - 0.6) / 2
-    px1 = -px0
-    py0 = tl[1] + 1.7 + BUS[1]
-    for i, kind in enumerate(pattern):
-        x = px0 + i * ppitch
-        if kind == "A":
-            t.put(pu, x, py0)
-        else:
-            t.put(pu, x + pw, py0 + pwf, rot=2)
-    # tail lines above and below the row, joined at both ends, down to the tail line
+    # ------------------------------------------------------------ the pair's tail lines
+    # above and below the row, joined at both ends, up to the tail line
     t1 = (py0 + pwf + TLINE[0], py0 + pwf + TLINE[1])
     t2 = (py0 - TLINE[1], py0 - TLINE[0])
     t.box("m1", px0 - 1.2, t1[0], px1 + 1.2, t1[1])
@@ -589,18 +585,14 @@ def main(out):
     straps = [tx0 + i * tpitch + x for i in range(n_tail) for x in tstraps]
     for xe, out_ in ((px0 - 0.95, -1), (px1 + 0.95, 1)):
         t.box("m1", xe - 0.25, t2[0], xe + 0.25, t1[1])
-        t.cuts("v1", xe - 0.25, t2[0], xe + 0.25, t2[1])
-        xv = xe                              # down to the tail line clear of the tail's own straps
+        t.cuts("v1", xe - 0.25, t1[0], xe + 0.25, t1[1])
+        xv = xe                              # up to the tail line clear of the tail's own straps
         while any(abs(xv - x) < 0.7 for x in straps):
             xv += 0.2 * out_
-        t.box("m2", min(xe, xv) - 0.25, t2[0], max(xe, xv) + 0.25, t2[1])
-        t.box("m2", xv - 0.25, tl[0], xv + 0.25, t2[1])
+        t.box("m2", min(xe, xv) - 0.25, t1[0], max(xe, xv) + 0.25, t1[1])
+        t.box("m2", xv - 0.25, t1[0], xv + 0.25, tl[1])
         t.cuts("v2", xv - 0.25, tl[0], xv + 0.25, tl[1])
     t.box("m3", min(tx0, px0 - 1.2), tl[0], max(tx1, px1 + 1.2), tl[1])
-    bp_ = (py0 + pwf + BUS[0], py0 + pwf + BUS[1])                # tp bus above, tn bus below
-    bn_ = (py0 - BUS[1], py0 - BUS[0])
-    t.ring(px0 - 1.9, bn_[0] - 0.5, px1 + 1.9, bp_[1] + 0.5)     # outside the buses
-    t.box("m1", -0.5, ty0 + htop + 0.8, 0.5, bn_[0] - 0.5)            # pair ring to tail ring
 
     # varactor groups: XVP left of the pair; XVN is the same group turned 180 degrees about the pair's centre
     pcx, pcy = 0.0, py0 + pwf / 2
@@ -619,48 +611,79 @@ def main(out):
     grp.stack("m1", "m4", gl - 1.2, vy[0], gl - 0.2, vy[1])
     grp.box("m1", gl - 1.2, vy[0], xv1, vy[1])
     grp.ring(gl - 1.9, vy[0] - 0.6, gx1 + 1.0, pwf / 2 + BUS[1] + 0.5)
+    assert pcy + vy[0] - 1.2 >= py0 - 3.9 - 1e-6, "the varactors reach under the pair band's foot"
     t.put(grp.cell, pcx, pcy)
     t.put(grp.cell, pcx, pcy, rot=2)
     t.box("m1", pcx + gx1 + 1.0, pcy - 0.3, px0 - 1.9, pcy + 0.3)    # group rings to the pair ring
     t.box("m1", px1 + 1.9, pcy - 0.3, pcx - gx1 - 1.0, pcy + 0.3)
-    # buses (Metal3) from the varactors' straps across the pair, lifted every few um to a TopMetal2
-    # arm that runs to the trunk: tp above and to the left, tn below and to the right
-    for (yb, xa, xb, xt) in ((bp_, pcx + xv1 - 0.5, px1 + 0.5, xl_trunk), (bn_, px0 - 0.5, pcx - xv1 + 0.5, xr_trunk)):
+    # vctrl on Metal4: from both groups' outer ends down to a line under the band
+    yv = py0 - 3.9 - 1.0 - 0.6
+    xl_v, xr_v = pcx + gl - 0.7, pcx - gl + 0.7
+    t.box("m4", xl_v - 0.5, yv, xl_v + 0.5, pcy + vy[1])
+    t.box("m4", xr_v - 0.5, yv, xr_v + 0.5, pcy - vy[0])
+    t.box("m4", xl_v - 0.5, yv, xr_v + 0.5, yv + 0.6)
+    t.label("m4", "vctrl", 0, yv + 0.3)
+
+    # ------------------------------------------------------------ tank: buses, arms, trunks, straps, XCF, landing
+    # The tp trunk comes down from the tp arm in the gap between the XVP group and the pair, the tn
+    # trunk from the tn arm in the other gap, each clear of the other arm's end; both run on
+    # TopMetal2 straight down across the bank to the coil landing under it. The buses (Metal3) run
+    # from the varactors' straps across the pair, lifted every few um to their TopMetal2 arm.
+    x_tp = px0 - 0.5 - TM2_MIN - TRUNK / 2 - 0.1
+    x_tn = -x_tp
+    for (yb, xa, xb) in ((bp_, pcx + xv1 - 0.5, px1 + 0.5), (bn_, px0 - 0.5, pcx - xv1 + 0.5)):
         yc = (yb[0] + yb[1]) / 2
         t.box("m3", xa, yb[0], xb, yb[1])
-        t.box("tm2", min(xa, xt - TRUNK / 2), yc - ARM / 2, max(xb, xt + TRUNK / 2), yc + ARM / 2)
+        t.box("tm2", xa, yc - ARM / 2, xb, yc + ARM / 2)
         n = max(2, int((xb - xa) // 9.0) + 1)
         for i in range(n):
             x = xa + 1.0 + i * (xb - xa - 2.0) / (n - 1)
             t.stack("m3", "tm2", x - LAND / 2, yc - LAND / 2, x + LAND / 2, yc + LAND / 2)
-    # vctrl on Metal4: from both groups' outer ends up to a line above the tp arm
-    yv = bp_[1] + 2.5
-    xl_v, xr_v = pcx + gl - 0.7, pcx - gl + 0.7
-    t.box("m4", xl_v - 0.5, pcy + vy[0], xl_v + 0.5, yv + 0.6)
-    t.box("m4", xr_v - 0.5, pcy - vy[1], xr_v + 0.5, yv + 0.6)
-    t.box("m4", xl_v - 0.5, yv, xr_v + 0.5, yv + 0.6)
-    t.label("m4", "vctrl", 0, yv + 0.3)
-
-    # ------------------------------------------------------------ XCF and the coil landing
-    # XCF's top plate goes left to tp on TopMetal1; its bottom plate right on Metal5, up to TopMetal1
-    # clear of the MIM, and on to tn
+    assert pcx + xv1 - 0.5 < x_tp - TRUNK / 2, "the tp trunk misses its arm"
+    # the trunks run over the bank's cells, clear of the plate risers in the column gaps and of the
+    # other side's MIMs
+    for xt, sgn in ((x_tp, -1), (x_tn, 1)):
+        assert all(abs(xt - x) > TRUNK / 2 + 0.5 for x in riser.values()), "a trunk over a plate riser"
+        assert all(abs(xt - (x - sgn * XQ)) > TRUNK / 2 + ROOM["mim"] / 2 + 0.6 for x in xs), \
+            "a trunk over the other side's MIMs"
+    # bank straps on TopMetal1 over each row, each from the first to the last MIM that it serves (it
+    # ends over that MIM's inner part) and over the outer part of its MIMs' top plates, to keep the tp
+    # and tn straps of a row apart; it widens to LAND under its trunk, under the TopVia2s
+    ystrap = YC + SIZES["mim"] / 2 - 0.3 - STRAP / 2
+    for r in range(nrow):
+        used = [xs[c] for c in range(ncol) if rows[r][c] != "-"]
+        for (sgn, xt) in ((1, x_tp), (-1, x_tn)):       # tp: MIMs at -XQ, strap above the centre
+            y = ys[r] + sgn * ystrap
+            xm = sorted(x - sgn * XQ for x in used)
+            assert xm[0] < xt < xm[-1], "a trunk outside its strap"
+            t.box("tm1", xm[0] + SIZES["mim"] / 2 - 0.8, y - STRAP / 2, xm[-1] - SIZES["mim"] / 2 + 0.8, y + STRAP / 2)
+            t.box("tm1", xt - TRUNK / 2, y - LAND / 2, xt + TRUNK / 2, y + LAND / 2)
+            t.cuts("tv2", xt - TRUNK / 2, y - LAND / 2, xt + TRUNK / 2, y + LAND / 2)
+    # XCF between the landing pads under the bank: its top plate left to the tp trunk on TopMetal1, its
+    # bottom plate right on Metal5, up to TopMetal1 clear of the MIM, and on to the tn trunk
     cf = SIZES["cf"]
-    ycf = yv + 3.0 + (ROOM["cf"] - cf) / 2
-    cap = pcell("cmim", w=u(cf), l=u(cf))
-    t.put(cap, -cf / 2, ycf)
-    ycc = ycf + cf / 2
-    t.box("tm1", xl_trunk - TRUNK / 2, ycc - STRAP / 2, 0, ycc + STRAP / 2)
+    assert cf <= ROOM["cf"] and ROOM["cf"] / 2 + 3.6 < x_tn - 4.0 - 1.0, "XCF outgrows its room"
+    ycc = ay1 - 0.6 - 1.0 - 0.6 - ROOM["cf"] / 2
+    t.put(pcell("cmim", w=u(cf), l=u(cf)), -cf / 2, ycc - cf / 2)
+    t.box("tm1", x_tp, ycc - STRAP / 2, 0, ycc + STRAP / 2)
     t.box("m5", 0, ycc - LAND / 2, cf / 2 + 3.6, ycc + LAND / 2)
     t.stack("m5", "tm1", cf / 2 + 1.8, ycc - LAND / 2, cf / 2 + 3.6, ycc + LAND / 2)
-    t.box("tm1", cf / 2 + 1.8, ycc - STRAP / 2, xr_trunk + TRUNK / 2, ycc + STRAP / 2)
-    for xt in (xl_trunk, xr_trunk):
+    t.box("tm1", cf / 2 + 1.8, ycc - STRAP / 2, x_tn, ycc + STRAP / 2)
+    # the coil landing: a TopMetal2 pad at each trunk's foot, level with XCF
+    for xt, name, yarm in ((x_tp, "tp", bp_), (x_tn, "tn", bn_)):
         t.box("tm1", xt - TRUNK / 2, ycc - LAND / 2, xt + TRUNK / 2, ycc + LAND / 2)
         t.cuts("tv2", xt - TRUNK / 2, ycc - LAND / 2, xt + TRUNK / 2, ycc + LAND / 2)
-    ytop = yv + 3.0 + ROOM["cf"] + 3.0
-    for xt, name in ((xl_trunk, "tp"), (xr_trunk, "tn")):
-        t.box("tm2", xt - TRUNK / 2, ytrunk, xt + TRUNK / 2, ytop)
-        t.box("tm2", xt - 4.0, ytop - 8.0, xt + 4.0, ytop)
-        t.label("tm2", name, xt, ytop - 4.0)
+        # the trunk narrows to TopMetal2's least width where it crosses the other side's straps
+        y0, y1 = ycc, (yarm[0] + yarm[1]) / 2 + ARM / 2
+        cross = sorted(ys[r] + (ystrap if name == "tn" else -ystrap) for r in range(nrow))
+        for yc in cross:
+            lo, hi = yc - STRAP / 2 - 0.5, yc + STRAP / 2 + 0.5
+            t.box("tm2", xt - TRUNK / 2, y0, xt + TRUNK / 2, lo)
+            t.box("tm2", xt - TM2_MIN / 2, lo, xt + TM2_MIN / 2, hi)
+            y0 = hi
+        t.box("tm2", xt - TRUNK / 2, y0, xt + TRUNK / 2, y1)
+        t.box("tm2", xt - 4.0, ycc - 4.0, xt + 4.0, ycc + 4.0)
+        t.label("tm2", name, xt, ycc)
     t.label("m1", "vss", ax1, ay1 + 3.0)
 
     os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
