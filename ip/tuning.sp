@@ -2,8 +2,8 @@
 * One weight of the bank: a MIM on each side and a slice of switch between the
 * bottom plates. Every bit is 2^b cells, so its switch junctions scale with it.
 .subckt bank_unit tp tn bp bn sw vss
-XCP tp bp cap_cmim w=4.0u l=4.0u  ; 23.6 fF a side, about 10 fF differential step with the switch on
-XCN tn bn cap_cmim w=4.0u l=4.0u
+XCP tp bp cap_cmim w=4.4u l=4.4u  ; 29.7 fF a side (typical), about 12 fF differential step with the switch on
+XCN tn bn cap_cmim w=4.4u l=4.4u
 XS bp sw bn vss sg13_lv_nmos w=6u l=0.13u ng=2  ; about 70 Ohm on, the bank's Q near 40
 * Shorted rppd, both ends on the plate: the same substrate capacitance as the
 * plate end of a bias resistor, so that every cell carries one such end
@@ -16,8 +16,8 @@ XDN bn bn vss rppd w=0.5u l=18.5u
 * dummies. 20 kOhm holds the off plates at the divider's level and costs the tank
 * about 1% of its Q a bit at code 0; each plate end weighs 1.9 fF on the plate.
 .subckt bank_lead tp tn bp bn sw mid vss
-XCP tp bp cap_cmim w=4.0u l=4.0u
-XCN tn bn cap_cmim w=4.0u l=4.0u
+XCP tp bp cap_cmim w=4.4u l=4.4u
+XCN tn bn cap_cmim w=4.4u l=4.4u
 XS bp sw bn vss sg13_lv_nmos w=6u l=0.13u ng=2
 XRP bp mid vss rppd w=0.5u l=38.2u
 XRN bn mid vss rppd w=0.5u l=38.2u
@@ -37,7 +37,7 @@ XVN2 vctrl tn vctrl vss sg13_lv_nmos w=10u l=0.26u ng=4
 
 * FIXED CAPACITANCE
 * makes up the top of the tank budget, about 6.3 GHz at code 0 and 0.9 V
-XCF tp tn cap_cmim w=8.6u l=8.6u
+XCF tp tn cap_cmim w=5.0u l=5.0u
 
 * BANK
 * 2^b cells a bit, each its own instance so that mismatch draws apart

@@ -35,16 +35,16 @@ SIZES = dict(
     cascode=dict(w=224, l=0.13, ng=56),  # XMC (core): the tail's cascode, from cas to tail
     var1=dict(w=66, l=0.13, ng=24),      # XVP1, XVN1 (tuning): short varactor slices
     var2=dict(w=10, l=0.26, ng=4),       # XVP2, XVN2 (tuning): long varactor slices
-    cf=8.6,                              # XCF (tuning): fixed MIM, w = l (its room holds 6 to 11)
+    cf=5.0,                              # XCF (tuning): fixed MIM, w = l (its room holds up to 11)
     decap=18,                            # XCDB (vbn), XCDC (vcn) (core): decoupling MIMs to vss, w = l
-    mim=4.0,                             # XCP, XCN (bank_unit, bank_lead): bank MIMs, w = l
+    mim=4.4,                             # XCP, XCN (bank_unit, bank_lead): bank MIMs, w = l
     switch=dict(w=6, l=0.13, ng=2),      # XS (bank_unit, bank_lead): bank switch
     bias=dict(w=0.5, l=38.2),            # XRP, XRN (bank_lead): plate bias resistors
     dummy=dict(w=0.5, l=18.5),           # XDP, XDN (bank_unit): shorted dummy resistors
     divider={0: (0.5, 60), 1: (0.5, 60), 2: (0.5, 60), 3: (1, 30), 4: (1, 15)},  # XRA<b>, XRB<b>: (w, l)
 )
 # ROOM: the floor plan keeps space for sizes up to these (the tail has room to its left and right)
-ROOM = dict(var_scale=1.5, cf=11, decap=20, mim=4.2)
+ROOM = dict(var_scale=1.5, cf=11, decap=20, mim=4.4)
 # Drawing choices: fingers a pair unit, and a tail unit with its cascode unit above it (the pair is
 # 12 units in ABBA order, the tail 7 columns)
 PAIR_UNIT_NG, TAIL_UNIT_NG = 5, 8
