@@ -66,9 +66,10 @@ layout-png: build/gds/vco_core.gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT_PYTHON) scripts/plot_layout.py $< doc/vco_core_layout.png
 
 # DESIGN BENCHES
+# the block decks at every corner, at code 0 and 0.6 V where a deck reads them
 blocks: setup
 	for deck in benches/blocks/*_tb.sp; do \
-	  $(PYTHON) scripts/blocksim.py $$deck --corner all --jobs 5 || exit 1; \
+	  $(PYTHON) scripts/blocksim.py $$deck --corner all --param code=0 --param vctrl=0.6 --jobs 5 || exit 1; \
 	done
 
 logic: setup

@@ -24,8 +24,8 @@ XMN1 nr1 vbr vss vss sg13_lv_nmos w=8u l=1u ng=2
 XMP0 vbp vbp vdd vdd sg13_lv_pmos w=14.5u l=0.5u ng=2
 
 * CORE LEG
-* the core diode is 1/12 of the tail; 100 uA plus 3.04 uA a code step gives
-* 1.2 to 2.33 mA of tail, 0.25 to 0.44 V a side over codes and corners
+* the core diode is 1/14 of the tail; 100 uA plus 3.03 uA a code step gives
+* 1.40 to 2.72 mA of tail, a steadier swing over the band (Rp falls with f)
 XMPB pcore vbp vdd vdd sg13_lv_pmos w=14.5u l=0.5u ng=2
 XMP1 pb0 vbp vdd vdd sg13_lv_pmos w=0.44u l=0.5u
 XMP2 pb1 vbp vdd vdd sg13_lv_pmos w=0.88u l=0.5u
@@ -38,19 +38,22 @@ XSW2 pb2 swb2 pcore vdd sg13_lv_pmos w=2u l=0.13u
 XSW3 pb3 swb3 pcore vdd sg13_lv_pmos w=4u l=0.13u
 XSW4 pb4 swb4 pcore vdd sg13_lv_pmos w=4u l=0.13u
 XRCORE pcore vbn_core vss rppd w=1u l=2u
-* the core diode is 1/12 of the tail, under a 1/12 copy of the tail's cascode, so
+* the core diode is 1/14 of the tail, under a 1/14 copy of the tail's cascode, so
 * that both drains sit at vcn less one cascode Vgs
 XCCORE vbn_core vcn_core ncore vss sg13_lv_nmos w=16u l=0.13u ng=4
 XDCORE ncore vbn_core vss vss sg13_lv_nmos w=16u l=0.52u ng=4
 
 * CORE CASCODE LEG
-* 50 uA into a cascode copy at the reference cascode's current density (6.25 uA/um
-* at code 0) over 20 um of rppd: vcn is one cascode Vgs above 0.2 to 0.26 V, which
+* 200 uA into a cascode copy at the reference cascode's current density (6.25 uA/um
+* at code 0) over 4 um by 20 um of rppd: vcn is one cascode Vgs above 0.2 to 0.26 V, which
 * keeps the tail out of triode and the reference cascode 0.1 V clear of it at every
-* corner; at ss_cold vcn reaches 0.88 V, leaving the PMOS 0.2 V
-XMPCN vcn_core vbp vdd vdd sg13_lv_pmos w=7.25u l=0.5u
-XDCN vcn_core vcn_core rcn vss sg13_lv_nmos w=8u l=0.13u ng=2
-XRCN rcn vss vss rppd w=1u l=20u
+* corner; at ss_cold vcn reaches 0.88 V, leaving the PMOS 0.2 V. vcn must rise
+* before vbn after enable, or vbn_core charges with the reference cascode still off
+* and the tail starts 66% above its current (ff_cold): 200 uA on vcn's 0.5 pF keeps
+* that within 2% (benches/blocks/bias_tb.sp with the core's decoupling, schematic)
+XMPCN vcn_core vbp vdd vdd sg13_lv_pmos w=29u l=0.5u ng=4
+XDCN vcn_core vcn_core rcn vss sg13_lv_nmos w=32u l=0.13u ng=8
+XRCN rcn vss vss rppd w=4u l=20u
 
 * BUFFER AND DIVIDER LEGS
 * 100 uA into a 5 um / 0.26 um diode each, the tails' reference

@@ -1,20 +1,21 @@
 .subckt core tp tn tail vbn vcn vss
 
 * PAIR
-* gm/Id near 10 at 2.25 mA a side gives about 20 mS, loop gain >= 3 on the
-* 345 Ohm worst tank (ss_hot, code 31); 30 fingers of 2.5 um keep the gate
-* resistance low and the pair near 0.13 pF of the tank budget
+* the tail's 1.4 to 2.7 mA (code 0 to 31) splits over the pair; 75 um starts the
+* weakest tank (ss_hot, code 31, 0.3 V) well within 50 ns (wc bench); 30 fingers of
+* 2.5 um keep the gate resistance low and the pair near 0.13 pF of the tank budget
 XM1 tp tn tail vss sg13_lv_nmos w=75u l=0.13u ng=30
 XM2 tn tp tail vss sg13_lv_nmos w=75u l=0.13u ng=30
 
 * TAIL
 * A low-voltage cascode: the bias block holds the tail device's drain (cas) and
-* its 1/12 diode's drain at the same 0.2 to 0.26 V, so the 12:1 ratio holds within
-* 3% over the 0.35 to 0.95 V that the pair's source sweeps with code and corner.
+* its 1/14 diode's drain at the same 0.2 to 0.26 V, so the 14:1 ratio holds within
+* 4% over the 0.35 to 0.95 V that the pair's source sweeps with code and corner.
 * Without it the tail ran 13 to 20% above its design (weak inversion and DIBL).
+* 14:1 of the 100 uA core leg sets ff_cold just under the 1.5 V stress limit;
 * 0.52 um for output resistance and less flicker noise; 4 um fingers as the diode
 XMT cas vbn vss vss sg13_lv_nmos w=224u l=0.52u ng=56
-* cascode: minimum length, 1/12 of it is the bias block's reference cascode; it needs
+* cascode: minimum length, 1/14 of it is the bias block's reference cascode; it needs
 * about 0.1 V, so the pair's source keeps working down to 0.35 V
 XMC tail vcn cas vss sg13_lv_nmos w=224u l=0.13u ng=56
 

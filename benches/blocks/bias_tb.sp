@@ -9,9 +9,13 @@ bias legs against the code, power-down current and settling after enable
 VDD vdd 0 {vdd}
 VEN enx 0 pwl(0 0 10n 0 10.1n {vdd})
 REN enx en 200
-IREF vdd iref 50u
-RREF vdd iref 100k
-CREF vdd iref 50f
+* the reference as the system feeds it: a PMOS mirror output (benches/fixture.sp), on a
+* supply of its own so that i(VDD) is the IP's current alone; run with --param code=N
+VDDS vdds 0 {vdd}
+ISYS refd 0 50u
+XRD refd refd vdds vdds sg13_lv_pmos w=40u l=1u ng=4
+XRO iref refd vdds vdds sg13_lv_pmos w=40u l=1u ng=4
+CREF iref 0 50f
 VC0 code0 0 {b0*vdd}
 VC1 code1 0 {b1*vdd}
 VC2 code2 0 {b2*vdd}
@@ -22,10 +26,15 @@ Xdrv en code0 code1 code2 code3 code4 sw0 sw1 sw2 sw3 sw4 swb0 swb1 swb2 swb3 sw
 Xbias iref en swb0 swb1 swb2 swb3 swb4 vbn_core vcn_core vbn_buf vbn_div1 vbn_div2 vbn_c2c vdd 0 bias
 
 * TAILS AS LOADS
-* the tails at a fixed 0.5 V drain: core 12:1, buffer 18:1, divider stages 8:1 and 4:1, converter 2:1
+* the tails at a fixed 0.5 V drain: core 14:1 with its cascode (ip/core.sp), buffer 18:1,
+* divider stages 8:1 and 4:1, converter 2:1
 VT t 0 0.5
 VT1 t1 0 0.5
-XT1 t1 vbn_core 0 0 sg13_lv_nmos w=96u l=0.26u ng=24
+XT1 cas vbn_core 0 0 sg13_lv_nmos w=224u l=0.52u ng=56
+XT1C t1 vcn_core cas 0 sg13_lv_nmos w=224u l=0.13u ng=56
+* the core's decoupling on its two bias lines (ip/core.sp)
+XCDB vbn_core 0 cap_cmim w=18u l=18u
+XCDC vcn_core 0 cap_cmim w=18u l=18u
 XT2 t vbn_buf 0 0 sg13_lv_nmos w=90u l=0.26u ng=18
 XT3 t vbn_div1 0 0 sg13_lv_nmos w=40u l=0.26u ng=8
 XT4 t vbn_div2 0 0 sg13_lv_nmos w=20u l=0.26u ng=4
@@ -36,7 +45,11 @@ XT5 t vbn_c2c 0 0 sg13_lv_nmos w=10u l=0.26u ng=2
 run
 meas tran ioff avg i(VDD) from=5n to=9n
 meas tran icore avg i(VT1) from=50n to=60n
-let icore_ua = icore*1e6
+let icore_ua = -icore*1e6
+* the tail's largest current after enable against its settled current
+meas tran ipk min i(VT1) from=10n to=50n
+let ipk_ratio = ipk/icore
+echo "ipk_ratio = $&ipk_ratio"
 echo "icore_ua = $&icore_ua"
 let ioff_ua = -ioff*1e6
 meas tran vfin avg v(vbn_core) from=50n to=60n
