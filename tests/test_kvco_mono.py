@@ -331,6 +331,27 @@ def test_mono_truncated_file(tmp_path):
     assert figures == {}
 
 
+# CARRY (the drawn core's locked row: codes 15 and 16 at 0.6 V alone)
+
+@pytest.mark.parametrize("f15, f16", [(5.52e9, 5.47e9), (5.47e9, 5.52e9)])
+def test_carry_figures(tmp_path, f15, f16):
+    frequencies = {(15, 0.6): f15, (16, 0.6): f16}
+    write_points(tmp_path, "mono", frequencies)
+    status, figures, stderr = run_post("cobandlock.carry_post", tmp_path)
+    assert status == 0, stderr
+    assert {"step_15_16_mhz", "f15_ghz", "f16_ghz"} <= set(figures)
+    assert not split_figures(15, 30) & set(figures)
+    assert figures["step_15_16_mhz"] == pytest.approx((f15 - f16) / 1e6, rel=1e-4)
+
+
+def test_carry_missing_point(tmp_path):
+    write_points(tmp_path, "mono", {(15, 0.6): 5.52e9})
+    status, figures, stderr = run_post("cobandlock.carry_post", tmp_path)
+    assert status == 1
+    assert "step_15_16_mhz" not in figures
+    assert "code 16 at 0.60 V" in stderr
+
+
 # TUNING SPLIT
 
 def split_points(lower, above, below, step, middle=5.5e9):
