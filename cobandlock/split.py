@@ -13,7 +13,7 @@ LOW, MIDDLE, HIGH = 0.3, 0.6, 0.9
 # HALF STEPS, BY TARGET
 # The band search's half_step input for each target, an integer count; the split table
 # of the design notes sets them.
-HALF_STEPS = {6.0e9: 4, 5.5e9: 3, 5.0e9: 2}
+HALF_STEPS = {6.0e9: 3, 5.5e9: 2, 5.0e9: 1}
 
 # PAIRS AND THEIR NEAREST TARGETS
 TARGETS = {(0, 1): 6.0e9, (15, 16): 5.5e9, (30, 31): 5.0e9}

@@ -7,7 +7,7 @@ Writes build/gds/vco_core.gds (top cell vco_core) from the IHP SG13G2 kit's PCel
 Floor plan, x = 0 on the axis of the pair, top to bottom:
   tail band      XMT over its cascode XMC, column by column, the tail line under them; the
                  decoupling MIMs on vbn (left) and vcn (right)
-  pair band      XVP1 XVP2 | XM1/XM2 in one row, ABBA, tp bus above, tn bus below | XVN2 XVN1
+  pair band      XVP3 XVP1 XVP2 | XM1/XM2 in one row, ABBA, tp bus above, tn bus below | XVN2 XVN1 XVN3
                  (the varactor group turned 180 degrees about the pair's centre); vctrl under it
   bank           4 x 8 slots of identical cells, each bit point-symmetric about the centre; tp
                  and tn straps on TopMetal1 over each row; the plate dividers at the left, the
@@ -35,6 +35,7 @@ SIZES = dict(
     cascode=dict(w=224, l=0.13, ng=56),  # XMC (core): the tail's cascode, from cas to tail
     var1=dict(w=66, l=0.13, ng=24),      # XVP1, XVN1 (tuning): short varactor slices
     var2=dict(w=10, l=0.26, ng=4),       # XVP2, XVN2 (tuning): long varactor slices
+    var3=dict(w=10, l=0.5, ng=4, kind="pmos"),  # XVP3, XVN3 (tuning): PMOS varactor slices, well on vctrl
     cf=5.0,                              # XCF (tuning): fixed MIM, w = l (its room holds up to 11)
     decap=18,                            # XCDB (vbn), XCDC (vcn) (core): decoupling MIMs to vss, w = l
     mim=4.4,                             # XCP, XCN (bank_unit, bank_lead): bank MIMs, w = l
@@ -57,7 +58,7 @@ SLOTS = ["4* 4  4  4  4  4  4  4",
          "2* 2  -  1  3  3  3  3",
          "4  4  4  4  4  4  4  4"]
 
-LAYERS = dict(act=(1, 0), poly=(5, 0), cont=(6, 0), psd=(14, 0), m1=(8, 0), v1=(19, 0), m2=(10, 0),
+LAYERS = dict(act=(1, 0), nwell=(31, 0), poly=(5, 0), cont=(6, 0), psd=(14, 0), m1=(8, 0), v1=(19, 0), m2=(10, 0),
               v2=(29, 0), m3=(30, 0), v3=(49, 0), m4=(50, 0), v4=(66, 0), m5=(67, 0), tv1=(125, 0),
               tm1=(126, 0), tv2=(133, 0), tm2=(134, 0))
 # cut: lower metal, upper metal, size, space, enclosure
@@ -159,9 +160,9 @@ def u(v):
     return f"{round(v / 0.01) * 0.01:.2f}u"
 
 
-def fet(wf, l, ng):
-    """An nmos PCell of ng fingers of wf; its S/D columns and gate fingers (x ranges, um)."""
-    cell = pcell("nmos", w=u(wf * ng), l=u(l), ng=ng)
+def fet(wf, l, ng, kind="nmos"):
+    """An nmos (or pmos) PCell of ng fingers of wf; its S/D columns and gate fingers (x ranges, um)."""
+    cell = pcell(kind, w=u(wf * ng), l=u(l), ng=ng)
     cols = [(b[0], b[2]) for b in shapes(cell, "m1") if abs(b[3] - b[1] - wf) < 1e-3]
     cols = sorted(set(cols))
     polys = sorted(set((b[0], b[2]) for b in shapes(cell, "poly")))
@@ -280,12 +281,21 @@ def tail_column():
 
 def varactor(name, size, wmax):
     """One varactor slice: gate bar above with straps up to the bus, S/D columns down to the vctrl
-    line, which lies under the tallest slice of the group (fingers wmax)."""
+    line, which lies under the tallest slice of the group (fingers wmax). A PMOS slice gets its
+    well tie."""
     wf = size["w"] / size["ng"]
+    kind = size.get("kind", "nmos")
     pen = Pen(name)
-    cell, cols, polys, width = fet(wf, size["l"], size["ng"])
+    cell, cols, polys, width = fet(wf, size["l"], size["ng"], kind)
     pen.put(cell, 0, 0)
     ym = gate_bar(pen, cols, polys, wf, top=True)
+    if kind == "pmos":
+        # the well is the slice's bulk, on vctrl: an n+ tie bar under the slice, which its S/D
+        # columns cross on their way down, and the NWell grown over it
+        pen.box("act", 0, -0.95, width, -0.6)
+        pen.box("m1", 0, wf - wmax - (TLINE[0] + TLINE[1]) / 2, width, -0.6)
+        pen.contacts(0, -0.95, width, -0.6)
+        pen.box("nwell", -0.31, -1.19, width + 0.31, wf + 0.31)
     for k, col in enumerate(cols):
         cx = (col[0] + col[1]) / 2
         pen.box("m1", col[0], wf - wmax - (TLINE[0] + TLINE[1]) / 2, col[1], 0)
@@ -597,19 +607,21 @@ def main(out):
     # varactor groups: XVP left of the pair; XVN is the same group turned 180 degrees about the pair's centre
     pcx, pcy = 0.0, py0 + pwf / 2
     grp = Pen("varactors")
-    wmax = max(v["w"] / v["ng"] for v in (SIZES["var1"], SIZES["var2"]))
+    wmax = max(v["w"] / v["ng"] for v in (SIZES["var1"], SIZES["var2"], SIZES["var3"]))
     v1c, v1w, v1wf = varactor("varactor1", SIZES["var1"], wmax)
     v2c, v2w, v2wf = varactor("varactor2", SIZES["var2"], wmax)
+    v3c, v3w, v3wf = varactor("varactor3", SIZES["var3"], wmax)
     gx1 = px0 - 1.9 - 0.6 - 2.5 - pcx          # right end of the group, relative to the centre
     xv2 = gx1 - v2w
     xv1 = xv2 - 1.5 - v1w
-    for (cell, x, wf) in ((v1c, xv1, v1wf), (v2c, xv2, v2wf)):
+    xv3 = xv1 - 2.0 - v3w                      # the PMOS slice outermost, its well clear of the others
+    for (cell, x, wf) in ((v1c, xv1, v1wf), (v2c, xv2, v2wf), (v3c, xv3, v3wf)):
         grp.put(cell, x, pwf / 2 - wf)          # tops level with the pair's
-    vy = (pwf / 2 - max(v1wf, v2wf) - TLINE[1], pwf / 2 - max(v1wf, v2wf) - TLINE[0])
-    grp.box("m1", xv1 - 0.2, vy[0], gx1 + 0.2, vy[1])
-    gl = min(xv1, gx1 - ROOM["var_scale"] * (v1w + v2w) - 1.5)
+    vy = (pwf / 2 - max(v1wf, v2wf, v3wf) - TLINE[1], pwf / 2 - max(v1wf, v2wf, v3wf) - TLINE[0])
+    grp.box("m1", xv3 - 0.2, vy[0], gx1 + 0.2, vy[1])
+    gl = min(xv3, gx1 - ROOM["var_scale"] * (v1w + v2w + v3w) - 1.5)
     grp.stack("m1", "m4", gl - 1.2, vy[0], gl - 0.2, vy[1])
-    grp.box("m1", gl - 1.2, vy[0], xv1, vy[1])
+    grp.box("m1", gl - 1.2, vy[0], xv3, vy[1])
     grp.ring(gl - 1.9, vy[0] - 0.6, gx1 + 1.0, pwf / 2 + BUS[1] + 0.5)
     assert pcy + vy[0] - 1.2 >= py0 - 3.9 - 1e-6, "the varactors reach under the pair band's foot"
     t.put(grp.cell, pcx, pcy)
@@ -631,7 +643,7 @@ def main(out):
     # from the varactors' straps across the pair, lifted every few um to their TopMetal2 arm.
     x_tp = px0 - 0.5 - TM2_MIN - TRUNK / 2 - 0.1
     x_tn = -x_tp
-    for (yb, xa, xb) in ((bp_, pcx + xv1 - 0.5, px1 + 0.5), (bn_, px0 - 0.5, pcx - xv1 + 0.5)):
+    for (yb, xa, xb) in ((bp_, pcx + xv3 - 0.5, px1 + 0.5), (bn_, px0 - 0.5, pcx - xv3 + 0.5)):
         yc = (yb[0] + yb[1]) / 2
         t.box("m3", xa, yb[0], xb, yb[1])
         t.box("tm2", xa, yc - ARM / 2, xb, yc + ARM / 2)
@@ -639,7 +651,7 @@ def main(out):
         for i in range(n):
             x = xa + 1.0 + i * (xb - xa - 2.0) / (n - 1)
             t.stack("m3", "tm2", x - LAND / 2, yc - LAND / 2, x + LAND / 2, yc + LAND / 2)
-    assert pcx + xv1 - 0.5 < x_tp - TRUNK / 2, "the tp trunk misses its arm"
+    assert pcx + xv3 - 0.5 < x_tp - TRUNK / 2, "the tp trunk misses its arm"
     # the trunks run over the bank's cells, clear of the plate risers in the column gaps and of the
     # other side's MIMs
     for xt, sgn in ((x_tp, -1), (x_tn, 1)):
