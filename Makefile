@@ -3,8 +3,6 @@ SIGNOFF ?= signoff
 # KLayout's Python (klayout.db) and the kit's PCells, for the drawn core
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-CONFIGS := $(wildcard signoff/*.toml)
-CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 JOBS ?= $(shell nproc)
 export PIP_DISABLE_PIP_VERSION_CHECK = 1
 
@@ -40,16 +38,18 @@ pytest:
 rules: setup layout
 	$(PYTHON) -m cobandlock.rules build/gds/vco_core.gds vco_core
 
-# the configurations run side by side, each on every core, and print their logs in turn
+# the configurations run side by side, the drawn core's (DRC, LVS and its one row) on two workers and
+# the whole circuit's on the rest, so that no more ngspice runs than cores share the machine and no
+# run nears its time limit; then their logs in turn
+JOBS_CORE := 2
+JOBS_MAIN = $(shell n=$$(( $(JOBS) - $(JOBS_CORE) )); [ $$n -ge 1 ] && echo $$n || echo 1)
 signoff:
-	@mkdir -p build; status=0; pids=""; \
-	for config in $(CONFIGS); do \
-	  log=build/$$(basename $$config .toml).signoff.log; \
-	  $(SIGNOFF) run $$config -j $(JOBS) > $$log 2>&1 & pids="$$pids $$!"; \
-	done; \
-	for pid in $$pids; do wait $$pid || status=1; done; \
-	for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; cat build/$$(basename $$config .toml).signoff.log; \
+	@mkdir -p build; status=0; \
+	$(SIGNOFF) run signoff/cobandlock.toml -j $(JOBS_MAIN) > build/cobandlock.signoff.log 2>&1 & main=$$!; \
+	$(SIGNOFF) run signoff/vco_core.toml -j $(JOBS_CORE) > build/vco_core.signoff.log 2>&1 & core=$$!; \
+	wait $$main || status=1; wait $$core || status=1; \
+	for config in cobandlock vco_core; do \
+	  echo "== signoff run signoff/$$config.toml"; cat build/$$config.signoff.log; \
 	done; exit $$status
 
 pending:
