@@ -62,6 +62,9 @@ echo "ioff_ua = $&ioff_ua"
 echo "ion_ua = $&ion_ua"
 echo "tbias_ns = $&tbias_ns"
 echo "vbn_core_v = $&vfin"
+* the reference pin's voltage with en high, for the datasheet
+meas tran viref avg v(iref) from=50n to=60n
+echo "iref_v = $&viref"
 op
 let ic = -i(VT)
 print ic
