@@ -2,8 +2,9 @@
 """Datasheet plots from the raw files of a signoff run of signoff/cobandlock.toml.
 
 Writes doc/startup_tt.png (wc bench, typical, code 16 at 0.6 V) and doc/kvco.png
-(kvco bench, code 0, every corner). Each plot names the run folder it was read from;
-the figures are of the schematic until the core has a layout key.
+(kvco bench, code 0, every corner). Each plot names the run it was read from; the core
+in those runs is the extracted one (vco_core has a layout key), the other blocks their
+schematics.
 """
 
 import argparse
@@ -34,7 +35,7 @@ def startup(spec, label, out):
     bottom.plot(time, waves["divout"], linewidth=0.8)
     bottom.set_ylabel("divout (V)")
     bottom.set_xlabel("time (ns)")
-    top.set_title(f"Start-up and divided output, tt, code 16, 0.6 V (schematic)\n{label}", fontsize=8)
+    top.set_title(f"Start-up and divided output, tt, code 16, 0.6 V (extracted core)\n{label}", fontsize=8)
     figure.tight_layout()
     figure.savefig(out, dpi=110)
 
@@ -44,7 +45,7 @@ def kvco(spec, label, out):
     plotted = 0
     for corner in CORNERS:
         folder = spec / "kvco" / corner
-        files = sorted(folder.glob("kvco_*.raw"))
+        files = sorted(folder.glob("kvco_c00_v*.raw"))
         if len(files) != 7:
             print(f"plot_datasheet: {folder} has {len(files)} of 7 kvco runs; corner left out", file=sys.stderr)
             continue
@@ -52,7 +53,7 @@ def kvco(spec, label, out):
         for path in files:
             waves = raw.read(path, ["tp", "tn"])
             frequency, _, _ = measure.settled_frequency(waves["time"], waves["tp"] - waves["tn"])
-            controls.append(float(path.stem.split("_")[1]))
+            controls.append(float(path.stem.split("_v")[-1]))
             frequencies.append(frequency / 1e9)
         axes.plot(controls, frequencies, marker="o", label=corner)
         plotted += 1
@@ -62,7 +63,7 @@ def kvco(spec, label, out):
     axes.set_ylabel("f at code 0 (GHz)")
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=7)
-    axes.set_title(f"Frequency against control voltage, code 0 (schematic)\n{label}", fontsize=8)
+    axes.set_title(f"Frequency against control voltage, code 0 (extracted core)\n{label}", fontsize=8)
     figure.tight_layout()
     figure.savefig(out, dpi=110)
 
