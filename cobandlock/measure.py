@@ -50,6 +50,22 @@ def first_reaching(time, signal, level, after):
     return max(time[reached - 1] + share * (time[reached] - time[reached - 1]), after)
 
 
+def cycles_between(crossings, start, stop):
+    """Cycles of a tone between two instants, from its rising crossings; None if either lies outside them.
+
+    Each instant is placed between the crossings around it, linearly: k + (t - c[k]) / (c[k+1] - c[k]).
+    """
+    crossings = numpy.asarray(crossings, dtype=float)
+    if len(crossings) < 2 or not crossings[0] <= start <= stop < crossings[-1]:
+        return None
+
+    def phase(instant):
+        k = int(numpy.searchsorted(crossings, instant, side="right")) - 1
+        return k + (instant - crossings[k]) / (crossings[k + 1] - crossings[k])
+
+    return float(phase(stop) - phase(start))
+
+
 # AVERAGES
 
 def value_at(time, signal, instant):

@@ -3,8 +3,8 @@ import sys
 import numpy
 
 from cobandlock import raw
-from cobandlock.measure import (cycle_peak_to_peak, first_reaching, first_rising, last_outside, mean_over,
-                                rising_crossings, running_mean, worst_device_voltage)
+from cobandlock.measure import (cycle_peak_to_peak, cycles_between, first_reaching, first_rising, last_outside,
+                                mean_over, rising_crossings, running_mean, worst_device_voltage)
 from cobandlock.post import figure, main, note
 from cobandlock.stress_post import DEVICES, TERMINALS
 from cobandlock.stress_post import VECTORS as STRESS_VECTORS
@@ -62,23 +62,33 @@ def measure(folder):
     start, stop = edges[SKIPPED_EDGES], edges[SKIPPED_EDGES + WINDOW_PERIODS]
 
     # TANK COUNT AND FREQUENCY
+    # The divided edges keep their place in the tank's cycle, so a tank crossing can sit within a
+    # picosecond of both window edges and fall inside at one end and outside at the other. The count
+    # is the tank's phase advance across the window instead: each window edge placed between the tank
+    # crossings around it. A divider that drops or adds a tank period moves it by a whole cycle.
     tank = rising_crossings(time, differential, TANK_HYSTERESIS)
     inside = tank[(tank >= start) & (tank < stop)]
-    count = len(inside)
-    figure("n_tank", count)
-    if count == TANK_PERIODS:
-        figure("fvco_ghz", TANK_PERIODS / (stop - start) / 1e9)
+    cycles = cycles_between(tank, start, stop)
+    if cycles is None:
+        count = len(inside)
+        figure("n_tank", count)
+        note(PROGRAM, "the window's edges lie outside the tank's crossings: no phase count, so no fvco_ghz")
     else:
-        note(PROGRAM, f"{count} tank periods in {WINDOW_PERIODS} divout periods, not {TANK_PERIODS}: "
-                      "the divider does not divide the running tank by 32; fvco_ghz left out")
-    if count >= 2:
-        tank_period = (inside[-1] - inside[0]) / (count - 1)
+        count = int(round(cycles))
+        figure("n_tank", count)
+        if count == TANK_PERIODS:
+            figure("fvco_ghz", TANK_PERIODS / (stop - start) / 1e9)
+        else:
+            note(PROGRAM, f"{count} tank periods in {WINDOW_PERIODS} divout periods, not {TANK_PERIODS}: "
+                          "the divider does not divide the running tank by 32; fvco_ghz left out")
+    if len(inside) >= 2:
+        tank_period = (inside[-1] - inside[0]) / (len(inside) - 1)
         figure("div_ratio", (stop - start) / WINDOW_PERIODS / tank_period)
         swings = cycle_peak_to_peak(time, differential, inside)
         # Differential peak-to-peak over 4: single-ended peak
         figure("swing_v", float(numpy.nanmean(swings)) / 4)
     else:
-        note(PROGRAM, f"{count} tank crossings in the window; div_ratio and swing_v left out")
+        note(PROGRAM, f"{len(inside)} tank crossings in the window; div_ratio and swing_v left out")
 
     # POWER
     power = mean_over(time, supply * waves["ivdd"], start, stop)

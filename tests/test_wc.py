@@ -3,7 +3,7 @@ import math
 import numpy
 import pytest
 
-from cobandlock.measure import worst_device_voltage
+from cobandlock.measure import cycles_between, rising_crossings, worst_device_voltage
 from cobandlock.wc_post import DEVICES, TERMINALS, VECTORS
 from conftest import run_post, tank_waves, write_raw
 
@@ -21,13 +21,26 @@ CURRENT = 10e-3
 STOP = 135e-9
 
 
-def wc_waves(tank_periods=512, swing=SWING, spike=None, stop=STOP):
-    """The wc bench's vectors; divout holds tank_periods tank periods in 16 of its own."""
-    time, tp, tn = tank_waves(TANK, stop, step=2e-12, swing=swing, start=ENABLE, delay=0.123e-9,
+TANK_DELAY = 0.123e-9
+
+
+def locked_edges(drift, count=24):
+    """divout rising edges on tank crossings 10 + 32 k, each moved by drift(k) seconds."""
+    return numpy.array([TANK_DELAY + (10 + 32 * k) / TANK + drift(k) for k in range(count)])
+
+
+def wc_waves(tank_periods=512, swing=SWING, spike=None, stop=STOP, edges=None):
+    """The wc bench's vectors; divout holds tank_periods tank periods in 16 of its own, or rises at edges."""
+    time, tp, tn = tank_waves(TANK, stop, step=2e-12, swing=swing, start=ENABLE, delay=TANK_DELAY,
                               rise=RISE, supply=SUPPLY)
     after = numpy.clip(time - ENABLE, 0, None)
     divout_period = tank_periods / 16 / TANK
-    phase = numpy.sin(2 * numpy.pi * (time - 2.0e-9) / divout_period)
+    if edges is None:
+        phase = numpy.sin(2 * numpy.pi * (time - 2.0e-9) / divout_period)
+    else:
+        # one divout period between each pair of edges, rising through VDD/2 at each edge
+        cycles = numpy.interp(time, edges, numpy.arange(len(edges)))
+        phase = numpy.sin(2 * numpy.pi * cycles)
     waves = {
         "time": time, "tp": tp, "tn": tn,
         "divout": numpy.where(time > 2.0e-9, SUPPLY / 2 * (1 + numpy.tanh(phase / 0.05)), 0.0),
@@ -94,6 +107,41 @@ def test_wc_wrong_division(wc, tank_periods):
     assert figures["n_tank"] == tank_periods
     assert figures["div_ratio"] == pytest.approx(tank_periods / 16, abs=1e-3)
     assert f"{tank_periods} tank periods" in stderr
+
+
+def test_wc_edges_on_tank_crossings(wc):
+    # divout's edges sit on tank crossings and drift from 0.3 ps before them at the window's first
+    # edge (the third edge, at 13.6 ns) to 0.3 ps after at its last: a plain count of crossings
+    # inside the window takes one at each end, the tank's phase advance is still 512 cycles
+    edges = locked_edges(lambda k: (-0.3 + 0.6 * (k - 2) / 16) * 1e-12)
+    time, tp, tn = tank_waves(TANK, STOP, swing=SWING, start=ENABLE, delay=TANK_DELAY, rise=RISE, supply=SUPPLY)
+    tank = rising_crossings(time, tp - tn, 0.05)
+    assert numpy.count_nonzero((tank >= edges[2]) & (tank < edges[18])) == 513
+    status, figures, stderr = wc(edges=edges)
+    assert status == 0, stderr
+    assert figures["n_tank"] == 512
+    assert figures["fvco_ghz"] == pytest.approx(TANK / 1e9, rel=1e-5)
+
+
+@pytest.mark.parametrize("skipped", [1, -1])
+def test_wc_edges_skip_a_tank_period(wc, skipped):
+    # the same locked edges with one tank period dropped or added inside the window
+    edges = locked_edges(lambda k: (skipped / TANK if k >= 10 else 0.0) + 0.2e-12)
+    status, figures, stderr = wc(edges=edges)
+    assert status == 0, stderr
+    assert "fvco_ghz" not in figures
+    assert figures["n_tank"] == 512 + skipped
+
+
+@pytest.mark.parametrize("start, stop, cycles", [
+    (0.5, 3.5, 3.0), (1.0, 3.0, 2.0), (0.25, 3.75, 3.5), (0.999999, 3.000001, 2.000002)])
+def test_cycles_between(start, stop, cycles):
+    assert cycles_between(numpy.arange(0.0, 5.0), start, stop) == pytest.approx(cycles, abs=1e-9)
+
+
+@pytest.mark.parametrize("start, stop", [(-0.1, 3.0), (1.0, 4.0), (1.0, 4.5)])
+def test_cycles_between_outside(start, stop):
+    assert cycles_between(numpy.arange(0.0, 5.0), start, stop) is None
 
 
 @pytest.mark.parametrize("stop, measured", [(110e-9, True), (104e-9, False)])
