@@ -1,27 +1,89 @@
-* BANK UNIT
+* BANK CELLS
 * One weight of the bank: a MIM on each side and a slice of switch between the
-* bottom plates. Every bit is 2^b cells, so its switch junctions scale with it.
-.subckt bank_unit tp tn bp bn sw vss
-XCP tp bp cap_cmim w=4.4u l=4.4u  ; 29.7 fF a side (typical), about 12 fF differential step with the switch on
-XCN tn bn cap_cmim w=4.4u l=4.4u
-XS bp sw bn vss sg13_lv_nmos w=6u l=0.13u ng=2  ; about 70 Ohm on, the bank's Q near 40
-* Shorted rppd, both ends on the plate: the same substrate capacitance as the
-* plate end of a bias resistor, so that every cell carries one such end
-XDP bp bp vss rppd w=0.5u l=18.5u
-XDN bn bn vss rppd w=0.5u l=18.5u
-.ends bank_unit
-
-* LEAD UNIT
-* The first cell of each bit carries the bit's plate bias resistors in place of the
-* dummies. 20 kOhm holds the off plates at the divider's level and costs the tank
-* about 1% of its Q a bit at code 0; each plate end weighs 1.9 fF on the plate.
-.subckt bank_lead tp tn bp bn sw mid vss
-XCP tp bp cap_cmim w=4.4u l=4.4u
-XCN tn bn cap_cmim w=4.4u l=4.4u
+* bottom plates. Every bit is 2^b cells, so its switch junctions scale with it. The
+* first cell of each bit (bank_lead<b>) carries the bit's plate bias resistors; every
+* other cell (bank_unit<b>) carries a shorted rppd of the same plate area, so that
+* every cell loads its plates alike.
+* MIM SIZES BY BIT
+* The drawn plate tracks that join a bit's cells to its lead add capacitance to the
+* off plates that does not scale with the bit, and tracks of adjacent bits couple, so
+* with one 4.4 um MIM everywhere the extracted bits weighed 1.06, 1.00, 0.96, 0.98 and
+* 1.00 of the average step a cell (typical) and the 15-to-16 step was 1.32 steps. Each
+* bit's MIM is trimmed against that: 4.31, 4.43, 4.48, 4.43 and 4.40 um for bits 0 to
+* 4 (largest step error 0.07 of a step at tt, ss_cold and ff_hot, extracted core).
+* 4.4 um is 29.7 fF a side (typical), about 12 fF differential step with the switch on;
+* the switch is about 70 Ohm on, the bank's Q near 40.
+.subckt bank_lead0 tp tn bp bn sw mid vss
+XCP tp bp cap_cmim w=4.31u l=4.31u
+XCN tn bn cap_cmim w=4.31u l=4.31u
 XS bp sw bn vss sg13_lv_nmos w=6u l=0.13u ng=2
-XRP bp mid vss rppd w=0.5u l=38.2u
+XRP bp mid vss rppd w=0.5u l=38.2u  ; 20 kOhm to the divider, about 1% of the Q a bit at code 0
 XRN bn mid vss rppd w=0.5u l=38.2u
-.ends bank_lead
+.ends bank_lead0
+
+.subckt bank_lead1 tp tn bp bn sw mid vss
+XCP tp bp cap_cmim w=4.43u l=4.43u
+XCN tn bn cap_cmim w=4.43u l=4.43u
+XS bp sw bn vss sg13_lv_nmos w=6u l=0.13u ng=2
+XRP bp mid vss rppd w=0.5u l=38.2u  ; 20 kOhm to the divider, about 1% of the Q a bit at code 0
+XRN bn mid vss rppd w=0.5u l=38.2u
+.ends bank_lead1
+
+.subckt bank_unit1 tp tn bp bn sw vss
+XCP tp bp cap_cmim w=4.43u l=4.43u
+XCN tn bn cap_cmim w=4.43u l=4.43u
+XS bp sw bn vss sg13_lv_nmos w=6u l=0.13u ng=2
+XDP bp bp vss rppd w=0.5u l=18.5u  ; shorted: the plate end of a bias resistor, 1.9 fF
+XDN bn bn vss rppd w=0.5u l=18.5u
+.ends bank_unit1
+
+.subckt bank_lead2 tp tn bp bn sw mid vss
+XCP tp bp cap_cmim w=4.48u l=4.48u
+XCN tn bn cap_cmim w=4.48u l=4.48u
+XS bp sw bn vss sg13_lv_nmos w=6u l=0.13u ng=2
+XRP bp mid vss rppd w=0.5u l=38.2u  ; 20 kOhm to the divider, about 1% of the Q a bit at code 0
+XRN bn mid vss rppd w=0.5u l=38.2u
+.ends bank_lead2
+
+.subckt bank_unit2 tp tn bp bn sw vss
+XCP tp bp cap_cmim w=4.48u l=4.48u
+XCN tn bn cap_cmim w=4.48u l=4.48u
+XS bp sw bn vss sg13_lv_nmos w=6u l=0.13u ng=2
+XDP bp bp vss rppd w=0.5u l=18.5u  ; shorted: the plate end of a bias resistor, 1.9 fF
+XDN bn bn vss rppd w=0.5u l=18.5u
+.ends bank_unit2
+
+.subckt bank_lead3 tp tn bp bn sw mid vss
+XCP tp bp cap_cmim w=4.43u l=4.43u
+XCN tn bn cap_cmim w=4.43u l=4.43u
+XS bp sw bn vss sg13_lv_nmos w=6u l=0.13u ng=2
+XRP bp mid vss rppd w=0.5u l=38.2u  ; 20 kOhm to the divider, about 1% of the Q a bit at code 0
+XRN bn mid vss rppd w=0.5u l=38.2u
+.ends bank_lead3
+
+.subckt bank_unit3 tp tn bp bn sw vss
+XCP tp bp cap_cmim w=4.43u l=4.43u
+XCN tn bn cap_cmim w=4.43u l=4.43u
+XS bp sw bn vss sg13_lv_nmos w=6u l=0.13u ng=2
+XDP bp bp vss rppd w=0.5u l=18.5u  ; shorted: the plate end of a bias resistor, 1.9 fF
+XDN bn bn vss rppd w=0.5u l=18.5u
+.ends bank_unit3
+
+.subckt bank_lead4 tp tn bp bn sw mid vss
+XCP tp bp cap_cmim w=4.40u l=4.40u
+XCN tn bn cap_cmim w=4.40u l=4.40u
+XS bp sw bn vss sg13_lv_nmos w=6u l=0.13u ng=2
+XRP bp mid vss rppd w=0.5u l=38.2u  ; 20 kOhm to the divider, about 1% of the Q a bit at code 0
+XRN bn mid vss rppd w=0.5u l=38.2u
+.ends bank_lead4
+
+.subckt bank_unit4 tp tn bp bn sw vss
+XCP tp bp cap_cmim w=4.40u l=4.40u
+XCN tn bn cap_cmim w=4.40u l=4.40u
+XS bp sw bn vss sg13_lv_nmos w=6u l=0.13u ng=2
+XDP bp bp vss rppd w=0.5u l=18.5u  ; shorted: the plate end of a bias resistor, 1.9 fF
+XDN bn bn vss rppd w=0.5u l=18.5u
+.ends bank_unit4
 
 .subckt tuning tp tn vctrl sw0 sw1 sw2 sw3 sw4 swb0 swb1 swb2 swb3 swb4 bp0 bp1 bp2 bp3 bp4 bn0 bn1 bn2 bn3 bn4
 + vss
@@ -48,37 +110,37 @@ XCF tp tn cap_cmim w=5.0u l=5.0u
 
 * BANK
 * 2^b cells a bit, each its own instance so that mismatch draws apart
-X0_0 tp tn bp0 bn0 sw0 mid0 vss bank_lead
-X1_0 tp tn bp1 bn1 sw1 mid1 vss bank_lead
-X1_1 tp tn bp1 bn1 sw1 vss bank_unit
-X2_0 tp tn bp2 bn2 sw2 mid2 vss bank_lead
-X2_1 tp tn bp2 bn2 sw2 vss bank_unit
-X2_2 tp tn bp2 bn2 sw2 vss bank_unit
-X2_3 tp tn bp2 bn2 sw2 vss bank_unit
-X3_0 tp tn bp3 bn3 sw3 mid3 vss bank_lead
-X3_1 tp tn bp3 bn3 sw3 vss bank_unit
-X3_2 tp tn bp3 bn3 sw3 vss bank_unit
-X3_3 tp tn bp3 bn3 sw3 vss bank_unit
-X3_4 tp tn bp3 bn3 sw3 vss bank_unit
-X3_5 tp tn bp3 bn3 sw3 vss bank_unit
-X3_6 tp tn bp3 bn3 sw3 vss bank_unit
-X3_7 tp tn bp3 bn3 sw3 vss bank_unit
-X4_0 tp tn bp4 bn4 sw4 mid4 vss bank_lead
-X4_1 tp tn bp4 bn4 sw4 vss bank_unit
-X4_2 tp tn bp4 bn4 sw4 vss bank_unit
-X4_3 tp tn bp4 bn4 sw4 vss bank_unit
-X4_4 tp tn bp4 bn4 sw4 vss bank_unit
-X4_5 tp tn bp4 bn4 sw4 vss bank_unit
-X4_6 tp tn bp4 bn4 sw4 vss bank_unit
-X4_7 tp tn bp4 bn4 sw4 vss bank_unit
-X4_8 tp tn bp4 bn4 sw4 vss bank_unit
-X4_9 tp tn bp4 bn4 sw4 vss bank_unit
-X4_10 tp tn bp4 bn4 sw4 vss bank_unit
-X4_11 tp tn bp4 bn4 sw4 vss bank_unit
-X4_12 tp tn bp4 bn4 sw4 vss bank_unit
-X4_13 tp tn bp4 bn4 sw4 vss bank_unit
-X4_14 tp tn bp4 bn4 sw4 vss bank_unit
-X4_15 tp tn bp4 bn4 sw4 vss bank_unit
+X0_0 tp tn bp0 bn0 sw0 mid0 vss bank_lead0
+X1_0 tp tn bp1 bn1 sw1 mid1 vss bank_lead1
+X1_1 tp tn bp1 bn1 sw1 vss bank_unit1
+X2_0 tp tn bp2 bn2 sw2 mid2 vss bank_lead2
+X2_1 tp tn bp2 bn2 sw2 vss bank_unit2
+X2_2 tp tn bp2 bn2 sw2 vss bank_unit2
+X2_3 tp tn bp2 bn2 sw2 vss bank_unit2
+X3_0 tp tn bp3 bn3 sw3 mid3 vss bank_lead3
+X3_1 tp tn bp3 bn3 sw3 vss bank_unit3
+X3_2 tp tn bp3 bn3 sw3 vss bank_unit3
+X3_3 tp tn bp3 bn3 sw3 vss bank_unit3
+X3_4 tp tn bp3 bn3 sw3 vss bank_unit3
+X3_5 tp tn bp3 bn3 sw3 vss bank_unit3
+X3_6 tp tn bp3 bn3 sw3 vss bank_unit3
+X3_7 tp tn bp3 bn3 sw3 vss bank_unit3
+X4_0 tp tn bp4 bn4 sw4 mid4 vss bank_lead4
+X4_1 tp tn bp4 bn4 sw4 vss bank_unit4
+X4_2 tp tn bp4 bn4 sw4 vss bank_unit4
+X4_3 tp tn bp4 bn4 sw4 vss bank_unit4
+X4_4 tp tn bp4 bn4 sw4 vss bank_unit4
+X4_5 tp tn bp4 bn4 sw4 vss bank_unit4
+X4_6 tp tn bp4 bn4 sw4 vss bank_unit4
+X4_7 tp tn bp4 bn4 sw4 vss bank_unit4
+X4_8 tp tn bp4 bn4 sw4 vss bank_unit4
+X4_9 tp tn bp4 bn4 sw4 vss bank_unit4
+X4_10 tp tn bp4 bn4 sw4 vss bank_unit4
+X4_11 tp tn bp4 bn4 sw4 vss bank_unit4
+X4_12 tp tn bp4 bn4 sw4 vss bank_unit4
+X4_13 tp tn bp4 bn4 sw4 vss bank_unit4
+X4_14 tp tn bp4 bn4 sw4 vss bank_unit4
+X4_15 tp tn bp4 bn4 sw4 vss bank_unit4
 
 * PLATE DIVIDERS
 * rppd holds the off plates near VDD/2 from a divider on swb, 0 V when on; the large

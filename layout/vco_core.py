@@ -9,9 +9,9 @@ Floor plan, x = 0 on the axis of the pair, top to bottom:
                  decoupling MIMs on vbn (left) and vcn (right)
   pair band      XVP3 XVP1 XVP2 | XM1/XM2 in one row, ABBA, tp bus above, tn bus below | XVN2 XVN1 XVN3
                  (the varactor group turned 180 degrees about the pair's centre); vctrl under it
-  bank           4 x 8 slots of identical cells, each bit point-symmetric about the centre; tp
-                 and tn straps on TopMetal1 over each row; the plate dividers at the left, the
-                 switch lines at the right
+  bank           4 x 8 slots of cells alike but for the MIM (trimmed by bit), each bit
+                 point-symmetric about the centre; tp and tn straps on TopMetal1 over each row;
+                 the plate dividers at the left, the switch lines at the right
   landing        tp and tn pads on TopMetal2 for the coil, XCF between them
 The tank's two trunks run on TopMetal2 straight down from the pair's arms across the bank to the
 landing, in the gaps between the pair and the varactor groups, so that the tank wiring is the
@@ -38,18 +38,18 @@ SIZES = dict(
     var3=dict(w=10, l=0.5, ng=4, kind="pmos"),  # XVP3, XVN3 (tuning): PMOS varactor slices, well on vctrl
     cf=5.0,                              # XCF (tuning): fixed MIM, w = l (its room holds up to 11)
     decap=18,                            # XCDB (vbn), XCDC (vcn) (core): decoupling MIMs to vss, w = l
-    mim=4.4,                             # XCP, XCN (bank_unit, bank_lead): bank MIMs, w = l
-    switch=dict(w=6, l=0.13, ng=2),      # XS (bank_unit, bank_lead): bank switch
-    bias=dict(w=0.5, l=38.2),            # XRP, XRN (bank_lead): plate bias resistors
-    dummy=dict(w=0.5, l=18.5),           # XDP, XDN (bank_unit): shorted dummy resistors
+    mim={0: 4.31, 1: 4.43, 2: 4.48, 3: 4.43, 4: 4.40},  # XCP, XCN (bank cells of bit b): MIMs trimmed by bit
+    switch=dict(w=6, l=0.13, ng=2),      # XS (bank cells): bank switch
+    bias=dict(w=0.5, l=38.2),            # XRP, XRN (bank_lead<b>): plate bias resistors
+    dummy=dict(w=0.5, l=18.5),           # XDP, XDN (bank_unit<b>): shorted dummy resistors
     divider={0: (0.5, 60), 1: (0.5, 60), 2: (0.5, 60), 3: (1, 30), 4: (1, 15)},  # XRA<b>, XRB<b>: (w, l)
 )
 # ROOM: the floor plan keeps space for sizes up to these (the tail has room to its left and right)
-ROOM = dict(var_scale=1.5, cf=11, decap=20, mim=4.4)
+ROOM = dict(var_scale=1.5, cf=11, decap=20, mim=4.5)
 # Drawing choices: fingers a pair unit, and a tail unit with its cascode unit above it (the pair is
 # 12 units in ABBA order, the tail 7 columns)
 PAIR_UNIT_NG, TAIL_UNIT_NG = 5, 8
-# BANK SLOTS, bottom row first: each cell's bit, '*' the bank_lead of the bit, '-' the empty slot.
+# BANK SLOTS, bottom row first: each cell's bit, '*' the bit's bank_lead, '-' the empty slot.
 # Each bit but bit 0 is point-symmetric about the array's centre (slot r, c pairs with 3 - r, 7 - c),
 # so that a linear gradient moves no bit's centroid, and each bit's cells lie in two runs, so that
 # its plates join on short tracks; bit 0 and the empty slot sit beside the centre.
@@ -314,12 +314,12 @@ def bank_resistor(lead):
     return pcell("rppd", w=u(r["w"]), l=u(resistor_l(r["w"], r["l"], legs)), b=legs - 1)
 
 
-def bank_half(lead):
-    """The tp half of a bank cell (its tn half is the same turned 180 degrees): XCP at top left, the
+def bank_half(lead, bit):
+    """The tp half of a bank cell of the bit (its tn half is the same turned 180 degrees): XCP at top left, the
     plate resistors at top right, the tp-side row of the switch. Origin at the cell's centre."""
-    m, sw = SIZES["mim"], SIZES["switch"]
+    m, sw = SIZES["mim"][bit], SIZES["switch"]
     assert sw["ng"] == 2, "the switch is drawn as two slices of one finger"
-    pen = Pen("bank_half_lead" if lead else "bank_half_unit")
+    pen = Pen(f"bank_half_lead{bit}" if lead else f"bank_half_unit{bit}")
     wf = sw["w"] / sw["ng"]
     dev, cols, polys, width = fet(wf, sw["l"], 1)
     # switch slice a: fingers along x, this half's plate on its upper row; slice b is the image
@@ -347,10 +347,10 @@ def bank_half(lead):
     return pen.cell
 
 
-def bank_cell(lead):
-    """A bank_lead or bank_unit: two halves and the switch gate, tapped up on Metal2 at x = 0."""
-    half = bank_half(lead)
-    pen = Pen("bank_lead" if lead else "bank_unit")
+def bank_cell(lead, bit):
+    """A bank_lead<b> or bank_unit<b>: two halves and the switch gate, tapped up on Metal2 at x = 0."""
+    half = bank_half(lead, bit)
+    pen = Pen(f"bank_lead{bit}" if lead else f"bank_unit{bit}")
     pen.put(half, 0, 0)
     pen.put(half, 0, 0, rot=2)
     ext = 0.8 - 0.18      # poly ends of the two slices
@@ -364,6 +364,7 @@ def bank_cell(lead):
 
 
 # bank cell geometry: quadrant centre (XQ, YC), half height; sized for ROOM's MIM
+assert max(SIZES["mim"].values()) <= ROOM["mim"], "a bank MIM outgrows its room"
 XQ = 0.6 + (ROOM["mim"] + 1.2) / 2 + 0.2
 YC = 1.3 + 2.5
 HALF_H = max(YC + ROOM["mim"] / 2 + 0.6, 1.3 + resistor_l(SIZES["bias"]["w"], SIZES["bias"]["l"], 8) + 1.3) + 0.3
@@ -377,7 +378,7 @@ def main(out):
     # ------------------------------------------------------------ bank array
     rows = [row.split() for row in SLOTS]
     nrow, ncol = len(rows), len(rows[0])
-    lead_cell, unit_cell = bank_cell(True), bank_cell(False)
+    cells = {s: bank_cell(s.endswith("*"), int(s[0])) for s in sorted({s for row in rows for s in row} - {"-"})}
     far = shapes(bank_resistor(True), "m1")[-1]
     mid_dx = 1.0 + (far[0] + far[2]) / 2     # the lead's mid tap, from the cell's centre
     # Each cell taps its switch gate (at x = 0) and a lead's tp-side mid (x = mid_dx) on Metal2, and
@@ -436,7 +437,7 @@ def main(out):
         for c in range(ncol):
             s = rows[r][c]
             if s != "-":
-                t.put(lead_cell if s.endswith("*") else unit_cell, xs[c], ys[r])
+                t.put(cells[s], xs[c], ys[r])
     # substrate ties between columns and round the array
     for c in range(1, ncol):
         t.tie(xs[c] - px / 2 - 0.3, ay1, xs[c] - px / 2 + 0.3, ay2)
@@ -661,14 +662,15 @@ def main(out):
     # bank straps on TopMetal1 over each row, each from the first to the last MIM that it serves (it
     # ends over that MIM's inner part) and over the outer part of its MIMs' top plates, to keep the tp
     # and tn straps of a row apart; it widens to LAND under its trunk, under the TopVia2s
-    ystrap = YC + SIZES["mim"] / 2 - 0.3 - STRAP / 2
+    m_least = min(SIZES["mim"].values())     # straps sit within the smallest MIM's top plate
+    ystrap = YC + m_least / 2 - 0.3 - STRAP / 2
     for r in range(nrow):
         used = [xs[c] for c in range(ncol) if rows[r][c] != "-"]
         for (sgn, xt) in ((1, x_tp), (-1, x_tn)):       # tp: MIMs at -XQ, strap above the centre
             y = ys[r] + sgn * ystrap
             xm = sorted(x - sgn * XQ for x in used)
             assert xm[0] < xt < xm[-1], "a trunk outside its strap"
-            t.box("tm1", xm[0] + SIZES["mim"] / 2 - 0.8, y - STRAP / 2, xm[-1] - SIZES["mim"] / 2 + 0.8, y + STRAP / 2)
+            t.box("tm1", xm[0] + m_least / 2 - 0.8, y - STRAP / 2, xm[-1] - m_least / 2 + 0.8, y + STRAP / 2)
             t.box("tm1", xt - TRUNK / 2, y - LAND / 2, xt + TRUNK / 2, y + LAND / 2)
             t.cuts("tv2", xt - TRUNK / 2, y - LAND / 2, xt + TRUNK / 2, y + LAND / 2)
     # XCF between the landing pads under the bank: its top plate left to the tp trunk on TopMetal1, its
