@@ -143,3 +143,81 @@ Second review
      - The vstress row runs codes 0 and 31 at 0.3 and 0.9 V at ff_cold; the
        datasheet requires vctrl >= 0.3 V whenever en is high.
      - vstress row; datasheet ports table.
+
+Third review
+------------
+
+The third review ran the project at commit dc82993 (schematic, every corner) and
+measured each case below. The last column names the run that answers it: the
+final CI run, ``signoff run`` of both configurations at commit bf26fd3, on the
+extracted core unless it says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 7 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - T1
+     - The bank is not binary: the 15-to-16 step at 0.6 V is 1.75 to 1.81
+       bit-0 steps at every corner, since the plate resistors' substrate
+       capacitance is a larger share of the small bits.
+     - high
+     - 31 cells alike, 2^b a bit; one plate bias pair a bit in the bit's
+       first cell and a shorted dummy rppd of the same plate area in every
+       other cell. On the extracted core the plate tracks left the bank
+       0.29 to 0.36 of a step off, and each bit's MIM is trimmed against
+       them (4.31 to 4.48 um).
+     - bank bench (.ac, all 32 codes, ten mismatch samples a corner):
+       largest step error 0.058 to 0.084 of a step over the five corners
+       (limit 0.25), 15-to-16 step 0.98 to 1.04 steps, smallest step
+       8.5 fF; 0.29 to 0.36 before the trim.
+   * - T2
+     - The tuning split in the design notes scaled the wrong step, and the
+       measured split is short at the 15-to-16 carry and near 5.0 GHz.
+     - high
+     - Split measured per band pair from the kvco and mono benches, each point
+       from its own operating point; the half_step per target taken from the
+       design notes' table; a PMOS varactor slice (10 um at 0.5 um a side,
+       well on vctrl) for tuning below 0.6 V at the fast corners, after a
+       thick-oxide NMOS slice fell short at the (30, 31) pair.
+     - split rows: least slack 3.23 counts at (0, 1), 1.72 at (15, 16)
+       and 0.63 at (30, 31), all at least the 0.5 asked; the design notes
+       give A, B and S at every corner.
+   * - T3
+     - The tail runs 3 to 43% above its design, which spreads the swing over
+       corners and leaves 31 mV of stress margin at ff_cold.
+     - high
+     - Low-voltage cascode tail with the bias block's core diode under a
+       1/14 copy of its cascode, 14:1; the cascode line at 200 uA so that it
+       rises before vbn_core after enable.
+     - vstress: 1.422 V at ff_cold (stress bench) and 1.421 V over the
+       wc bench's whole run, start-up included; bias block bench, tail
+       within 2% of its settled current after enable at every corner
+       (schematic).
+   * - T4
+     - Power-down sinks the reference: with en low the iref pin draws 57.8 uA
+       at ss_cold.
+     - high
+     - PMOS pass switch at the reference input, opened by en low.
+     - ioff bench (whole IP powered up with en low, reference from a PMOS
+       mirror on VDD left on): 0.29 to 4.14 uA in all, of which the iref
+       pin takes at most 0.11 uA; the pin sits within 0.17 mV of VDD.
+   * - T5
+     - The kvco bench can read a drifting tank: its transients share one
+       session and a frequency is accepted with 1% period drift.
+     - medium
+     - Each point its own run from its own operating point; a frequency only
+       when the last 50 periods agree with the 50 before within 0.05%.
+     - kvco and mono benches; tests of the settle rule with drifting tones
+       (pytest).
+   * - T6
+     - Stale sizing notes: ip/core.sp claims 2.25 mA a side and loop gain
+       >= 3; the datasheet gives the iref pin near 0.75 V where ss_cold reads
+       0.80 V.
+     - low
+     - Comments and datasheet rewritten from the runs.
+     - ip/core.sp, ip/bias.sp comments; datasheet pins table.

@@ -24,30 +24,52 @@ divide-by-32 for the search and the PLL. One supply, VDD = 1.2 V (1.08 to 1.32 V
 
 ## Results
 
-The figures below are from `signoff run signoff/cobandlock.toml` in CI at commit 2a7c35d
-(spec/table.md of that run), over the five corners; the run at dc82993, which shares the benches'
-stimulus through benches/fixture.sp, gave the same figures. Every transistor figure is from the schematic:
-no block is drawn yet, so the rows that the specification sets on the extracted core (kvco, mono,
-pn_1mhz, model_agreement) are judged on the schematic for now. The rows of the model are open.
+The figures below are from the final CI run, `make test` from a clean clone at commit bf26fd3 (2026-12-25, 84
+minutes on 8 cores), which runs `signoff run` on both configurations at the five corners. The VCO core (pair, tail, varactors,
+fixed MIM and bank) is drawn by layout/vco_core.py, and every transistor figure below is of the core extracted from
+that layout, with the bias, bank driver, buffer and divider from their schematics. The rows of the model are open.
 
-| row | limit | worst | where | from |
+| row | limit | worst | where | status |
 |---|---|---|---|---|
-| f_low: code 31 at 0.3 V | <= 4.95 GHz | 4.893 GHz | ff_hot | schematic |
-| f_high: code 0 at 0.9 V | >= 6.05 GHz | 6.225 GHz | ss_hot | schematic |
-| function_tt: code 16 at 0.6 V | 5.0 to 6.0 GHz | 5.340 GHz | tt | schematic |
-| function: divided over tank period, code 0 at 0.9 V | 31.95 to 32.05 | 32.000 | every corner | schematic |
-| kvco: steepest 0.1 V step at code 0 | <= 400 MHz/V | 374 MHz/V | ss_cold | schematic |
-| mono: f(15) - f(16) at 0.6 V | >= 0 | 62.7 MHz | ff_cold | schematic |
-| startup_code0: en to 400 mV differential | <= 50 ns | 8.3 ns | ss_hot | schematic |
-| startup_code31 | <= 50 ns | 11.0 ns | ss_hot | schematic |
-| power: code 16 at 0.6 V | <= 19 mW | 7.29 mW | tt | schematic |
-| vstress (own row): worst device voltage | <= 1.5 V | 1.469 V | ff_cold, code 31, 0.3 V | schematic |
-| logic_bench, logic_reset | 0 | 0, 0 | Icarus | RTL |
-| flow_drc, flow_setup, flow_hold | 0, >= 0, >= 0 | 0, 1.72 ns, 0.07 ns | slow and fast | routed band search |
-| band_search, overlap, model_agreement | | open | | model not built |
-| pn_1mhz (stretch -110) | <= -105 dBc/Hz | open | | model not built |
+| band_search | at least 0 mV |  |  | not measured |
+| f_low | at most 4.95 GHz | 4.7483 GHz | ff_cold code=31 vctrl=0.3 | met on the schematic |
+| f_high | at least 6.05 GHz | 6.1802 GHz | ff_hot code=0 vctrl=0.9 | met on the schematic |
+| kvco | at most 400 MHz/V | 370.83 MHz/V | ss_cold | met on the schematic |
+| overlap | at least 25 % |  |  | not measured |
+| mono | at least 0 MHz | 38.335 MHz | ff_cold | met on the schematic |
+| startup_code0 | at most 50 ns | 12.464 ns | ss_hot code=0 vctrl=0.9 | met on the schematic |
+| startup_code31 | at most 50 ns | 14.36 ns | ss_hot code=31 vctrl=0.3 | met on the schematic |
+| pn_1mhz | at most -105 dBc/Hz |  |  | not measured |
+| pn_1mhz_stretch | at most -110 dBc/Hz |  |  | not measured (stretch) |
+| power | at most 19 mW | 7.3363 mW | tt code=16 vctrl=0.6 | met on the schematic |
+| model_agreement | at most 1.5 % |  |  | not measured |
+| function_tt | at least 5, at most 6 GHz | 5.254 GHz | tt code=16 vctrl=0.6 | met on the schematic |
+| function | at least 31.95, at most 32.05  | 32 | ss_cold code=0 vctrl=0.9 | met on the schematic |
+| logic_bench | at most 0  | 0 | tt | met |
+| logic_reset | at most 0  | 0 | tt | met |
+| flow_drc | at most 0  | 0 | tt | met |
+| flow_setup | at least 0 ns | 1.7188 ns | tt | met |
+| flow_hold | at least 0 ns | 0.0684 ns | tt | met |
+| vstress | at most 1.5 V | 1.4221 V | ff_cold code=0 vctrl=0.3 | met on the schematic |
+| kvco_min | at least 0 MHz/V | 144.51 MHz/V | ss_cold | met on the schematic |
+| split_0_1 | at least 0.5 counts | 3.2288 counts | ff_hot | met on the schematic |
+| split_15_16 | at least 0.5 counts | 1.7197 counts | ss_cold | met on the schematic |
+| split_30_31 | at least 0.5 counts | 0.63302 counts | ff_hot | met on the schematic |
+| bank_error | at most 0.25 LSB | 0.083568 LSB | ff_hot sample 3 | met on the schematic |
+| bank_step | at least 0 fF | 8.501 fF | ff_hot sample 3 | met on the schematic |
+| ioff | at most 10 uA | 4.1358 uA | ff_hot | met on the schematic |
+| iref_rail | at least 0 mV | 0 mV | ss_cold | met on the schematic |
 
-The open rows and parts stand in signoff/pending, which `make test` prints.
+The core's own configuration (`signoff run signoff/vco_core.toml`, same run): DRC clean, LVS match, extraction, the
+15-to-16 step on the extracted core 38.3 MHz at least, the layout fault caught; SIGNOFF PASS. The whole circuit's
+configuration ends SIGNOFF OPEN: its four rows of the model and the band search against it (band_search, overlap,
+pn_1mhz, model_agreement) are not built yet and stand in signoff/pending. signoff's status column reads 'met on the
+schematic' for the transistor rows: their runs hold the extracted core, and the run's log notes that bank_drv, bias,
+cml_buffer and div32 were simulated from their netlists, with no layout extracted.
+
+The open rows and parts stand in signoff/pending, which `make test` prints; besides the model's rows and parts, it
+lists the divider at 1.08 V and 100 C with fast passives, a crossing outside the five corners where it does not
+divide at 7.2 GHz (design notes, Crossings).
 
 ## Use
 
@@ -55,7 +77,7 @@ Two commands do everything on a fresh machine with the tools below:
 
 ```
 make        # the whole circuit at typical, code 16 at 0.6 V, with its figures
-make test   # CI: pytest, signoff run on every configuration in signoff/, the open rows
+make test   # CI: pytest, the core's layout and its rule check, signoff run on both configurations, the open rows
 ```
 
 The project needs these tools on the PATH: ngspice, Icarus Verilog, Yosys, OpenROAD with
@@ -70,10 +92,12 @@ failed is listed in signoff/pending, which `make test` prints.
 | folder | contents |
 |---|---|
 | ip/ | one block a file, ngspice subcircuits; ip/cobandlock.sp is the top |
-| benches/ | the sign-off decks (wc, kvco, mono); benches/blocks/ the block decks (`make blocks`) |
+| benches/ | the sign-off decks (wc, kvco, mono, carry, stress, bank, ioff); benches/blocks/ the block decks (`make blocks`) |
+| layout/ | layout/vco_core.py, the drawn VCO core from the kit's PCells (`make layout`, build/gds/vco_core.gds) |
+| scripts/ | block-deck runner, logic bench, datasheet plots and the layout picture |
 | rtl/, tb/ | the band search in SystemVerilog and its Icarus benches |
 | flow/ | OpenROAD-flow-scripts configuration and script for the band search |
 | cobandlock/ | Python measurement code for the benches |
 | tests/ | pytest tests, own inputs in tests/cases/, planted faults in tests/faults/ |
-| signoff/ | sign-off configuration, the locked limits and the open rows |
+| signoff/ | the two sign-off configurations (the whole IP, and the drawn core: DRC, LVS and its row), the locked limits and the open rows |
 | doc/ | datasheet, design notes, plots and the design review |

@@ -2,16 +2,20 @@
 
 These notes keep each design failure met so far, with its cause and fix, and the facts behind the sizes. Every figure
 says where it comes from: the schematic (block decks in benches/blocks/ run by scripts/blocksim.py, or the sign-off
-decks run by `signoff sim`), the RTL, or the routed band-search layout. Nothing of the analog IP is drawn yet.
+decks run by `signoff sim`), the extracted core (the sign-off decks on the core that `signoff` extracts from the GDS
+of layout/vco_core.py, with the other blocks from their schematics), the RTL, or the routed band-search layout. The
+VCO core (pair, tail, varactors, fixed MIM and bank) is drawn; the bias, bank driver, buffer and divider are not.
 
 ## Core, tuning and bias
 
-The tank is the lumped 1.5 nH coil (Q = 12 at 5.5 GHz), a cross-coupled NMOS pair (75 um, 0.13 um), inversion-mode
-varactors (60 um at 0.13 um and 10 um at 0.26 um a side), a fixed 11.4 um square cap_cmim across the tank and a 5-bit
-bank of 3.8 um square units with one NMOS switch a bit between the bottom plates. At typical, in the CI run at
-commit dc82993 (schematic, whole circuit), code 0 runs 6.13 to 6.30 GHz from 0.3 to 0.9 V (kvco bench), code 31 at
-0.3 V 4.760 GHz and code 16 at 0.6 V 5.339 GHz (wc bench), with 0.35 to 0.39 V a side; over every corner and code
-end the swing is 0.25 to 0.44 V a side.
+The tank is the lumped 1.5 nH coil (Q = 12 at 5.5 GHz, outside the drawn core), a cross-coupled NMOS pair (75 um,
+0.13 um), varactors of three kinds a side (NMOS 66 um at 0.13 um and 10 um at 0.26 um, PMOS 10 um at 0.5 um), a
+fixed 5.0 um square cap_cmim across the tank and a 5-bit bank of 31 cells, each a square MIM a side (4.31 to 4.48
+um, trimmed by bit) with a 6 um switch slice between the bottom plates (2^b cells a bit). The tail is a low-voltage
+cascode mirrored 14:1 from the bias block's core leg, 1.40 to 2.72 mA from code 0 to 31. In the CI run at commit
+bf26fd3 (extracted core, five corners) code 0 at 0.9 V runs at 6.180 to 6.210 GHz and code 31 at 0.3 V at 4.508 to
+4.748 GHz, the steepest 0.1 V step of KVCO at code 0 is 371 MHz/V (ss_cold), every tuning split keeps at least 0.63
+counts, and the worst device voltage is 1.422 V (ff_cold, code 0, 0.3 V, stress bench).
 
 ### The first cut ran too fast and too large
 With 2.0 to 4.5 mA of tail and a 9.6 um fixed MIM, code 0 ran at 6.57 GHz at 0.6 V and the swing was 1.15 to 1.23 V
@@ -26,9 +30,8 @@ The first whole-circuit run at every corner (signoff run, schematic) gave vstres
 0.3 V: the varactor's gate sits at VDD plus the swing and its channel at vctrl, and the swing there was 0.51 V a side
 against 0.31 V at ss_hot. The current-limited swing follows the tail current, which the uncascoded tail gives
 about 10 % high at ff (its drain sits 0.35 V above the diode's), and the coil's Rp, which grows as f^2. Cutting the
-tail from 14:1 to 12.5:1 left 1.508 V, with code 31 still 0.04 V above code 0; the tail is now 12:1 and the code
-step 3.04 uA (1.2 to 2.33 mA). The lowest swing, ss_hot at code 31, falls with it, so start-up there keeps less
-margin over the 400 mV differential threshold.
+tail from 14:1 to 12.5:1 left 1.508 V, with code 31 still 0.04 V above code 0; the tail was then set at 12:1 and
+a code step of 3.04 uA (1.2 to 2.33 mA). The cascoded tail below replaced it.
 
 ### The bias lines settled in 23 ns
 The first bias block had one PMOS gate line, at 50 uA, feeding every leg with 1 um lengths, about 1.5 pF of gate.
@@ -38,22 +41,8 @@ vbn_core took 22.6 ns after en to come within 2 % (benches/blocks/bias_tb.sp, sc
 
 ### The bank dividers drew current in power-down
 Each bank bit holds its off plates near VDD/2 through rppd from a divider on swb. With en low and code 0, the first
-dividers (80k/80k, 7.5 uA a bit) drew 38 uA against the 10 uA allowed. bank_drv now forms swb = NOR(code, not en), so every
-switch is on and every divider is at 0 V in power-down.
-
-### Tuning on each side of 0.6 V at the corners
-The varactor's C-V moves one for one with VDD and Vth, because its gate sits at VDD. From small-signal C-V sweeps
-(schematic) the midpoint of a 0.13 um slice lies near 0.50 V at ss_cold, 0.68 V at tt and 0.87 V at ff_hot, and a
-0.5 um slice 0.12 V higher. The 0.13 um slices, whose reverse short-channel effect raises the threshold, are the
-ones that keep tuning below 0.6 V at the fast corners. This is still short. In the kvco bench of the CI run at
-commit 2a7c35d (schematic, code 0; doc/kvco.png) ff_cold tunes 45 MHz below and 100 MHz above 0.6 V and ss_cold
-107 MHz below and 65 MHz above, against a code-0 step of about 95 MHz at ff and 113 MHz at ss (the mono step scaled
-as f^3). That is 0.47 of a step below 0.6 V at ff_cold and 0.58 above it at ss_cold. A search that keeps a bit while
-count >= target - half_step needs the short side to cover half_step (above) and step - half_step (below), each with
-about 0.2 of a step for one count of rounding, and no single half_step meets both corners. Cutting the swing for the
-stress limit (below) narrowed the describing-function spread of the C-V and made this worse. The varactor cannot
-simply grow, since the steepest 0.1 V step is already 374 MHz/V at ss_cold against 400. The band_search row, judged
-on the model, is open; the corner work has to move the C-V's spread or the split of tuning, not the limit.
+dividers (80k/80k, 7.5 uA a bit) drew 38 uA against the 10 uA allowed. bank_drv now forms swb = NOR(code, not en),
+so every switch is on and every divider is at 0 V in power-down.
 
 ### A kvco run that depended on its order
 The kvco deck runs seven control voltages in one ngspice session. Its first run read 30 to 45 MHz lower than the
@@ -65,6 +54,231 @@ switches' junction capacitance moved the frequency through the whole run. The pl
 scale with the bit (bit 4: 10k plates, 7.8k/7.8k divider), every bit settles with about 8 ns, and the first and
 second runs at 0.4 V agree within 2 MHz (6.130 and 6.132 GHz, schematic). The cost is about 160 uA of divider
 current at code 0 and about 2% of the tank's Q.
+
+### The bank was not binary
+In the runs at commit dc82993 (schematic, mono bench) the step from code 15 to 16 at 0.6 V was 1.75 to 1.81 bit-0
+steps at every corner: bits 0 to 3 were light against bit 4 by about 0.8 of a bit-0 step. Each bit had its own MIM
+sizes and its own plate resistors, longest on the smallest bits (76 um of rppd on bit 0, 19 um on bit 4), and rppd's
+substrate capacitance (about 90 aF/um^2) was a larger share of a small bit's off capacitance. The bank became 31
+identical cells, 2^b a bit, each a MIM pair and a switch slice, so that every MIM and junction scales with the bit.
+The plate bias stays one resistor pair a bit, in the bit's first cell (bank_lead<b>, 0.5 um by 38.2 um, about 20 kOhm
+to the bit's divider); every other cell carries a shorted 0.5 um by 18.5 um rppd on each plate (bank_unit<b>, both ends
+on the plate), the same area as the plate's half of a bias resistor, so every cell loads its plates alike. A
+resistor in every cell would not serve: at bit 0's length it costs bit 4 about 8% of the tank's Q. The bank bench
+(benches/bank.sp) reads the differential capacitance of the core at all 32 codes from .ac with the tail off, through
+the bank driver, ten fixed-seed mismatch samples a corner: on the schematic the largest step error is 0.005 to 0.010
+of a step (typical, two samples). On the extracted core it was not binary; the next section gives why and the trim.
+
+### The extracted bank was not binary
+With the identical cells above, the bank bench gave a largest step error of 0.010 of a step on the schematic
+(typical, two samples) but 0.29 to 0.36 on the extracted core at every corner, the 15-to-16 step 1.30 to 1.36 steps
+(CI run at commit 4201673, fifty samples). Reading all 32 codes at typical (the bench's deck with the capacitances
+printed, extracted core, sample 1) gave a cell of bits 0 to 4 1.056, 1.005, 0.958, 0.976 and 0.997 of the average
+step, and the same step read apart with bit 4 off and on (7-to-8 1.00, 23-to-24 1.10). The cause is the plate
+tracks: a bit's plates join its lead cell on Metal5 tracks in the channels and on risers, and that load on the off
+plates is set by where the bit's cells lie, not by how many there are. Bit 0 is one cell and needs no track, so it
+is the heaviest a cell; bit 2's four cells lie in two rows apart and are the lightest. Tracks of adjacent bits also
+couple, which is the part that moves with the other bits' states. Each bit's MIM is now trimmed against it, 4.31,
+4.43, 4.48, 4.43 and 4.40 um for bits 0 to 4: a minimax of the largest error over a linear model of the extracted
+readings, rounded to 0.01 um, then checked by the bench's deck on the extracted netlist with only the MIM sizes
+changed: 0.066 at typical, 0.076 at ff_hot (sample 2, the worst before) and 0.058 at ss_cold (sample 1). The cells
+stay alike in everything but the MIM. In the CI run at commit bf26fd3 the bank bench on the extracted core gives a
+largest step error of 0.058 to 0.084 of a step over the five corners and ten samples each (worst ff_hot, sample 3),
+a 15-to-16 step of 0.98 to 1.04 steps and a smallest step of 8.5 fF.
+
+### The tail ran above its design
+At dc82993 the tail ran 1.24 (ss), 1.48 (tt) and 1.71 mA (ff) at code 0 against a 1.2 mA design, and 2.99 mA at code
+30 at ff_hot against 2.29 (schematic). The 12:1 mirror's diode sat at its own Vgs while the tail's drain sat about
+0.2 V higher at 0.26 um, and that spread was most of the swing's spread over corners (0.25 to 0.44 V a side). The
+tail is now a low-voltage cascode: XMT (224 um, 0.52 um) under XMC (224 um, 0.13 um), and the bias block's core
+diode (1/14, 16 um at 0.52 um) sits under a 1/14 copy of the cascode on the same gate line vcn, so both bottom
+drains sit at vcn less one cascode Vgs, 0.2 to 0.26 V. The ratio holds within 4% over the 0.35 to 0.95 V that the
+pair's source sweeps with code and corner (benches/blocks/bias_tb.sp with the tail and its decoupling, schematic).
+With the ratio held, 14:1 of 100 uA plus 3.03 uA a code step (1.40 to 2.72 mA) puts ff_cold just under the stress
+limit: the stress bench gives 1.422 V at ff_cold (code 0, 0.3 V, a varactor's gate to channel) in the CI run at
+commit bf26fd3, and the wc bench's whole run, start-up included, 1.421 V (code 31, 0.3 V). The tail in the bias
+block bench, fed from the system's PMOS mirror, is 1.31 (ss_hot) to 1.50 mA (ff_hot) at code 0 and 2.49 to 2.91 mA
+at code 31, -8.5% to +7.1% of its design (schematic, `python3 scripts/blocksim.py benches/blocks/bias_tb.sp --corner
+all --param code=0`, and code=31).
+
+### The tail overshot after enable
+The first wc runs on the extracted core with the cascoded tail showed vbn_core reaching 0.835 V after enable against
+0.447 V settled at ff_cold, code 31, a differential swing of 1.26 V peak during start-up against 0.794 V settled, and
+1.661 V across a varactor in that window (wc bench, extracted core, ff_cold). The core's cascode line vcn then ran at
+50 uA into its diode and the 0.5 pF decoupling MIM, and rose after vbn_core: with the reference cascode still off,
+the core leg's current charged vbn_core instead of flowing through the diode, and the tail started 66% above its
+current. The block bench now feeds the bias from the system's PMOS mirror and loads it with the cascoded tail and its
+decoupling, and prints the tail's peak over its settled current (ipk_ratio). Variants at ff_cold (schematic,
+`blocksim.py benches/blocks/bias_tb.sp --param code=31`):
+
+| vcn leg | ipk_ratio |
+|---|---|
+| 50 uA, 0.5 pF on vcn (first cut) | 1.67 |
+| 50 uA, 0.1 pF on vcn | 1.35 |
+| 100 uA, 0.5 pF | 1.35 |
+| 50 uA, with an NMOS clamp | 1.43 |
+| 50 uA, with a PMOS clamp | 1.66 |
+| 100 uA, 0.1 pF | 1.017 |
+| 100 uA, 0.22 pF | 1.11 |
+| 200 uA, 0.5 pF (chosen) | 1.014 |
+
+The 200 uA leg keeps the full 0.5 pF against the tail's 2f ripple on vcn. With it, ipk_ratio is 1.005 to 1.018 over
+the five corners at code 31, and vbn_core comes within 2% in 5.6 to 8.8 ns at code 31 and 7.5 to 11.7 ns at code 0
+(schematic). In the whole circuit (wc bench, CI run at commit bf26fd3) vbn_core comes within 2% 6.0 to 12.3 ns after
+en and the worst device voltage over the whole run, start-up included, is 1.421 V at ff_cold.
+
+### Power-down sank the reference
+With en low, XOFF0 pulled vbr to ground through XRC, so the iref pin drew the bench's 50 uA plus its 100 kOhm share,
+57.8 uA at ss_cold (benches/blocks/bias_tb.sp, schematic, at dc82993). A PMOS pass switch (20 um) now sits between
+the pin and the reference, opened by en low; the pin then rises to its source's ceiling and draws leakage only. The
+ioff bench (benches/ioff.sp) powers the whole IP up with en low from a supply ramp, with iref fed from a PMOS mirror
+output on VDD that stays on: 0.29 (ff_cold) to 4.14 uA (ff_hot) in all against the 10 uA limit, of which the iref
+pin takes at most 0.11 uA, and the pin sits within 0.17 mV of VDD (CI run at commit bf26fd3, whole-circuit
+schematic).
+
+### The kvco bench could read a drifting tank
+The kvco deck ran its transients in one ngspice session, and a second transient was seen to start with bank bit 4
+effectively out for 8 to 12 ns; a frequency was accepted with up to 1% period drift. Every point of kvco and mono is
+now its own run from its own operating point (`reset` before each), the benches start with en high so that the bias
+lines and the bank's off plates settle in the operating point, and a frequency is printed only when the last 50
+periods agree with the 50 before them within 0.05% (cobandlock/measure.py; tests feed steady, drifting and chirped
+tones and period steps on each side of the rule).
+
+### The whole-circuit bench missed a divider that divided
+In the CI run at commit 4201673, f_high had no value at ff_hot: the wc post counted 513 tank periods in 16 divided
+periods and left the frequency out, though the divided period was 32.0004 tank periods. The divided edges keep their
+place in the tank's cycle, and there a tank crossing lay within a picosecond of both window edges, inside the window
+at its start and at its end. The post now counts the tank's phase advance across the window (each window edge placed
+between the tank crossings around it), which a divider that drops or adds a period moves by a whole cycle; the
+same run then reads 512 periods and 6.185 GHz. A test drifts synthetic divided edges from 0.3 ps before a tank
+crossing to 0.3 ps after across the window, where the plain count gives 513, and others drop or add a tank period.
+
+### The fixed MIM and the bank as drawn
+The drawn tank's wiring (buses, TopMetal2 arms and trunks, straps over the bank) adds capacitance that the schematic
+lacks, so the fixed MIM that the schematic had set (11.0 um) went to 8.6 um for the drawn core and then, with the
+bank grown for the crossings (below), to 5.0 um. The bank cell went from 4.0 to 4.4 um (MIM 29.7 fF a side at
+typical; the bit trims above came later) so that the switched capacitance grew by more than the 2% that the
+crossings ask plus what the plate parasitics take. With the trimmed bank (CI run at commit bf26fd3) code 31 at 0.3 V
+runs at 4.508 (ss_hot) to 4.748 GHz (ff_cold) against 4.95 and code 0 at 0.9 V at 6.180 (ff_hot) to 6.210 GHz
+against 6.05.
+
+### Tuning split at the three targets
+The band search keeps a bit while count >= target - half_step. With the target between bands c and c + 1, the
+control voltage that the loop needs stays within 0.3 to 0.9 V only if the tuning above 0.6 V in band c + 1 (A) covers
+half_step plus one count of rounding and the tuning below 0.6 V in band c (B) covers S - half_step plus one count,
+where S is the step between the bands at 0.6 V, all in counts of 7.8125 MHz. The split rows print
+min(A - (h + 1), B - (S - h + 1)) at the pairs (0, 1), (15, 16) and (30, 31), each with the half_step h of the
+nearest target, from the kvco and mono benches.
+
+The varactor's C-V moves with VDD and the threshold, because its gate sits at VDD: the midpoint of a 0.13 um NMOS
+slice lies near 0.55 V at ss_cold, 0.70 V at tt and 0.90 V at ff_hot (small-signal C-V, schematic), so the fast
+corners keep little tuning below 0.6 V and the slow corners little above it. The review's runs at dc82993
+(schematic) had B/S 0.42 to 0.89 at ff and A/S 0.57 to 1.19 at ss. The tightest pair is (30, 31), where S is about
+4.5 counts and the tuning in counts is about half of code 0's (it falls as f^3). Three recorded attempts on the tank:
+
+1. The cascoded tail at 14:1 and the NMOS varactor grown from 60 to 66 um into the KVCO room that the steadier swing
+   freed. The kvco bench on the extracted core at ff_cold (before the bias fix above, which does not move the settled
+   tank) gave A = 9.57, B = 4.09 and S = 8.60 counts at pair (0, 1), so 6.0 GHz needs h >= 6 there, while the slow
+   corners' short A asks for a small h. B at code 0 was 3.42 counts at ff_hot and 9.43 at ss_cold in the attempt
+   deck below.
+2. A thick-oxide NMOS slice (sg13_hv_nmos, 10 um at 0.45 um a side) beside the thin ones: its C-V sits about 0.3 V
+   lower (midpoint near 0.32 V at ss_cold, 0.50 V at tt and 0.70 V at ff_hot, small-signal, schematic), so it adds
+   tuning below 0.6 V at the fast corners. Pair (0, 1) then served h = 5 (A = 7.20 counts at ss_cold, B = 5.63 and
+   S = 8.48 at ff_hot), but pair (30, 31) did not: A = 2.76 at ss_cold asks h <= 1 and B = 2.90 with S = 4.36 at
+   ff_hot asks h >= 3.
+3. A PMOS slice (sg13_lv_pmos, 10 um at 0.5 um a side, gate on the tank, source, drain and well on vctrl) in place of
+   the thick-oxide one. Its accumulation C-V is spread over 0.3 to 0.9 V and lies lower than the NMOS slices', and per
+   um it adds about three times the thick-oxide slice's tuning below 0.6 V at ff. Pair (30, 31): A = 3.28, B = 7.04,
+   S = 4.71 counts at ss_cold and A = 7.13, B = 4.98, S = 4.28 at ff_hot, so h = 1 serves both with 1.28 and 0.70
+   counts of slack; pair (0, 1) at ff_hot A = 13.78, B = 9.58, S = 8.21. The steepest 0.1 V step at code 0 rose to
+   376 MHz/V at ss_cold (0.4 to 0.5 V) and 384 MHz/V at ff_hot (0.7 to 0.8 V), under the 400 limit. This slice is
+   in the design, drawn as the outermost slice of each varactor group with its well tie under it.
+
+Attempts 2 and 3 were run in a scratch deck outside the repository: benches/blocks/core_tb.sp with the extracted core
+of the layout before the new slice (`signoff extract signoff/vco_core.toml vco_core`) in place of the schematic and
+the slice added beside it in the netlist, the bias from the deck's current sources, 60 ns from the operating point,
+and the frequency over tank periods 130 to 250 (drift between the two halves under 3e-5). Attempt 1's figures come
+from the kvco bench.
+
+The split rows in the CI run at commit bf26fd3, A, B and S in counts of 7.8125 MHz, from the kvco bench (pair 0, 1)
+and the mono bench (the others), extracted core:
+
+| pair, target, h | corner | A | B | S | slack |
+|---|---|---|---|---|---|
+| (0, 1), 6.0 GHz, 3 | tt | 11.87 | 12.27 | 8.67 | 5.60 |
+| | ss_cold | 8.27 | 13.78 | 9.57 | 4.27 |
+| | ss_hot | 9.31 | 13.26 | 9.47 | 5.31 |
+| | ff_cold | 13.25 | 10.14 | 7.76 | 4.38 |
+| | ff_hot | 12.97 | 8.97 | 7.74 | 3.23 |
+| (15, 16), 5.5 GHz, 2 | tt | 8.16 | 8.32 | 5.64 | 3.68 |
+| | ss_cold | 4.72 | 9.55 | 6.22 | 1.72 |
+| | ss_hot | 5.70 | 9.23 | 6.34 | 2.70 |
+| | ff_cold | 9.29 | 7.06 | 4.91 | 3.15 |
+| | ff_hot | 9.21 | 6.29 | 4.96 | 2.33 |
+| (30, 31), 5.0 GHz, 1 | tt | 5.88 | 6.06 | 4.19 | 1.87 |
+| | ss_cold | 3.11 | 6.96 | 4.38 | 1.11 |
+| | ss_hot | 3.86 | 6.60 | 4.35 | 1.86 |
+| | ff_cold | 6.75 | 5.26 | 4.04 | 1.21 |
+| | ff_hot | 6.73 | 4.66 | 4.03 | 0.63 |
+
+Before the bank trim (CI run at commit 4201673) pair (30, 31) at ff_hot had B = 4.70 and S = 4.25, a slack of 0.45
+against the 0.5 that the row asks, and the attempt deck had read 0.70 there. Bit 0 then weighed 1.06 of the average
+step a cell, so S at (30, 31) and (0, 1) was about 5% long; the trim took S at (30, 31) at ff_hot to 4.03 and the
+slack to 0.63. The 15-to-16 step, 1.32 steps before the trim, is 0.98 to 1.04 now, which took that pair's slack
+from 0.87 to 1.72 at its worst corner.
+
+### Crossings
+The specification asks each block's shortest bench to run once, outside CI, at the crossings that its ranges allow.
+A scratch configuration outside the repository included signoff/cobandlock.toml and added ten corners: slow MOS at
+1.32 V and -20 C (xss_cold_hi), fast MOS at 1.08 V and 100 C (xff_hot_lo), both with their own passives, and slow
+MOS with fast passives (xssbcs) and fast MOS with slow passives (xffwcs), each at 1.08 and 1.32 V and at -20 and
+100 C. The wc bench ran there (`signoff sim` on that configuration, extracted core, at commit 4201673, before the
+bank trim above; its figures read again by the wc post at commit 0b29408): code 31 at 0.3 V at the xssbcs corners,
+where f_low is nearest its limit, code 0 at 0.9 V at the xffwcs corners, where f_high is, and code 31 at 0.3 V at
+xss_cold_hi and xff_hot_lo (their code-0 runs were stopped to free the machine for CI and did not run). The block decks
+(bias_tb at code 31, cml_buffer_tb, div32_tb) ran at all ten through blocksim with the corner table swapped
+(schematic).
+
+| corner | MOS, passives, VDD, T | wc: f (GHz) | wc: vstress (V) | div32_tb, 4.2 and 7.2 GHz |
+|---|---|---|---|---|
+| xssbcs_lo_cold | ss, bcs, 1.08 V, -20 C | 4.839 (code 31, 0.3 V) | 1.127 | divides |
+| xssbcs_lo_hot | ss, bcs, 1.08 V, 100 C | 4.820 from the tank; divout stops | 1.108 | 4.2 GHz only |
+| xssbcs_hi_cold | ss, bcs, 1.32 V, -20 C | 4.806 | 1.426 | divides |
+| xssbcs_hi_hot | ss, bcs, 1.32 V, 100 C | 4.793 | 1.397 | divides |
+| xss_cold_hi | ss, wcs, 1.32 V, -20 C | 4.515 | 1.354 | divides |
+| xff_hot_lo | ff, bcs, 1.08 V, 100 C | 4.776 from the tank; divout late | 1.119 | 4.2 GHz only |
+| xffwcs_lo_cold | ff, wcs, 1.08 V, -20 C | 6.157 (code 0, 0.9 V) | 1.111 | divides |
+| xffwcs_lo_hot | ff, wcs, 1.08 V, 100 C | 6.139 | 1.113 | divides |
+| xffwcs_hi_cold | ff, wcs, 1.32 V, -20 C | 6.103 | 1.341 | divides |
+| xffwcs_hi_hot | ff, wcs, 1.32 V, 100 C | 6.082 | 1.335 | divides |
+
+The range holds at the crossings: f(31, 0.3 V) at most 4.839 GHz against 4.95, and f(0, 0.9 V) at least 6.082 GHz
+against 6.05. The bank trim moves these by little: in the bank bench it raised the core's capacitance by 0.5% at
+code 31 and 0.15% at code 0 (ss_cold), so about 0.26% and 0.07% lower in frequency. The bias block's tail peak after
+enable is 1.000 to 1.028 of its settled current and its code-31 tail 2.49 to 2.89 mA at the ten corners; the buffer's
+largest device voltage is 1.31 V.
+
+The divider does not serve at 1.08 V and 100 C with fast passives. In the wc bench at xssbcs_lo_hot divout stops
+high after its first edge for the rest of the 150 ns run, with the tank at 4.820 GHz and 0.61 V differential peak
+(read from the tank's own crossings); at xff_hot_lo it gives one period of 32.9 ns and then divides by 32 (6.70 ns
+periods at a 4.776 GHz tank), so the run holds 17 divided periods after the swing where the post needs 18. The block
+deck divides at 4.2 GHz at both corners but not at 7.2 GHz, at both swings. The likely cause, not yet tested: the
+CML stages' loads are rppd, whose sheet resistance is 234 Ohm with fast passives against 286 with slow ones, so
+their swing and gain at a fixed tail current are lowest where the transistors are also hot and the supply low; the
+specification's ss_hot has slow passives and divides to 8.5 GHz. This case stands in signoff/pending, for the
+divider to be mended.
+
+### Layout of the core
+layout/vco_core.py draws the core with the kit's PCells through klayout.db (`make layout`, build/gds/vco_core.gds):
+the tail band (XMT under XMC, column by column, with the decoupling MIMs), the pair in one ABBA row with the
+varactor groups on either side (the tn group is the tp group turned 180 degrees about the pair's centre), the bank's
+4 by 8 slots with each bit point-symmetric about the array's centre, and the coil landing with XCF between the pads.
+The tank's trunks run on TopMetal2 straight down from the pair's arms across the bank. Substrate ties and guard
+rings surround each group. `signoff run signoff/vco_core.toml` gives zero DRC errors and an LVS match, and `python3
+-m cobandlock.rules` (LU.b tie distance and wide-line spacing) finds no violation; its tests draw one violation of
+each kind and it fails them. The planted layout fault (tests/faults/bank_cell_on_bit1.patch) gives a bit-3 cell
+beside bit 1's lead cell to bit 1 in the bank map, and LVS catches it. doc/vco_core_layout.png is drawn from the GDS
+by scripts/plot_layout.py (`make layout-png`).
 
 ### Tool facts met
 - ngspice reads `{2*pi*...}` in a .param as an error here; the coil writes the number.
