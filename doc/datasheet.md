@@ -23,7 +23,10 @@ tt (1.20 V, 27 C), ss_cold and ss_hot (1.08 V, -20 and 100 C, slow passives), ff
 | divout | out | CMOS | tank frequency / 32, 130 to 225 MHz; drives 10 fF and one gate |
 
 The band search's ports are in rtl/band_search.sv: clk_ref (125 MHz), rst_n, start, target[9:0] and
-half_step[3:0] in; code[4:0], busy, done, error and count[9:0] out; clk_div from divout.
+half_step[3:0] in; code[4:0], busy, done, error and count[9:0] out; clk_div from divout. Set half_step to 3 for a
+6.0 GHz target, 2 for 5.5 GHz and 1 for 5.0 GHz: by the split rows and the estimates in the design notes (Tuning split at
+the three targets) those keep the control voltage that the PLL needs within 0.3 to 0.9 V at every corner with a
+count of rounding each way; the band search's own row against the transistor-level bands is still open.
 
 ## Performance
 

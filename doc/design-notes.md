@@ -227,6 +227,33 @@ step a cell, so S at (30, 31) and (0, 1) was about 5% long; the trim took S at (
 slack to 0.63. The 15-to-16 step, 1.32 steps before the trim, is 0.98 to 1.04 now, which took that pair's slack
 from 0.87 to 1.72 at its worst corner.
 
+The targets themselves fall between other bands. The table below places each target between the bands either side
+of it at 0.6 V, from a straight line of 1/f^2 in code through the six measured f(c, 0.6 V) of the same run (within
+0.33% of each), and scales A, B and S of the nearest measured pair to that place as f^3 (a fixed capacitance moves
+the frequency as f^3). These are estimates from the measured pairs, not runs at those codes.
+
+| target, h | corner | bands | scaled from | A | B | S | slack |
+|---|---|---|---|---|---|---|---|
+| 6.0 GHz, 3 | tt | 1, 2 | (0, 1) x 0.972 | 11.53 | 11.92 | 8.42 | 5.50 |
+|  | ss_cold | 1, 2 | (0, 1) x 0.969 | 8.01 | 13.35 | 9.27 | 4.01 |
+|  | ss_hot | 1, 2 | (0, 1) x 0.969 | 9.02 | 12.84 | 9.17 | 5.02 |
+|  | ff_cold | 1, 2 | (0, 1) x 0.974 | 12.91 | 9.88 | 7.56 | 4.32 |
+|  | ff_hot | 1, 2 | (0, 1) x 0.975 | 12.64 | 8.74 | 7.54 | 3.20 |
+| 5.5 GHz, 2 | tt | 10, 11 | (15, 16) x 1.133 | 9.25 | 9.43 | 6.40 | 4.04 |
+|  | ss_cold | 9, 10 | (15, 16) x 1.181 | 5.58 | 11.28 | 7.35 | 2.58 |
+|  | ss_hot | 9, 10 | (15, 16) x 1.182 | 6.74 | 10.91 | 7.50 | 3.74 |
+|  | ff_cold | 11, 12 | (15, 16) x 1.093 | 10.16 | 7.71 | 5.36 | 3.35 |
+|  | ff_hot | 11, 12 | (15, 16) x 1.093 | 10.07 | 6.87 | 5.42 | 2.46 |
+| 5.0 GHz, 1 | tt | 21, 22 | (15, 16) x 0.859 | 7.01 | 7.15 | 4.85 | 2.30 |
+|  | ss_cold | 19, 20 | (15, 16) x 0.890 | 4.20 | 8.51 | 5.54 | 2.20 |
+|  | ss_hot | 19, 20 | (15, 16) x 0.890 | 5.08 | 8.21 | 5.64 | 2.57 |
+|  | ff_cold | 24, 25 | (30, 31) x 1.126 | 7.60 | 5.92 | 4.55 | 1.36 |
+|  | ff_hot | 23, 24 | (30, 31) x 1.149 | 7.74 | 5.36 | 4.63 | 0.73 |
+
+The integer half_step that keeps 0.5 counts of slack at every corner is 1 to 6 for 6.0 GHz, 1 to 4 for 5.5 GHz and
+1 to 2 for 5.0 GHz by this table, and 3, 2 and 1 serve every measured pair too; cobandlock/split.py and the band
+search's inputs take 3, 2 and 1.
+
 ### Crossings
 The specification asks each block's shortest bench to run once, outside CI, at the crossings that its ranges allow.
 A scratch configuration outside the repository included signoff/cobandlock.toml and added ten corners: slow MOS at
@@ -234,10 +261,10 @@ A scratch configuration outside the repository included signoff/cobandlock.toml 
 MOS with fast passives (xssbcs) and fast MOS with slow passives (xffwcs), each at 1.08 and 1.32 V and at -20 and
 100 C. The wc bench ran there (`signoff sim` on that configuration, extracted core, at commit 4201673, before the
 bank trim above; its figures read again by the wc post at commit 0b29408): code 31 at 0.3 V at the xssbcs corners,
-where f_low is nearest its limit, code 0 at 0.9 V at the xffwcs corners, where f_high is, and code 31 at 0.3 V at
-xss_cold_hi and xff_hot_lo (their code-0 runs were stopped to free the machine for CI and did not run). The block decks
-(bias_tb at code 31, cml_buffer_tb, div32_tb) ran at all ten through blocksim with the corner table swapped
-(schematic).
+where f_low is nearest its limit, code 0 at 0.9 V at the xffwcs corners, where f_high is, and both code 31 at 0.3 V
+and code 0 at 0.9 V at xss_cold_hi and xff_hot_lo (their code-0 runs at commit 57b6ef8, with the bank trim). The
+block decks (bias_tb at code 31, cml_buffer_tb, div32_tb) ran at all ten through blocksim with the corner table
+swapped (schematic).
 
 | corner | MOS, passives, VDD, T | wc: f (GHz) | wc: vstress (V) | div32_tb, 4.2 and 7.2 GHz |
 |---|---|---|---|---|
@@ -245,8 +272,8 @@ xss_cold_hi and xff_hot_lo (their code-0 runs were stopped to free the machine f
 | xssbcs_lo_hot | ss, bcs, 1.08 V, 100 C | 4.820 from the tank; divout stops | 1.108 | 4.2 GHz only |
 | xssbcs_hi_cold | ss, bcs, 1.32 V, -20 C | 4.806 | 1.426 | divides |
 | xssbcs_hi_hot | ss, bcs, 1.32 V, 100 C | 4.793 | 1.397 | divides |
-| xss_cold_hi | ss, wcs, 1.32 V, -20 C | 4.515 | 1.354 | divides |
-| xff_hot_lo | ff, bcs, 1.08 V, 100 C | 4.776 from the tank; divout late | 1.119 | 4.2 GHz only |
+| xss_cold_hi | ss, wcs, 1.32 V, -20 C | 4.515; code 0: 6.164 | 1.354; 1.347 | divides |
+| xff_hot_lo | ff, bcs, 1.08 V, 100 C | 4.776 from the tank, divout late; code 0: 6.241 from the tank, divout erratic | 1.119; 1.105 | 4.2 GHz only |
 | xffwcs_lo_cold | ff, wcs, 1.08 V, -20 C | 6.157 (code 0, 0.9 V) | 1.111 | divides |
 | xffwcs_lo_hot | ff, wcs, 1.08 V, 100 C | 6.139 | 1.113 | divides |
 | xffwcs_hi_cold | ff, wcs, 1.32 V, -20 C | 6.103 | 1.341 | divides |
@@ -261,12 +288,13 @@ largest device voltage is 1.31 V.
 The divider does not serve at 1.08 V and 100 C with fast passives. In the wc bench at xssbcs_lo_hot divout stops
 high after its first edge for the rest of the 150 ns run, with the tank at 4.820 GHz and 0.61 V differential peak
 (read from the tank's own crossings); at xff_hot_lo it gives one period of 32.9 ns and then divides by 32 (6.70 ns
-periods at a 4.776 GHz tank), so the run holds 17 divided periods after the swing where the post needs 18. The block
-deck divides at 4.2 GHz at both corners but not at 7.2 GHz, at both swings. The likely cause, not yet tested: the
-CML stages' loads are rppd, whose sheet resistance is 234 Ohm with fast passives against 286 with slow ones, so
-their swing and gain at a fixed tail current are lowest where the transistors are also hot and the supply low; the
-specification's ss_hot has slow passives and divides to 8.5 GHz. This case stands in signoff/pending, for the
-divider to be mended.
+periods at a 4.776 GHz tank), so the run holds 17 divided periods after the swing where the post needs 18. At code 0
+there (6.241 GHz tank) divout gives periods of 26.8, 14.5, 36.5, 7.9 and 19.7 ns before it divides by 32 (5.127 ns)
+for the last 36 ns of the run. The block deck divides at 4.2 GHz at both corners but not at 7.2 GHz, at both swings.
+The likely cause, not yet tested: the CML stages' loads are rppd, whose sheet resistance is 234 Ohm with fast
+passives against 286 with slow ones, so their swing and gain at a fixed tail current are lowest where the
+transistors are also hot and the supply low; the specification's ss_hot has slow passives and divides to 8.5 GHz.
+This case stands in signoff/pending, for the divider to be mended.
 
 ### Layout of the core
 layout/vco_core.py draws the core with the kit's PCells through klayout.db (`make layout`, build/gds/vco_core.gds):
