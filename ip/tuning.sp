@@ -10,7 +10,8 @@
 * with one 4.4 um MIM everywhere the extracted bits weighed 1.06, 1.00, 0.96, 0.98 and
 * 1.00 of the average step a cell (typical) and the 15-to-16 step was 1.32 steps. Each
 * bit's MIM is trimmed against that: 4.31, 4.43, 4.48, 4.43 and 4.40 um for bits 0 to
-* 4 (largest step error 0.07 of a step at tt, ss_cold and ff_hot, extracted core).
+* 4 (largest step error 0.058 to 0.084 of a step over the five corners and ten
+* mismatch samples each, bank bench on the extracted core, CI run at bf26fd3).
 * 4.4 um is 29.7 fF a side (typical), about 12 fF differential step with the switch on;
 * the switch is about 70 Ohm on, the bank's Q near 40.
 .subckt bank_lead0 tp tn bp bn sw mid vss
