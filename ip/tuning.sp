@@ -1,11 +1,11 @@
 * BANK CELLS
 * One weight of the bank: a MIM on each side and a slice of switch between the
 * bottom plates. Every bit is 2^b cells, so its switch junctions scale with it. The
-* first cell of each bit (bank_lead<b>) carries the bit's plate bias resistors; every
+* first cell of each bit (bank_head<b>) carries the bit's plate bias resistors; every
 * other cell (bank_unit<b>) carries a shorted rppd of the same plate area, so that
 * every cell loads its plates alike.
 * MIM SIZES BY BIT
-* The drawn plate tracks that join a bit's cells to its lead add capacitance to the
+* The drawn plate tracks that join a bit's cells to its head add capacitance to the
 * off plates that does not scale with the bit, and tracks of adjacent bits couple, so
 * with one 4.4 um MIM everywhere the extracted bits weighed 1.06, 1.00, 0.96, 0.98 and
 * 1.00 of the average step a cell (typical) and the 15-to-16 step was 1.32 steps. Each
@@ -14,72 +14,72 @@
 * mismatch samples each, bank bench on the extracted core, CI run at bf26fd3).
 * 4.4 um is 29.7 fF a side (typical), about 12 fF differential step with the switch on;
 * the switch is about 70 Ohm on, the bank's Q near 40.
-.subckt bank_lead0 tp tn bp bn sw mid vss
-XCP tp bp cap_cmim w=4.31u l=4.31u
+.subckt bank_head0 tp tn bp bn sw mid vss
+XCP tp bp cap_cmim w=4.31u l=4.31u  ; bit 0's trim (MIM SIZES BY BIT)
 XCN tn bn cap_cmim w=4.31u l=4.31u
 XS bp sw bn vss sg13_lv_nmos w=6u l=0.13u ng=2
 XRP bp mid vss rppd w=0.5u l=38.2u  ; 20 kOhm to the divider, about 1% of the Q a bit at code 0
 XRN bn mid vss rppd w=0.5u l=38.2u
-.ends bank_lead0
+.ends bank_head0
 
-.subckt bank_lead1 tp tn bp bn sw mid vss
-XCP tp bp cap_cmim w=4.43u l=4.43u
+.subckt bank_head1 tp tn bp bn sw mid vss
+XCP tp bp cap_cmim w=4.43u l=4.43u  ; bit 1's trim (MIM SIZES BY BIT)
 XCN tn bn cap_cmim w=4.43u l=4.43u
 XS bp sw bn vss sg13_lv_nmos w=6u l=0.13u ng=2
 XRP bp mid vss rppd w=0.5u l=38.2u  ; 20 kOhm to the divider, about 1% of the Q a bit at code 0
 XRN bn mid vss rppd w=0.5u l=38.2u
-.ends bank_lead1
+.ends bank_head1
 
 .subckt bank_unit1 tp tn bp bn sw vss
-XCP tp bp cap_cmim w=4.43u l=4.43u
+XCP tp bp cap_cmim w=4.43u l=4.43u  ; bit 1's trim (MIM SIZES BY BIT)
 XCN tn bn cap_cmim w=4.43u l=4.43u
 XS bp sw bn vss sg13_lv_nmos w=6u l=0.13u ng=2
 XDP bp bp vss rppd w=0.5u l=18.5u  ; shorted: the plate end of a bias resistor, 1.9 fF
 XDN bn bn vss rppd w=0.5u l=18.5u
 .ends bank_unit1
 
-.subckt bank_lead2 tp tn bp bn sw mid vss
-XCP tp bp cap_cmim w=4.48u l=4.48u
+.subckt bank_head2 tp tn bp bn sw mid vss
+XCP tp bp cap_cmim w=4.48u l=4.48u  ; bit 2's trim (MIM SIZES BY BIT)
 XCN tn bn cap_cmim w=4.48u l=4.48u
 XS bp sw bn vss sg13_lv_nmos w=6u l=0.13u ng=2
 XRP bp mid vss rppd w=0.5u l=38.2u  ; 20 kOhm to the divider, about 1% of the Q a bit at code 0
 XRN bn mid vss rppd w=0.5u l=38.2u
-.ends bank_lead2
+.ends bank_head2
 
 .subckt bank_unit2 tp tn bp bn sw vss
-XCP tp bp cap_cmim w=4.48u l=4.48u
+XCP tp bp cap_cmim w=4.48u l=4.48u  ; bit 2's trim (MIM SIZES BY BIT)
 XCN tn bn cap_cmim w=4.48u l=4.48u
 XS bp sw bn vss sg13_lv_nmos w=6u l=0.13u ng=2
 XDP bp bp vss rppd w=0.5u l=18.5u  ; shorted: the plate end of a bias resistor, 1.9 fF
 XDN bn bn vss rppd w=0.5u l=18.5u
 .ends bank_unit2
 
-.subckt bank_lead3 tp tn bp bn sw mid vss
-XCP tp bp cap_cmim w=4.43u l=4.43u
+.subckt bank_head3 tp tn bp bn sw mid vss
+XCP tp bp cap_cmim w=4.43u l=4.43u  ; bit 3's trim (MIM SIZES BY BIT)
 XCN tn bn cap_cmim w=4.43u l=4.43u
 XS bp sw bn vss sg13_lv_nmos w=6u l=0.13u ng=2
 XRP bp mid vss rppd w=0.5u l=38.2u  ; 20 kOhm to the divider, about 1% of the Q a bit at code 0
 XRN bn mid vss rppd w=0.5u l=38.2u
-.ends bank_lead3
+.ends bank_head3
 
 .subckt bank_unit3 tp tn bp bn sw vss
-XCP tp bp cap_cmim w=4.43u l=4.43u
+XCP tp bp cap_cmim w=4.43u l=4.43u  ; bit 3's trim (MIM SIZES BY BIT)
 XCN tn bn cap_cmim w=4.43u l=4.43u
 XS bp sw bn vss sg13_lv_nmos w=6u l=0.13u ng=2
 XDP bp bp vss rppd w=0.5u l=18.5u  ; shorted: the plate end of a bias resistor, 1.9 fF
 XDN bn bn vss rppd w=0.5u l=18.5u
 .ends bank_unit3
 
-.subckt bank_lead4 tp tn bp bn sw mid vss
-XCP tp bp cap_cmim w=4.40u l=4.40u
+.subckt bank_head4 tp tn bp bn sw mid vss
+XCP tp bp cap_cmim w=4.40u l=4.40u  ; bit 4's trim (MIM SIZES BY BIT)
 XCN tn bn cap_cmim w=4.40u l=4.40u
 XS bp sw bn vss sg13_lv_nmos w=6u l=0.13u ng=2
 XRP bp mid vss rppd w=0.5u l=38.2u  ; 20 kOhm to the divider, about 1% of the Q a bit at code 0
 XRN bn mid vss rppd w=0.5u l=38.2u
-.ends bank_lead4
+.ends bank_head4
 
 .subckt bank_unit4 tp tn bp bn sw vss
-XCP tp bp cap_cmim w=4.40u l=4.40u
+XCP tp bp cap_cmim w=4.40u l=4.40u  ; bit 4's trim (MIM SIZES BY BIT)
 XCN tn bn cap_cmim w=4.40u l=4.40u
 XS bp sw bn vss sg13_lv_nmos w=6u l=0.13u ng=2
 XDP bp bp vss rppd w=0.5u l=18.5u  ; shorted: the plate end of a bias resistor, 1.9 fF
@@ -111,14 +111,14 @@ XCF tp tn cap_cmim w=5.0u l=5.0u
 
 * BANK
 * 2^b cells a bit, each its own instance so that mismatch draws apart
-X0_0 tp tn bp0 bn0 sw0 mid0 vss bank_lead0
-X1_0 tp tn bp1 bn1 sw1 mid1 vss bank_lead1
+X0_0 tp tn bp0 bn0 sw0 mid0 vss bank_head0
+X1_0 tp tn bp1 bn1 sw1 mid1 vss bank_head1
 X1_1 tp tn bp1 bn1 sw1 vss bank_unit1
-X2_0 tp tn bp2 bn2 sw2 mid2 vss bank_lead2
+X2_0 tp tn bp2 bn2 sw2 mid2 vss bank_head2
 X2_1 tp tn bp2 bn2 sw2 vss bank_unit2
 X2_2 tp tn bp2 bn2 sw2 vss bank_unit2
 X2_3 tp tn bp2 bn2 sw2 vss bank_unit2
-X3_0 tp tn bp3 bn3 sw3 mid3 vss bank_lead3
+X3_0 tp tn bp3 bn3 sw3 mid3 vss bank_head3
 X3_1 tp tn bp3 bn3 sw3 vss bank_unit3
 X3_2 tp tn bp3 bn3 sw3 vss bank_unit3
 X3_3 tp tn bp3 bn3 sw3 vss bank_unit3
@@ -126,7 +126,7 @@ X3_4 tp tn bp3 bn3 sw3 vss bank_unit3
 X3_5 tp tn bp3 bn3 sw3 vss bank_unit3
 X3_6 tp tn bp3 bn3 sw3 vss bank_unit3
 X3_7 tp tn bp3 bn3 sw3 vss bank_unit3
-X4_0 tp tn bp4 bn4 sw4 mid4 vss bank_lead4
+X4_0 tp tn bp4 bn4 sw4 mid4 vss bank_head4
 X4_1 tp tn bp4 bn4 sw4 vss bank_unit4
 X4_2 tp tn bp4 bn4 sw4 vss bank_unit4
 X4_3 tp tn bp4 bn4 sw4 vss bank_unit4

@@ -40,7 +40,7 @@ SIZES = dict(
     decap=18,                            # XCDB (vbn), XCDC (vcn) (core): decoupling MIMs to vss, w = l
     mim={0: 4.31, 1: 4.43, 2: 4.48, 3: 4.43, 4: 4.40},  # XCP, XCN (bank cells of bit b): MIMs trimmed by bit
     switch=dict(w=6, l=0.13, ng=2),      # XS (bank cells): bank switch
-    bias=dict(w=0.5, l=38.2),            # XRP, XRN (bank_lead<b>): plate bias resistors
+    bias=dict(w=0.5, l=38.2),            # XRP, XRN (bank_head<b>): plate bias resistors
     dummy=dict(w=0.5, l=18.5),           # XDP, XDN (bank_unit<b>): shorted dummy resistors
     divider={0: (0.5, 60), 1: (0.5, 60), 2: (0.5, 60), 3: (1, 30), 4: (1, 15)},  # XRA<b>, XRB<b>: (w, l)
 )
@@ -49,7 +49,7 @@ ROOM = dict(var_scale=1.5, cf=11, decap=20, mim=4.5)
 # Drawing choices: fingers a pair unit, and a tail unit with its cascode unit above it (the pair is
 # 12 units in ABBA order, the tail 7 columns)
 PAIR_UNIT_NG, TAIL_UNIT_NG = 5, 8
-# BANK SLOTS, bottom row first: each cell's bit, '*' the bit's bank_lead, '-' the empty slot.
+# BANK SLOTS, bottom row first: each cell's bit, '*' the bit's bank_head, '-' the empty slot.
 # Each bit but bit 0 is point-symmetric about the array's centre (slot r, c pairs with 3 - r, 7 - c),
 # so that a linear gradient moves no bit's centroid, and each bit's cells lie in two runs, so that
 # its plates join on short tracks; bit 0 and the empty slot sit beside the centre.
@@ -307,19 +307,19 @@ def varactor(name, size, wmax):
 
 
 # ---------------------------------------------------------------- bank cells
-def bank_resistor(lead):
-    """The bias resistor of a bank_lead in 8 legs, or the dummy of a bank_unit in 4 of the same legs."""
-    r = SIZES["bias"] if lead else SIZES["dummy"]
-    legs = 8 if lead else 4
+def bank_resistor(head):
+    """The bias resistor of a bank_head in 8 legs, or the dummy of a bank_unit in 4 of the same legs."""
+    r = SIZES["bias"] if head else SIZES["dummy"]
+    legs = 8 if head else 4
     return pcell("rppd", w=u(r["w"]), l=u(resistor_l(r["w"], r["l"], legs)), b=legs - 1)
 
 
-def bank_half(lead, bit):
+def bank_half(head, bit):
     """The tp half of a bank cell of the bit (its tn half is the same turned 180 degrees): XCP at top left, the
     plate resistors at top right, the tp-side row of the switch. Origin at the cell's centre."""
     m, sw = SIZES["mim"][bit], SIZES["switch"]
     assert sw["ng"] == 2, "the switch is drawn as two slices of one finger"
-    pen = Pen(f"bank_half_lead{bit}" if lead else f"bank_half_unit{bit}")
+    pen = Pen(f"bank_half_head{bit}" if head else f"bank_half_unit{bit}")
     wf = sw["w"] / sw["ng"]
     dev, cols, polys, width = fet(wf, sw["l"], 1)
     # switch slice a: fingers along x, this half's plate on its upper row; slice b is the image
@@ -330,9 +330,9 @@ def bank_half(lead, bit):
     pen.box("m1", 0.8, width / 2 - cols[0][1], 0.8 + wf, 0.95)
     pen.box("m1", xa, 0.55, 0.8 + wf, 0.95)
     # resistors above slice b: both ends at the bottom, on the comb (the bias resistor's far end is mid)
-    res = bank_resistor(lead)
+    res = bank_resistor(head)
     pen.put(res, 1.0, 1.3)
-    if lead:
+    if head:
         far = shapes(res, "m1")[-1]
         cx, cy = 1.0 + (far[0] + far[2]) / 2, 1.3 + (far[1] + far[3]) / 2
         pen.box("v1", cx - 0.095, cy - 0.095, cx + 0.095, cy + 0.095)
@@ -347,10 +347,10 @@ def bank_half(lead, bit):
     return pen.cell
 
 
-def bank_cell(lead, bit):
-    """A bank_lead<b> or bank_unit<b>: two halves and the switch gate, tapped up on Metal2 at x = 0."""
-    half = bank_half(lead, bit)
-    pen = Pen(f"bank_lead{bit}" if lead else f"bank_unit{bit}")
+def bank_cell(head, bit):
+    """A bank_head<b> or bank_unit<b>: two halves and the switch gate, tapped up on Metal2 at x = 0."""
+    half = bank_half(head, bit)
+    pen = Pen(f"bank_head{bit}" if head else f"bank_unit{bit}")
     pen.put(half, 0, 0)
     pen.put(half, 0, 0, rot=2)
     ext = 0.8 - 0.18      # poly ends of the two slices
@@ -380,8 +380,8 @@ def main(out):
     nrow, ncol = len(rows), len(rows[0])
     cells = {s: bank_cell(s.endswith("*"), int(s[0])) for s in sorted({s for row in rows for s in row} - {"-"})}
     far = shapes(bank_resistor(True), "m1")[-1]
-    mid_dx = 1.0 + (far[0] + far[2]) / 2     # the lead's mid tap, from the cell's centre
-    # Each cell taps its switch gate (at x = 0) and a lead's tp-side mid (x = mid_dx) on Metal2, and
+    mid_dx = 1.0 + (far[0] + far[2]) / 2     # the head's mid tap, from the cell's centre
+    # Each cell taps its switch gate (at x = 0) and a head's tp-side mid (x = mid_dx) on Metal2, and
     # its tp-side plate (x = -XQ) on Metal4, up into the channel above its row; its tn-side plate and
     # mid (the same turned) go down into the channel below. Channel k lies under row k. In a channel,
     # sw and mid run on Metal3 tracks to buses at the sides (sw right, to the ports; mid left, to the
@@ -392,9 +392,9 @@ def main(out):
         for c, s in enumerate(row):
             if s == "-":
                 continue
-            b, lead = s[0], s.endswith("*")
+            b, head = s[0], s.endswith("*")
             for k, net, dx in [(r + 1, "sw", 0.0), (r + 1, "bp", -XQ), (r, "bn", XQ)] + \
-                    ([(r + 1, "mid", mid_dx), (r, "mid", -mid_dx)] if lead else []):
+                    ([(r + 1, "mid", mid_dx), (r, "mid", -mid_dx)] if head else []):
                 taps.setdefault(net + b, []).append((k, c, dx, k == r + 1))
     taps = {n: v for n, v in taps.items() if len(v) > 1 or n.startswith(("sw", "mid"))}
     px = 2 * HALF_W + 2.2                # a substrate tie column between cells

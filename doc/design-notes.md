@@ -61,7 +61,7 @@ steps at every corner: bits 0 to 3 were light against bit 4 by about 0.8 of a bi
 sizes and its own plate resistors, longest on the smallest bits (76 um of rppd on bit 0, 19 um on bit 4), and rppd's
 substrate capacitance (about 90 aF/um^2) was a larger share of a small bit's off capacitance. The bank became 31
 identical cells, 2^b a bit, each a MIM pair and a switch slice, so that every MIM and junction scales with the bit.
-The plate bias stays one resistor pair a bit, in the bit's first cell (bank_lead<b>, 0.5 um by 38.2 um, about 20 kOhm
+The plate bias stays one resistor pair a bit, in the bit's first cell (bank_head<b>, 0.5 um by 38.2 um, about 20 kOhm
 to the bit's divider); every other cell carries a shorted 0.5 um by 18.5 um rppd on each plate (bank_unit<b>, both ends
 on the plate), the same area as the plate's half of a bias resistor, so every cell loads its plates alike. A
 resistor in every cell would not serve: at bit 0's length it costs bit 4 about 8% of the tank's Q. The bank bench
@@ -75,7 +75,7 @@ With the identical cells above, the bank bench gave a largest step error of 0.01
 (CI run at commit 4201673, fifty samples). Reading all 32 codes at typical (the bench's deck with the capacitances
 printed, extracted core, sample 1) gave a cell of bits 0 to 4 1.056, 1.005, 0.958, 0.976 and 0.997 of the average
 step, and the same step read apart with bit 4 off and on (7-to-8 1.00, 23-to-24 1.10). The cause is the plate
-tracks: a bit's plates join its lead cell on Metal5 tracks in the channels and on risers, and that load on the off
+tracks: a bit's plates join its head cell on Metal5 tracks in the channels and on risers, and that load on the off
 plates is set by where the bit's cells lie, not by how many there are. Bit 0 is one cell and needs no track, so it
 is the heaviest a cell; bit 2's four cells lie in two rows apart and are the lightest. Tracks of adjacent bits also
 couple, which is the part that moves with the other bits' states. Each bit's MIM is now trimmed against it, 4.31,
@@ -305,7 +305,7 @@ The tank's trunks run on TopMetal2 straight down from the pair's arms across the
 rings surround each group. `signoff run signoff/vco_core.toml` gives zero DRC errors and an LVS match, and `python3
 -m cobandlock.rules` (LU.b tie distance and wide-line spacing) finds no violation; its tests draw one violation of
 each kind and it fails them. The planted layout fault (tests/faults/bank_cell_on_bit1.patch) gives a bit-3 cell
-beside bit 1's lead cell to bit 1 in the bank map, and LVS catches it. doc/vco_core_layout.png is drawn from the GDS
+beside bit 1's head cell to bit 1 in the bank map, and LVS catches it. doc/vco_core_layout.png is drawn from the GDS
 by scripts/plot_layout.py (`make layout-png`).
 
 ### Tool facts met
