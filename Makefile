@@ -6,11 +6,27 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 JOBS ?= $(shell nproc)
 export PIP_DISABLE_PIP_VERSION_CHECK = 1
 
-.PHONY: all setup wc test pytest rules signoff pending layout layout-png blocks logic flow plots clean
+.PHONY: all help setup wc test pytest rules signoff pending layout layout-png blocks logic band-table flow plots clean
 
 # MAIN JOB
 # the whole circuit at typical, code 16 at 0.6 V
 all: wc
+
+help:
+	@echo "make wc          the whole circuit at typical, code 16, 0.6 V (the main job)"
+	@echo "make test        pytest, the layout and its rule check, every sign-off configuration, the open rows"
+	@echo "make setup       the Python packages of pyproject.toml"
+	@echo "make pytest      the measurement and model tests"
+	@echo "make layout      build/gds/vco_core.gds from layout/vco_core.py"
+	@echo "make layout-png  doc/vco_core_layout.png from the GDS"
+	@echo "make rules       LU.b and wide-line spacing on the drawn core"
+	@echo "make signoff     signoff run on signoff/cobandlock.toml and signoff/vco_core.toml"
+	@echo "make pending     the open rows (signoff/pending)"
+	@echo "make blocks      the block decks of benches/blocks at every corner (design benches)"
+	@echo "make logic       the band search's self-checking bench and reset test in Icarus"
+	@echo "make band-table  tb/band_table_model_tt.svh from a model bench run at tt (RUN=folder, COMMIT=name)"
+	@echo "make flow        the stock OpenROAD flow on the band search"
+	@echo "make plots       the datasheet's plots from the last signoff run (LABEL names it)"
 
 wc: setup layout
 	$(SIGNOFF) sim signoff/cobandlock.toml wc --corner tt --at code=16 --at vctrl=0.6
@@ -18,9 +34,13 @@ wc: setup layout
 # SET-UP
 setup: build/.setup
 
-build/.setup: requirements.txt pyproject.toml
-	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
-	mkdir -p build && touch $@
+# the dependencies that pyproject.toml lists, with its test extra; the package itself runs from the tree
+build/.setup: pyproject.toml
+	mkdir -p build
+	$(PYTHON) -c "import tomllib; p = tomllib.load(open('pyproject.toml', 'rb'))['project']; \
+	print('\n'.join(p['dependencies'] + p['optional-dependencies']['test']))" > build/requirements.txt
+	$(PYTHON) -m pip install --no-cache-dir --quiet -r build/requirements.txt
+	touch $@
 
 # TESTS
 # pytest, the drawn core's layout and its rule check, every sign-off configuration whole, then the open rows
@@ -63,17 +83,22 @@ build/gds/vco_core.gds: layout/vco_core.py
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT_PYTHON) layout/vco_core.py $@
 
 layout-png: build/gds/vco_core.gds
-	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT_PYTHON) scripts/plot_layout.py $< doc/vco_core_layout.png
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT_PYTHON) -m cobandlock.layout_plot $< doc/vco_core_layout.png
 
 # DESIGN BENCHES
 # the block decks at every corner, at code 0 and 0.6 V where a deck reads them
 blocks: setup
 	for deck in benches/blocks/*_tb.sp; do \
-	  $(PYTHON) scripts/blocksim.py $$deck --corner all --param code=0 --param vctrl=0.6 --jobs 5 || exit 1; \
+	  $(PYTHON) -m cobandlock.blocksim $$deck --corner all --param code=0 --param vctrl=0.6 --jobs 5 || exit 1; \
 	done
 
 logic: setup
-	$(PYTHON) scripts/logic_bench.py
+	$(PYTHON) -m cobandlock.logic_bench
+
+# the logic bench's table: the model at tt from a model bench run (signoff sim ... model --corner tt)
+RUN ?= build/signoff/cobandlock/spec/model/tt
+band-table: setup
+	$(PYTHON) -m cobandlock.band_table $(RUN)/model_parameters.json tb/band_table_model_tt.svh --run "$(COMMIT)"
 
 flow:
 	bash flow/run.sh
@@ -83,5 +108,6 @@ clean:
 
 # DATASHEET PLOTS
 # from the last whole signoff run in build/signoff/cobandlock
+LABEL ?= run: signoff run signoff/cobandlock.toml
 plots: setup
-	$(PYTHON) scripts/plot_datasheet.py
+	$(PYTHON) -m cobandlock.plots --label "$(LABEL)"

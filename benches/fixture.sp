@@ -8,13 +8,22 @@ VDD vdd 0 {vdd}
 VEN enx 0 pwl(0 {en0*vdd} 1n {en0*vdd} 1.1n {vdd})
 REN enx en 200
 
+* TAIL FILTER BYPASS
+* fast is high from enable until the band search is done, as the system drives it; a
+* bench that reads the running tank after calibration sets fast0 = 0, one that starts
+* the tank fast0 = 1
+VFAST fastx 0 {fast0*vdd}
+RFAST fastx fast 200
+
 * REFERENCE CURRENT
 * A PMOS mirror output from VDD, as the system feeds the pin, so the pin sees a real
 * compliance: 1 um long, 40 um wide devices keep 47.4 to 50.1 uA from the system's
 * 50 uA with the pin at 0.85 V (schematic, .op over the five corners), above 100 kOhm.
-* The system's current is held at 50 uA here. A diode set by rppd from VDD instead
-* spreads it from 35 uA (ss_cold) to 69 uA (ff_hot), which the bias is not built for.
-ISYS refd 0 50u
+* The system's current is 50 uA (iref_sys; the model bench steps it for pushing). A
+* diode set by rppd from VDD instead spreads it from 35 uA (ss_cold) to 69 uA (ff_hot),
+* which the bias is not built for.
+.param iref_sys=50u
+ISYS refd 0 {iref_sys}
 XRD refd refd vdd vdd sg13_lv_pmos w=40u l=1u ng=4
 XRO iref refd vdd vdd sg13_lv_pmos w=40u l=1u ng=4
 * route to the pin

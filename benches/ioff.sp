@@ -20,6 +20,9 @@ VIP vdd vddip 0
 * held low through 200 Ohm
 VEN enx 0 0
 REN enx en 200
+* fast as in calibration; with en low it draws nothing either way
+VFAST fastx 0 {vdd}
+RFAST fastx fast 200
 
 * REFERENCE CURRENT
 * A PMOS mirror output from VDD, its diode set by 13.5 kOhm of rppd, 50 uA at tt. It is
@@ -50,7 +53,7 @@ RC3 cx3 code3 500
 RC4 cx4 code4 500
 
 * THE IP
-Xdut vddip 0 en iref vctrl code0 code1 code2 code3 code4 outp outn divout cobandlock
+Xdut vddip 0 en fast iref vctrl code0 code1 code2 code3 code4 outp outn divout cobandlock
 
 * LOADS
 * as in the wc bench

@@ -5,7 +5,7 @@ device voltages of the running core at one code and control voltage
 .options method=gear reltol=1e-4
 
 * SUPPLY, ENABLE, REFERENCE, CONTROL AND CODE
-.param en0=1
+.param en0=1 fast0=0
 .include fixture.sp
 
 * CORE, BANK, BIAS AND BUFFER
@@ -13,7 +13,7 @@ device voltages of the running core at one code and control voltage
 Xcoil tp tn vdd coil
 Xcore tp tn vctrl vbn_core vcn_core sw0 sw1 sw2 sw3 sw4 swb0 swb1 swb2 swb3 swb4 0 vco_core
 Xdrv en code0 code1 code2 code3 code4 sw0 sw1 sw2 sw3 sw4 swb0 swb1 swb2 swb3 swb4 vdd 0 bank_drv
-Xbias iref en swb0 swb1 swb2 swb3 swb4 vbn_core vcn_core vbn_buf vbn_div1 vbn_div2 vbn_c2c vdd 0 bias
+Xbias iref en fast swb0 swb1 swb2 swb3 swb4 vbn_core vcn_core vbn_buf vbn_div1 vbn_div2 vbn_c2c vdd 0 bias
 Xbuf tp tn outp outn vbn_buf vdd 0 cml_buffer
 Xload outp outn half1p half1n vbn_div1 vdd 0 cml_div2 itail=400u wdata=8u whold=6u wclock=8u swing=0.6
 CLP outp 0 20f

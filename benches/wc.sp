@@ -8,10 +8,12 @@ whole circuit: enable, start-up from noise, and the divided output at one code a
 
 * SUPPLY, ENABLE, REFERENCE, CONTROL AND CODE
 .param en0=0
+* start-up: fast is high from enable until the band search is done
+.param fast0=1
 .include fixture.sp
 
 * THE IP
-Xdut vdd 0 en iref vctrl code0 code1 code2 code3 code4 outp outn divout cobandlock
+Xdut vdd 0 en fast iref vctrl code0 code1 code2 code3 code4 outp outn divout cobandlock
 
 * LOADS
 * 20 fF on each output pin; divout drives 10 fF and the band search's input

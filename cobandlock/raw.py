@@ -117,3 +117,59 @@ def read(path, wanted):
     if numpy.any(numpy.diff(time) < 0) or time[-1] <= time[0]:
         raise RawError(f"{path}: time does not rise")
     return waves
+
+
+# NOISE DENSITIES
+
+def read_noise(path):
+    """Frequencies and [(name, density)] of an ngspice noise spectrum plot, every vector as written.
+
+    The kit's devices write some sub-sources twice under one name, so names are kept as a
+    list, not a mapping. Densities are in V/rtHz (or A/rtHz), as ngspice writes them.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise RawError(f"{path}: no such file")
+    content = path.read_bytes()
+    end = content.find(HEADER_END)
+    if end < 0:
+        raise RawError(f"{path}: no 'Binary:' line; only ngspice binary raw files are read")
+    try:
+        lines = content[:end].decode("ascii").split("\n")
+    except UnicodeDecodeError:
+        raise RawError(f"{path}: header is not ASCII text") from None
+    fields, listed = {}, None
+    for number, line in enumerate(lines):
+        if line.startswith("Variables:"):
+            listed = [entry for entry in lines[number + 1:] if entry.strip()]
+            break
+        key, _, value = line.partition(":")
+        fields[key.strip()] = value.strip()
+    if listed is None:
+        raise RawError(f"{path}: header has no 'Variables:' list")
+    if "noise spectral density" not in fields.get("Plotname", "").lower():
+        raise RawError(f"{path}: plot {fields.get('Plotname')!r} is not a noise spectrum")
+    if "real" not in fields.get("Flags", "").lower().split():
+        raise RawError(f"{path}: flags {fields.get('Flags')!r}; real densities are expected")
+    try:
+        declared = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise RawError(f"{path}: variable or point count missing or not a number") from None
+    names = []
+    for position, entry in enumerate(listed):
+        parts = entry.strip("\t ").split("\t")
+        if len(parts) < 3 or parts[0].strip() != str(position):
+            raise RawError(f"{path}: variable line {entry!r} is garbled")
+        names.append(parts[1].strip())
+    if len(names) != declared or points < 1 or not names or names[0] != "frequency":
+        raise RawError(f"{path}: {len(names)} variables listed, {declared} declared, {points} points, "
+                       f"first {names[0] if names else None!r}")
+    data = content[end + len(HEADER_END):]
+    if len(data) != points * declared * BYTES_PER_VALUE:
+        raise RawError(f"{path}: binary section holds {len(data)} bytes, {points} points of {declared} "
+                       f"variables need {points * declared * BYTES_PER_VALUE} (truncated or garbled file)")
+    values = numpy.frombuffer(data, dtype="<f8").reshape(points, declared)
+    if not numpy.all(numpy.isfinite(values)):
+        raise RawError(f"{path}: densities that are not finite")
+    return values[:, 0].copy(), [(name, values[:, index].copy()) for index, name in enumerate(names) if index]

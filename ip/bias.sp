@@ -1,4 +1,4 @@
-.subckt bias iref_in en swb0 swb1 swb2 swb3 swb4 vbn_core vcn_core vbn_buf vbn_div1 vbn_div2 vbn_c2c vdd vss
+.subckt bias iref_in en fast swb0 swb1 swb2 swb3 swb4 vbn_core vcn_core vbn_buf vbn_div1 vbn_div2 vbn_c2c vdd vss
 
 * ENABLE
 XIP enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -37,11 +37,35 @@ XSW1 pb1 swb1 pcore vdd sg13_lv_pmos w=2u l=0.13u
 XSW2 pb2 swb2 pcore vdd sg13_lv_pmos w=2u l=0.13u
 XSW3 pb3 swb3 pcore vdd sg13_lv_pmos w=4u l=0.13u
 XSW4 pb4 swb4 pcore vdd sg13_lv_pmos w=4u l=0.13u
-XRCORE pcore vbn_core vss rppd w=1u l=2u
+XRCORE pcore vbn_diode vss rppd w=1u l=2u
 * the core diode is 1/14 of the tail, under a 1/14 copy of the tail's cascode, so
 * that both drains sit at vcn less one cascode Vgs
-XCCORE vbn_core vcn_core ncore vss sg13_lv_nmos w=16u l=0.13u ng=4
-XDCORE ncore vbn_core vss vss sg13_lv_nmos w=16u l=0.52u ng=4
+XCCORE vbn_diode vcn_diode ncore vss sg13_lv_nmos w=16u l=0.13u ng=4
+XDCORE ncore vbn_diode vss vss sg13_lv_nmos w=16u l=0.52u ng=4
+
+* TAIL FILTERS
+* The 14:1 mirror carries the core leg's noise, and the reference's, into the tail, and the
+* tail's low-frequency noise moves the frequency through pushing (about 60 MHz/mA at code
+* 0, model bench). The tail gate (vbn_core) and its cascode gate (vcn_core, which moves the
+* tail's drain) each get an RC of rhigh and 2.5 pF, with the core's own 0.5 pF and gate load
+* beside it: 6.5 MOhm on vbn puts the corner near 6 kHz and leaves the resistor's own noise
+* near 2 nV/rtHz at 1 MHz on the tail gate; 3.3 MOhm serves vcn, whose path into the tail
+* current is weaker. A transmission gate shorts each resistor while fast is high (from
+* enable until the band search is done), so both lines follow enable and code changes as
+* fast as before; the PMOS carries it at ss_cold, where the lines sit too near VDD for the
+* NMOS alone. The tail current gains no DC error: the gates draw no current.
+XRF vbn_diode vbn_core vss rhigh w=0.5u l=2200u
+XCF1 vbn_core vss cap_cmim w=29u l=29u
+XCF2 vbn_core vss cap_cmim w=29u l=29u
+XFN vbn_diode fast vbn_core vss sg13_lv_nmos w=10u l=0.13u ng=2
+XFP vbn_diode fastb vbn_core vdd sg13_lv_pmos w=20u l=0.13u ng=4
+XRG vcn_diode vcn_core vss rhigh w=0.5u l=1100u
+XCG1 vcn_core vss cap_cmim w=29u l=29u
+XCG2 vcn_core vss cap_cmim w=29u l=29u
+XGN vcn_diode fast vcn_core vss sg13_lv_nmos w=10u l=0.13u ng=2
+XGP vcn_diode fastb vcn_core vdd sg13_lv_pmos w=20u l=0.13u ng=4
+XFI fastb fast vdd vdd sg13_lv_pmos w=1u l=0.13u
+XFJ fastb fast vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * CORE CASCODE LEG
 * 200 uA into a cascode copy at the reference cascode's current density (6.25 uA/um
@@ -49,10 +73,11 @@ XDCORE ncore vbn_core vss vss sg13_lv_nmos w=16u l=0.52u ng=4
 * keeps the tail out of triode and the reference cascode 0.1 V clear of it at every
 * corner; at ss_cold vcn reaches 0.88 V, leaving the PMOS 0.2 V. vcn must rise
 * before vbn after enable, or vbn_core charges with the reference cascode still off
-* and the tail starts 66% above its current (ff_cold): 200 uA on vcn's 0.5 pF keeps
-* that within 2% (benches/blocks/bias_tb.sp with the core's decoupling, schematic)
-XMPCN vcn_core vbp vdd vdd sg13_lv_pmos w=29u l=0.5u ng=4
-XDCN vcn_core vcn_core rcn vss sg13_lv_nmos w=32u l=0.13u ng=8
+* and the tail starts 66% above its current (ff_cold): 200 uA charges vcn's 3 pF (its
+* filter and the core's decoupling) in about 11 ns, before the core leg's 100 uA has
+* charged vbn's 4 pF (about 22 ns)
+XMPCN vcn_diode vbp vdd vdd sg13_lv_pmos w=29u l=0.5u ng=4
+XDCN vcn_diode vcn_diode rcn vss sg13_lv_nmos w=32u l=0.13u ng=8
 XRCN rcn vss vss rppd w=4u l=20u
 
 * BUFFER AND DIVIDER LEGS
@@ -72,7 +97,9 @@ XDC vbn_c2c vbn_c2c vss vss sg13_lv_nmos w=5u l=0.26u
 XOFF0 vbr enb vss vss sg13_lv_nmos w=1u l=0.13u
 XOFF1 vbp en vdd vdd sg13_lv_pmos w=1u l=0.13u
 XOFF2 vbn_core enb vss vss sg13_lv_nmos w=1u l=0.13u
+XOFF8 vbn_diode enb vss vss sg13_lv_nmos w=1u l=0.13u
 XOFF7 vcn_core enb vss vss sg13_lv_nmos w=1u l=0.13u
+XOFF9 vcn_diode enb vss vss sg13_lv_nmos w=1u l=0.13u
 XOFF3 vbn_buf enb vss vss sg13_lv_nmos w=1u l=0.13u
 XOFF4 vbn_div1 enb vss vss sg13_lv_nmos w=1u l=0.13u
 XOFF5 vbn_div2 enb vss vss sg13_lv_nmos w=1u l=0.13u

@@ -2,11 +2,8 @@
 
 module band_search_tb;
 
-`ifdef BAND_TABLE
+  // the model's band table at tt (tb/band_table_model_tt.svh), or another that the bench is given
   `include `BAND_TABLE
-`else
-  `include "band_table_planned.svh"
-`endif
 
   // TIMING
   localparam real REF_PERIOD_NS   = 8.0;

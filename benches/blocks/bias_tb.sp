@@ -9,6 +9,9 @@ bias legs against the code, power-down current and settling after enable
 VDD vdd 0 {vdd}
 VEN enx 0 pwl(0 0 10n 0 10.1n {vdd})
 REN enx en 200
+* fast high from enable, as during calibration
+VFAST fastx 0 {vdd}
+RFAST fastx fast 200
 * the reference as the system feeds it: a PMOS mirror output (benches/fixture.sp), on a
 * supply of its own so that i(VDD) is the IP's current alone; run with --param code=N
 VDDS vdds 0 {vdd}
@@ -23,7 +26,7 @@ VC3 code3 0 {b3*vdd}
 VC4 code4 0 {b4*vdd}
 
 Xdrv en code0 code1 code2 code3 code4 sw0 sw1 sw2 sw3 sw4 swb0 swb1 swb2 swb3 swb4 vdd 0 bank_drv
-Xbias iref en swb0 swb1 swb2 swb3 swb4 vbn_core vcn_core vbn_buf vbn_div1 vbn_div2 vbn_c2c vdd 0 bias
+Xbias iref en fast swb0 swb1 swb2 swb3 swb4 vbn_core vcn_core vbn_buf vbn_div1 vbn_div2 vbn_c2c vdd 0 bias
 
 * TAILS AS LOADS
 * the tails at a fixed 0.5 V drain: core 14:1 with its cascode (ip/core.sp), buffer 18:1,

@@ -4,7 +4,7 @@ Renders the drawn layout with KLayout's own viewer and the kit's layer colours, 
 limit, so that the PNG shows the layout as drawn. A caption names the commit of layout/vco_core.py
 that drew it (with "+" when the script differs from that commit) and the cell's size:
 
-    KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout $PYTHON_EXE scripts/plot_layout.py [GDS] [PNG] [WIDTH]
+    KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout $PYTHON_EXE -m cobandlock.layout_plot [GDS] [PNG] [WIDTH]
 """
 import os
 import subprocess

@@ -1,4 +1,3 @@
-#!/usr/bin/env python3
 """Run a block's own ngspice deck at the corners of the specification's lock.
 
 The block decks in benches/blocks/ are design benches, outside sign-off. Each one is

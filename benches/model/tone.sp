@@ -1,0 +1,45 @@
+model tone: the running core at 0.6 V, codes 0, 16 and 31, at the system's reference current and 10% above it
+.include ../../ip/coil.sp
+.include ../excitation.sp
+.options method=gear reltol=1e-4
+
+* SUPPLY, ENABLE, REFERENCE, CONTROL AND CODE
+.param code=0 vctrl=0.6
+.param en0=1 fast0=0
+.include ../fixture.sp
+
+* CORE, BANK, BIAS AND BUFFER
+* as in the kvco bench; the coil's centre tap is fed through VTAP, which reads the tail current
+Xcoil tp tn tap coil
+VTAP vdd tap 0
+Xcore tp tn vctrl vbn_core vcn_core sw0 sw1 sw2 sw3 sw4 swb0 swb1 swb2 swb3 swb4 0 vco_core
+Xdrv en code0 code1 code2 code3 code4 sw0 sw1 sw2 sw3 sw4 swb0 swb1 swb2 swb3 swb4 vdd 0 bank_drv
+Xbias iref en fast swb0 swb1 swb2 swb3 swb4 vbn_core vcn_core vbn_buf vbn_div1 vbn_div2 vbn_c2c vdd 0 bias
+Xbuf tp tn outp outn vbn_buf vdd 0 cml_buffer
+Xload outp outn half1p half1n vbn_div1 vdd 0 cml_div2 itail=400u wdata=8u whold=6u wclock=8u swing=0.6
+CLP outp 0 20f
+CLN outn 0 20f
+
+* START-UP EXCITATION
+Xnoise tp tn tank_noise
+Xlatch xload.mp xload.mn latch_noise_first
+
+* RUNS
+* Each run starts from its own operating point with en high, so the bias and the bank's
+* plates have settled; the swing is full within 6 ns at tt (code 16) and the post reads
+* the last 5 ns, after checking that frequency and swing have stopped moving.
+.save v(tp) v(tn) i(VTAP)
+.control
+set references = ( 5e-05 5.5e-05 )
+foreach code 0 16 31
+  alterparam code = $code
+  foreach reference $references
+    alterparam iref_sys = $reference
+    reset
+    tran 1p 15n 0 2p
+    set rawfile = "tone_c{$code}_i{$reference}.raw"
+    write $rawfile v(tp) v(tn) i(VTAP)
+  end
+end
+.endc
+.end

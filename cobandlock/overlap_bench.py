@@ -1,0 +1,46 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy
+
+from .post import note
+from . import characterise
+from .model import CODES, ParameterError, with_balanced_swing
+from .spice import SimulationFailed
+
+ENDS = (0.3, 0.9)
+
+
+def overlaps(tank):
+    """Overlap of each pair of adjacent bands as a share of the smaller 0.3 to 0.9 V span, percent."""
+    table = tank.table(ENDS)
+    spans = table[:, 1] - table[:, 0]
+    # band c + 1 runs lower: its top against band c's bottom
+    shared = table[1:, 1] - table[:-1, 0]
+    return 100 * shared / numpy.minimum(spans[:-1], spans[1:]), spans
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        parts = {"corner": characterise.corner()}
+        parts.update(characterise.tank(folder, controls=(0.3, 0.6, 0.9)))
+        tank = with_balanced_swing(parts, source="the overlap bench's parameters")
+    except (SimulationFailed, characterise.CharacterisationFailed, ParameterError, ValueError) as error:
+        print(f"overlap: {error}", file=sys.stderr)
+        return 1
+    shares, spans = overlaps(tank)
+    worst = int(numpy.argmin(shares))
+    print(f"overlap_pct = {shares[worst]:.2f}")
+    print(f"overlap_worst_code = {worst}")
+    print(f"span_min_mhz = {spans.min() / 1e6:.2f}")
+    print(f"f_c0_v0p9_ghz = {tank.frequency(0, 0.9) / 1e9:.5f}")
+    print(f"f_c31_v0p3_ghz = {tank.frequency(CODES - 1, 0.3) / 1e9:.5f}")
+    note("overlap", f"least between bands {worst} and {worst + 1}; swing from the energy balance "
+          f"{', '.join(f'{value:.3f}' for value in tank.swing_amplitudes)} V at codes 0, 16, 31")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,7 +1,7 @@
 # Design notes
 
 These notes keep each design failure met so far, with its cause and fix, and the facts behind the sizes. Every figure
-says where it comes from: the schematic (block decks in benches/blocks/ run by scripts/blocksim.py, or the sign-off
+says where it comes from: the schematic (block decks in benches/blocks/ run by cobandlock/blocksim.py, or the sign-off
 decks run by `signoff sim`), the extracted core (the sign-off decks on the core that `signoff` extracts from the GDS
 of layout/vco_core.py, with the other blocks from their schematics), the RTL, or the routed band-search layout. The
 VCO core (pair, tail, varactors, fixed MIM and bank) is drawn; the bias, bank driver, buffer and divider are not.
@@ -98,7 +98,7 @@ With the ratio held, 14:1 of 100 uA plus 3.03 uA a code step (1.40 to 2.72 mA) p
 limit: the stress bench gives 1.422 V at ff_cold (code 0, 0.3 V, a varactor's gate to channel) in the CI run at
 commit bf26fd3, and the wc bench's whole run, start-up included, 1.421 V (code 31, 0.3 V). The tail in the bias
 block bench, fed from the system's PMOS mirror, is 1.31 (ss_hot) to 1.50 mA (ff_hot) at code 0 and 2.49 to 2.91 mA
-at code 31, -8.5% to +7.1% of its design (schematic, `python3 scripts/blocksim.py benches/blocks/bias_tb.sp --corner
+at code 31, -8.5% to +7.1% of its design (schematic, `python3 -m cobandlock.blocksim benches/blocks/bias_tb.sp --corner
 all --param code=0`, and code=31).
 
 ### The tail overshot after enable
@@ -306,7 +306,7 @@ rings surround each group. `signoff run signoff/vco_core.toml` gives zero DRC er
 -m cobandlock.rules` (LU.b tie distance and wide-line spacing) finds no violation; its tests draw one violation of
 each kind and it fails them. The planted layout fault (tests/faults/bank_cell_on_bit1.patch) gives a bit-3 cell
 beside bit 1's head cell to bit 1 in the bank map, and LVS catches it. doc/vco_core_layout.png is drawn from the GDS
-by scripts/plot_layout.py (`make layout-png`).
+by cobandlock/layout_plot.py (`make layout-png`).
 
 ### Tool facts met
 - ngspice reads `{2*pi*...}` in a .param as an error here; the coil writes the number.
@@ -323,7 +323,7 @@ divide-by-2 stages (static master-slave latches with inverted feedback), a diffe
 with a PMOS mirror, and three TSPC divide-by-2 stages with an inverter pair driving divout. Every tail mirrors its
 bias line at 20 uA/um with l = 0.26 um.
 
-All figures below come from the schematic (benches/blocks, run through scripts/blocksim.py), with estimated wire
+All figures below come from the schematic (benches/blocks, run through cobandlock/blocksim.py), with estimated wire
 loads and the kit's junction areas. Nothing here has been laid out.
 
 ### Sizes
