@@ -36,10 +36,11 @@ Xlatch2 xdut.xdiv.x2.mp xdut.xdiv.x2.mn latch_noise_second
 .save v(xdut.xcore.bn4) v(xdut.xbuf.tail) v(outp) v(outn)
 
 * RUN
-* en rises at 1 ns and the tank reaches 400 mV by 12 ns (11 ns after en at ss_hot, code 31).
-* The post skips the first divout period after that and measures 16, so the run needs
-* 12 ns and 18 divout periods, 137 ns at 4.6 GHz; 150 ns leaves about two periods in hand.
-.tran 1p 150n 0 2p
+* en rises at 1 ns and the tank reaches 400 mV by 31 ns (30 ns after en at ss_hot, code 31,
+* the tail filters' capacitors charged through their bypass). The post skips the first
+* divout period after that and measures 16, so the run needs 31 ns and 18 divout periods,
+* 128 ns at 4.5 GHz; 175 ns leaves about three periods in hand.
+.tran 1p 175n 0 2p
 
 .control
 run

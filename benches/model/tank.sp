@@ -31,6 +31,9 @@ VCP cp 0 dc 0 ac 0.5
 VCN cn 0 dc 0 ac 0.5 180
 VCC cct 0 0
 
+* only what the readings need: every .ac plot of every node would fill the memory
+.save i(VTP) i(VTN) i(VCP) i(VCN) v(vdd)
+
 .control
 * Each point's admittance is printed as "tank code vctrl x" and C, G at 4.5, 5.5 and
 * 6.5 GHz; the differential current is half the difference of the side currents.
@@ -56,6 +59,7 @@ let g0 = gcoil[0]
 let g1 = gcoil[1]
 let g2 = gcoil[2]
 echo "coil $&f0 $&f1 $&f2 $&b0 $&b1 $&b2 $&g0 $&g1 $&g2"
+destroy all
 
 * BANK
 * every code at 0.6 V with the tank at rest
@@ -88,6 +92,7 @@ foreach bit4 0 1
           let g1 = g[1]
           let g2 = g[2]
           echo "bank $code 0.6 0 $&c0 $&c1 $&c2 $&g0 $&g1 $&g2"
+          destroy all
         end
       end
     end
@@ -135,6 +140,7 @@ foreach code 0 16 31
       let g1 = g[1]
       let g2 = g[2]
       echo "tank $code $vc $x $&c0 $&c1 $&c2 $&g0 $&g1 $&g2"
+      destroy all
     end
   end
 end

@@ -16,7 +16,7 @@ divide-by-32 for the search and the PLL. One supply, VDD = 1.2 V (1.08 to 1.32 V
                  |          |
                [ core: cross-coupled NMOS pair, NMOS tail ]<-- vbn_core
                                                                  |
- iref, en --->[ bias: cascode mirror, one leg a block, core leg follows the code ]
+ iref, en, fast -->[ bias: cascode mirror, one leg a block, core leg follows the code, RC on the tail's gates ]
  tp,tn --> [ cml_buffer ] --> outp,outn --> [ div32: 2 x CML /2, CML-to-CMOS, 3 x TSPC /2 ] --> divout
  clk_ref, rst_n, start, target, half_step --> [ band_search (RTL) ] <-- divout
                                                 '--> code[4:0], busy, done, error, count
@@ -92,12 +92,11 @@ failed is listed in signoff/pending, which `make test` prints.
 | folder | contents |
 |---|---|
 | ip/ | one block a file, ngspice subcircuits; ip/cobandlock.sp is the top |
-| benches/ | the sign-off decks (wc, kvco, mono, carry, stress, bank, ioff); benches/blocks/ the block decks (`make blocks`) |
+| benches/ | the sign-off decks (wc, kvco, mono, carry, stress, bank, ioff); benches/model/ the model's block decks; benches/blocks/ the block decks (`make blocks`) |
 | layout/ | layout/vco_core.py, the drawn VCO core from the kit's PCells (`make layout`, build/gds/vco_core.gds) |
-| scripts/ | block-deck runner, logic bench, datasheet plots and the layout picture |
 | rtl/, tb/ | the band search in SystemVerilog and its Icarus benches |
 | flow/ | OpenROAD-flow-scripts configuration and script for the band search |
-| cobandlock/ | Python measurement code for the benches |
+| cobandlock/ | the Python package: the benches' measurements, the model and its benches (model, overlap, search), the logic bench, the block-deck runner, the band-table generator, the datasheet plots and the layout picture (`make help` lists the targets) |
 | tests/ | pytest tests, own inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the two sign-off configurations (the whole IP, and the drawn core: DRC, LVS and its row), the locked limits and the open rows |
 | doc/ | datasheet, design notes, plots and the design review |

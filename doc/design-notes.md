@@ -315,6 +315,74 @@ by cobandlock/layout_plot.py (`make layout-png`).
 - signoff puts only the cells that a deck instantiates into the run, so a deck that uses cml_div2 alone must
   include its file.
 
+## Model, phase noise and the band search on the model
+
+### How the model is built
+The model (cobandlock/model.py) gives f(code, vctrl) = 1 / (2 pi sqrt(L C)) with C the coil's own capacitance plus the
+core's large-signal capacitance. Its parameters come from block runs that each bench makes at its own corner on the
+extracted core, with the bias, bank driver, buffer and the divider's first stage from their schematics
+(benches/model/, run by cobandlock/characterise.py through signoff's header and netlist):
+
+- tank.sp: the coil's admittance at 4.5, 5.5 and 6.5 GHz (L and its own C by a fit of B w = w^2 Cw - 1/L), the core's
+  differential C and G at rest at all 32 codes at 0.6 V, and at codes 0, 16 and 31 with the tank held at VDD +- x/2
+  (x from 0 to 1.2 V) and the control from 0.2 to 1.0 V, the tail running at the code's current. The describing
+  function (2/pi) * integral over 0..pi of C(A cos t) sin^2 t dt averages every nonlinear capacitance of the core over
+  the swing (varactors, pair, switches, buffer inputs).
+- tone.sp: 15 ns transients from the operating point at codes 0, 16 and 31 at 0.6 V, at the system's 50 uA and at
+  55 uA. They give the swing A (differential peak) and the tail current; the two reference currents give the pushing
+  df/dI. The frequencies of the 50 uA runs are the transistor figures that the model is held to, and they feed
+  nothing else.
+- drive.sp: the core with its tank driven by a differential sine of the run's swing at the model's quasi-static
+  frequency, at codes 0, 16 and 31 and 0.6 V. Its fundamental current gives the core's large-signal C as it runs.
+- noise.sp: .noise with the tank held, for the phase-noise estimate below.
+
+Between codes 0, 16 and 31 the swing and the change that the control and the swing make are interpolated in code;
+the bank's own steps come from the 32 codes at rest.
+
+### The quasi-static average overshot
+The first model took the held-tank average alone and ran 1.74% (code 0), 1.14% (16) and 0.67% (31) above the
+transistors at tt, against the 1.5% that model_agreement allows; the small-signal C (no average) ran 1.0 to 1.7%
+below. Cause: with the tank held at x, the pair's common source settles to its DC value for that x, so the average
+takes the tail node as following the swing. Its capacitance (the tail cascode's drain and the pair's sources, about
+0.4 pF) holds it near its mean at 2f instead: with the tail node held, C(x) stays within 1.5% of its value at rest,
+where the quasi-static C dips by 12% near x = 0.4 V. Neither limit is the oscillator. Fix: the tank is driven by the
+sine that it runs with (drive.sp), where the tail node moves as it does in the oscillator, and the difference
+between that C and the quasi-static average at 0.6 V is carried to every control voltage. The errors at tt became
+0.38, 0.14 and 0.08% (model bench, signoff sim at dd7a138), and against the kvco and mono benches' transistor points
+of the CI run at bf26fd3 (codes 0, 1, 15, 16, 30 and 31 from 0.3 to 0.9 V) the model lies 0.08 to 0.43% above,
+with the same shape in vctrl within 0.12% across code 0's range.
+
+### Overlap without transients
+The overlap row runs ten mismatch samples at each corner, so its bench (cobandlock/overlap_bench.py) simulates
+only the held tank at 0.3, 0.6 and 0.9 V: the sample's mismatch sits in the bank's MIMs and switches, each cell its
+own instance. It takes the swing from the energy balance instead of transients (the swing at which the describing
+function of the core's G(x) cancels the coil's conductance) and leaves out the driven-tank correction. On the tt
+parameters above that reduced model gives an overlap within 0.9 points of the full model's (63.6 against 64.3%);
+its balanced swing is 24% above the transient's at code 0 (the same tail-node effect), which narrows the bands
+slightly, so the reduced overlap errs low.
+
+### Phase noise, an ISF estimate
+ngspice has no periodic noise analysis, so the figure is an estimate from .noise. The noise deck holds the tank at
+VDD +- x/2 as the tank deck does and reads the Norton noise current into it, device by device, near the carrier at
+each x, and the tail current's noise at 10 kHz to 100 MHz with the tank at rest. The estimate is
+
+  L(df) = [ (1/pi) * integral over 0..pi of sin^2 t S(A cos t) dt + 2kTG_coil ] / (2 q^2 (2 pi df)^2)
+          + K^2 S_tail(df) / (2 df^2),
+
+with q = (Cw + C) A the tank's charge swing, S the differential noise current density at the held point, sin^2 the
+ISF of an LC tank, G_coil the coil's conductance (its noise is 4kTG and enters with the ISF's mean 1/2), K the
+pushing in Hz/A and S_tail the tail current's density. rppd and rhigh make noise in .noise (the bank resistors and
+the filter resistors appear among the contributors). Tail noise near 2f that mixes down is not in the estimate.
+
+The first estimate (tt, model bench on the tree before the tail filters) was -98.9 dBc/Hz at 1 MHz at code 0, where
+pushing is -61 MHz/mA: 64% of it came from the bias block's core leg and 32% from the bench's reference mirror,
+both through the 14:1 mirror into the tail current. Codes 16 and 31 gave -109.4 and -114.0 dBc/Hz. Fix 1: an RC on
+vbn_core in the bias block (3.3 MOhm of rhigh, 2.5 pF) with a transmission gate that shorts the resistor while the
+new pin fast is high, from enable until the band search is done. That gave -107.9 dBc/Hz at code 0 (tt), with the
+filter resistor (47%), the reference (21%, through the cascode gate vcn_core, which moves the tail's drain) and the
+tail device itself (12%) left. Fix 2: the same RC and bypass on vcn_core, and 6.5 MOhm on vbn_core. The results are
+in the datasheet and README from the CI run.
+
 ## Output buffer and divide-by-32
 
 The buffer is an NMOS differential pair with rppd loads, DC-coupled to the tank. Its gates sit at VDD and swing 0.30 to
@@ -428,7 +496,8 @@ voltage reaches VDD plus the tank swing (1.77 V at ff_cold), which the three fig
 
 ## Band search logic
 
-Figures below come from the RTL in Icarus on the planned band table (`python3 scripts/logic_bench.py`) or from the
+Figures below come from the RTL in Icarus on the planned band table (the logic bench before the model existed; it now runs
+on the model's table at tt, `python3 -m cobandlock.logic_bench`) or from the
 routed layout with extracted RC (`flow/run.sh`), as each says.
 
 ### Unknown outputs reported on known values
