@@ -16,12 +16,8 @@ class RawError(Exception):
 
 # HEADER
 
-def _header(path):
-    """Point count, variable names and binary offset, checked against the file's size."""
-    if not path.is_file():
-        raise RawError(f"{path}: no such file")
-    with open(path, "rb") as handle:
-        content = handle.read(HEADER_LIMIT)
+def _fields(path, content):
+    """The header's 'key: value' fields, its variable lines, and where the binary section starts."""
     end = content.find(HEADER_END)
     if end < 0:
         raise RawError(f"{path}: no 'Binary:' line; only ngspice binary raw files are read")
@@ -33,14 +29,21 @@ def _header(path):
     lines = text.split("\n")
     for number, line in enumerate(lines):
         if line.startswith("Variables:"):
-            listed = [entry for entry in lines[number + 1:] if entry.strip()]
-            break
+            return fields, [entry for entry in lines[number + 1:] if entry.strip()], end + len(HEADER_END)
         key, colon, value = line.partition(":")
         if not colon:
             raise RawError(f"{path}: header line {line!r} is not 'key: value'")
         fields[key.strip()] = value.strip()
-    else:
-        raise RawError(f"{path}: header has no 'Variables:' list")
+    raise RawError(f"{path}: header has no 'Variables:' list")
+
+
+def _header(path):
+    """Point count, variable names and binary offset, checked against the file's size."""
+    if not path.is_file():
+        raise RawError(f"{path}: no such file")
+    with open(path, "rb") as handle:
+        content = handle.read(HEADER_LIMIT)
+    fields, listed, start = _fields(path, content)
     flags = fields.get("Flags", "").lower().split()
     if "real" not in flags or "complex" in flags:
         raise RawError(f"{path}: flags {fields.get('Flags')!r}; a real transient plot is expected")
@@ -67,7 +70,7 @@ def _header(path):
         raise RawError(f"{path}: vectors written twice: {', '.join(twice)}")
     # Exact size: a truncated file, a second plot or trailing bytes all fail here.
     expected = points * declared * BYTES_PER_VALUE
-    present = path.stat().st_size - end - len(HEADER_END)
+    present = path.stat().st_size - start
     if present != expected:
         raise RawError(f"{path}: binary section holds {present} bytes, the header's {points} points "
                        f"of {declared} variables need {expected} (truncated or garbled file)")
@@ -131,22 +134,7 @@ def read_noise(path):
     if not path.is_file():
         raise RawError(f"{path}: no such file")
     content = path.read_bytes()
-    end = content.find(HEADER_END)
-    if end < 0:
-        raise RawError(f"{path}: no 'Binary:' line; only ngspice binary raw files are read")
-    try:
-        lines = content[:end].decode("ascii").split("\n")
-    except UnicodeDecodeError:
-        raise RawError(f"{path}: header is not ASCII text") from None
-    fields, listed = {}, None
-    for number, line in enumerate(lines):
-        if line.startswith("Variables:"):
-            listed = [entry for entry in lines[number + 1:] if entry.strip()]
-            break
-        key, _, value = line.partition(":")
-        fields[key.strip()] = value.strip()
-    if listed is None:
-        raise RawError(f"{path}: header has no 'Variables:' list")
+    fields, listed, start = _fields(path, content)
     if "noise spectral density" not in fields.get("Plotname", "").lower():
         raise RawError(f"{path}: plot {fields.get('Plotname')!r} is not a noise spectrum")
     if "real" not in fields.get("Flags", "").lower().split():
@@ -165,7 +153,7 @@ def read_noise(path):
     if len(names) != declared or points < 1 or not names or names[0] != "frequency":
         raise RawError(f"{path}: {len(names)} variables listed, {declared} declared, {points} points, "
                        f"first {names[0] if names else None!r}")
-    data = content[end + len(HEADER_END):]
+    data = content[start:]
     if len(data) != points * declared * BYTES_PER_VALUE:
         raise RawError(f"{path}: binary section holds {len(data)} bytes, {points} points of {declared} "
                        f"variables need {points * declared * BYTES_PER_VALUE} (truncated or garbled file)")
