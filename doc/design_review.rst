@@ -34,15 +34,16 @@ First review
      - high
      - Short (0.13 um) varactor slices, whose higher threshold moves the C-V
        down, with a long slice to spread it; sized from the C-V at all corners.
-     - Still open: the kvco bench shows 0.47 of a step below 0.6 V at
-       ff_cold and 0.58 above it at ss_cold (design notes); band_search and
-       overlap rows are open until the model is built.
+     - Split rows met (design notes); band_search met, 170 mV least margin
+       (ff_cold, 5.0 GHz) with every count rounded both ways; overlap met,
+       52.3% least (ss_cold), CI run at cf4cb63.
    * - R3
      - The model's small-signal C-V overstates the span by about 30% under the
        tank's swing.
      - medium
-     - Describing-function average of the C-V over the swing.
-     - model_agreement row (model not built yet).
+     - Describing-function average of the C-V over the swing, with the
+       tank driven at its swing for the pair's tail node (design notes).
+     - model_agreement row met: 0.47% largest error, CI run at cf4cb63.
    * - R4
      - The search can hang with no clk_div, or count short just after start or
        a code change.
@@ -76,7 +77,8 @@ First review
        decision.
      - medium
      - half_step is an input set per target.
-     - search bench (not built yet); logic bench targets.
+     - search bench with half_step 1, 2 and 3 for 5.0, 5.5 and 6.0 GHz
+       (band_search met); logic bench targets.
    * - R9
      - One bias line for 8.5 mA of tails rises in about 45 ns.
      - high
@@ -103,7 +105,9 @@ First review
      - The model is judged only at 0.6 V.
      - low
      - Model against the kvco bench's seven points.
-     - model bench (not built yet).
+     - Design notes (Model): 0.31 to 0.42% above the kvco bench's seven
+       points at code 0 and the mono bench's points, same shape in vctrl
+       within 0.12%; the model bench itself compares codes 0, 16 and 31.
    * - R14
      - signoff does not check device voltages.
      - medium
@@ -135,7 +139,8 @@ Second review
      - The search bench takes both roundings of every count and reports the
        worst control voltage; half_step is set from the measured tuning on
        each side of 0.6 V.
-     - search bench (not built yet; open in signoff/pending).
+     - search bench: 64 searches a target with every window's count rounded
+       down and up; least margin 170 mV (ff_cold), CI run at cf4cb63.
    * - S2
      - The stress row never ran its worst case (ff_cold, code 0, 0.3 V), and
        a discharged loop filter (vctrl = 0 V) gives more.

@@ -24,52 +24,55 @@ divide-by-32 for the search and the PLL. One supply, VDD = 1.2 V (1.08 to 1.32 V
 
 ## Results
 
-The figures below are from the final CI run, `make test` from a clean clone at commit bf26fd3 (2026-12-25, 84
-minutes on 8 cores), which runs `signoff run` on both configurations at the five corners. The VCO core (pair, tail, varactors,
-fixed MIM and bank) is drawn by layout/vco_core.py, and every transistor figure below is of the core extracted from
-that layout, with the bias, bank driver, buffer and divider from their schematics. The rows of the model are open.
+The figures below are from the final CI run, `make test` from a clean clone at commit cf4cb63 (2026-12-25, 117
+minutes on 8 cores), which runs `signoff run` on both configurations at the five corners. The VCO core (pair, tail,
+varactors, fixed MIM and bank) is drawn by layout/vco_core.py, and every transistor figure below is of the core
+extracted from that layout, with the bias, bank driver, buffer and divider from their schematics. The rows band_search,
+overlap, pn_1mhz and model_agreement come from the model (cobandlock/model.py), whose parameters each bench takes
+from its own block runs on the same extracted core at the same corner; pn_1mhz is an ISF estimate from .noise.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| band_search | at least 0 mV |  |  | not measured |
-| f_low | at most 4.95 GHz | 4.7483 GHz | ff_cold code=31 vctrl=0.3 | met on the schematic |
-| f_high | at least 6.05 GHz | 6.1802 GHz | ff_hot code=0 vctrl=0.9 | met on the schematic |
-| kvco | at most 400 MHz/V | 370.83 MHz/V | ss_cold | met on the schematic |
-| overlap | at least 25 % |  |  | not measured |
-| mono | at least 0 MHz | 38.335 MHz | ff_cold | met on the schematic |
-| startup_code0 | at most 50 ns | 12.464 ns | ss_hot code=0 vctrl=0.9 | met on the schematic |
-| startup_code31 | at most 50 ns | 14.36 ns | ss_hot code=31 vctrl=0.3 | met on the schematic |
-| pn_1mhz | at most -105 dBc/Hz |  |  | not measured |
-| pn_1mhz_stretch | at most -110 dBc/Hz |  |  | not measured (stretch) |
-| power | at most 19 mW | 7.3363 mW | tt code=16 vctrl=0.6 | met on the schematic |
-| model_agreement | at most 1.5 % |  |  | not measured |
-| function_tt | at least 5, at most 6 GHz | 5.254 GHz | tt code=16 vctrl=0.6 | met on the schematic |
-| function | at least 31.95, at most 32.05  | 32 | ss_cold code=0 vctrl=0.9 | met on the schematic |
-| logic_bench | at most 0  | 0 | tt | met |
-| logic_reset | at most 0  | 0 | tt | met |
-| flow_drc | at most 0  | 0 | tt | met |
+| band_search | at least 0 mV | 170.23 mV | ff_cold | met on the schematic |
+| f_low | at most 4.95 GHz | 4.7522 GHz | ff_cold code=31 vctrl=0.3 | met on the schematic |
+| f_high | at least 6.05 GHz | 6.1804 GHz | ff_hot code=0 vctrl=0.9 | met on the schematic |
+| kvco | at most 400 MHz/V | 369.33 MHz/V | ss_cold | met on the schematic |
+| overlap | at least 25 % | 52.31 % | ss_cold sample 4 | met on the schematic |
+| mono | at least 0 MHz | 38.328 MHz | ff_cold | met on the schematic |
+| startup_code0 | at most 50 ns | 28.202 ns | ss_cold code=0 vctrl=0.9 | met on the schematic |
+| startup_code31 | at most 50 ns | 30.934 ns | ss_cold code=31 vctrl=0.3 | met on the schematic |
+| pn_1mhz | at most -105 dBc/Hz | -109.79 dBc/Hz | ff_hot | met on the schematic |
+| pn_1mhz_stretch | at most -110 dBc/Hz | -109.79 dBc/Hz | ff_hot | missed on the schematic (stretch) |
+| power | at most 19 mW | 7.3408 mW | tt code=16 vctrl=0.6 | met on the schematic |
+| model_agreement | at most 1.5 % | 0.471 % | ss_cold | met on the schematic |
+| function_tt | at least 5 GHz, at most 6 GHz | 5.2564 GHz | tt code=16 vctrl=0.6 | met on the schematic |
+| function | at least 31.95, at most 32.05 | 32 | ss_cold code=0 vctrl=0.9 | met on the schematic |
+| logic_bench | at most 0 | 0 | tt | met |
+| logic_reset | at most 0 | 0 | tt | met |
+| flow_drc | at most 0 | 0 | tt | met |
 | flow_setup | at least 0 ns | 1.7188 ns | tt | met |
 | flow_hold | at least 0 ns | 0.0684 ns | tt | met |
-| vstress | at most 1.5 V | 1.4221 V | ff_cold code=0 vctrl=0.3 | met on the schematic |
-| kvco_min | at least 0 MHz/V | 144.51 MHz/V | ss_cold | met on the schematic |
-| split_0_1 | at least 0.5 counts | 3.2288 counts | ff_hot | met on the schematic |
-| split_15_16 | at least 0.5 counts | 1.7197 counts | ss_cold | met on the schematic |
-| split_30_31 | at least 0.5 counts | 0.63302 counts | ff_hot | met on the schematic |
+| vstress | at most 1.5 V | 1.4219 V | ff_cold code=0 vctrl=0.3 | met on the schematic |
+| kvco_min | at least 0 MHz/V | 146.16 MHz/V | ss_cold | met on the schematic |
+| split_0_1 | at least 0.5 counts | 3.3043 counts | ff_hot | met on the schematic |
+| split_15_16 | at least 0.5 counts | 1.7279 counts | ss_cold | met on the schematic |
+| split_30_31 | at least 0.5 counts | 0.67438 counts | ff_hot | met on the schematic |
 | bank_error | at most 0.25 LSB | 0.083568 LSB | ff_hot sample 3 | met on the schematic |
 | bank_step | at least 0 fF | 8.501 fF | ff_hot sample 3 | met on the schematic |
-| ioff | at most 10 uA | 4.1358 uA | ff_hot | met on the schematic |
+| ioff | at most 10 uA | 4.1453 uA | ff_hot | met on the schematic |
 | iref_rail | at least 0 mV | 0 mV | ss_cold | met on the schematic |
 
 The core's own configuration (`signoff run signoff/vco_core.toml`, same run): DRC clean, LVS match, extraction, the
 15-to-16 step on the extracted core 38.3 MHz at least, the layout fault caught; SIGNOFF PASS. The whole circuit's
-configuration ends SIGNOFF OPEN: its four rows of the model and the band search against it (band_search, overlap,
-pn_1mhz, model_agreement) are not built yet and stand in signoff/pending. signoff's status column reads 'met on the
-schematic' for the transistor rows: their runs hold the extracted core, and the run's log notes that bank_drv, bias,
-cml_buffer and div32 were simulated from their netlists, with no layout extracted.
+configuration also ends SIGNOFF PASS: every row is met, and its three planted faults are caught. The stretch row for
+phase noise misses by 0.2 dB at ff_hot (-109.8 against -110 dBc/Hz) and gates nothing. signoff's status column
+reads 'met on the schematic' for the transistor and model rows: their runs hold the extracted core, and the run's
+log notes that bank_drv, bias, cml_buffer and div32 were simulated from their netlists, with no layout extracted.
+Only SIGNOFF PASS is signed off.
 
-The open rows and parts stand in signoff/pending, which `make test` prints; besides the model's rows and parts, it
-lists the divider at 1.08 V and 100 C with fast passives, a crossing outside the five corners where it does not
-divide at 7.2 GHz (design notes, Crossings).
+signoff/pending, which `make test` prints, still holds one item of the project's own: the divider at 1.08 V and
+100 C with fast passives, a crossing outside the five corners where it does not divide at 7.2 GHz (design notes,
+Crossings).
 
 ## Use
 
@@ -79,6 +82,8 @@ Two commands do everything on a fresh machine with the tools below:
 make        # the whole circuit at typical, code 16 at 0.6 V, with its figures
 make test   # CI: pytest, the core's layout and its rule check, signoff run on both configurations, the open rows
 ```
+
+`make help` lists the other targets (the block decks, the logic bench, the flow, the plots).
 
 The project needs these tools on the PATH: ngspice, Icarus Verilog, Yosys, OpenROAD with
 OpenROAD-flow-scripts ($FLOW_HOME), KLayout, the IHP SG13G2 kit under $PDK_ROOT, Python 3.11

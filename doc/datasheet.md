@@ -1,14 +1,18 @@
 # cobandlock datasheet
 
-cobandlock is a 5.0 to 6.0 GHz LC VCO with a 5-bit switched MIM bank, a CML output buffer and a
-divide-by-32, on IHP SG13G2 with one 1.2 V supply. A band search (rtl/band_search.sv) counts divided
-edges over 512 cycles of a 125 MHz reference and picks the bank code at 0.6 V of control voltage; the
-PLL then tunes within the band from 0.3 to 0.9 V.
+cobandlock is a 5.0 to 6.0 GHz LC VCO for the clock PLL of a serial link, on IHP SG13G2 with one 1.2 V supply. A
+5-bit switched MIM bank splits the range into 32 overlapping bands, and a counter-based binary band search
+(rtl/band_search.sv) picks the band at start-up: it counts divided edges over 512 cycles of a 125 MHz reference
+with the control voltage at 0.6 V. The PLL then tunes within the band from 0.3 to 0.9 V. The IP holds the core
+(cross-coupled NMOS pair, cascoded tail, varactors, fixed MIM and bank), the bank driver, the bias, a CML output
+buffer and a divide-by-32; the coil is a lumped model with Q = 12, outside the drawn core.
 
-Every figure here names its run and says where it comes from: the VCO core (pair, tail, varactors, fixed MIM and
-bank) is drawn and extracted; the bias, bank driver, buffer and divider are schematics. Corners are
-tt (1.20 V, 27 C), ss_cold and ss_hot (1.08 V, -20 and 100 C, slow passives), ff_cold and ff_hot
-(1.32 V, -20 and 100 C, fast passives).
+Every figure names its run and says where it comes from. The VCO core is drawn (layout/vco_core.py) and every
+transistor figure is of the core extracted from that layout, with the bias, bank driver, buffer and divider from
+their schematics. Model figures come from cobandlock/model.py with parameters from block runs on the same
+extracted core at the same corner. Phase noise is an estimate from .noise and the ISF of the tank. Corners are tt
+(1.20 V, 27 C), ss_cold and ss_hot (1.08 V, -20 and 100 C, slow passives), ff_cold and ff_hot (1.32 V, -20 and
+100 C, fast passives).
 
 ## Pins
 
@@ -16,46 +20,63 @@ tt (1.20 V, 27 C), ss_cold and ss_hot (1.08 V, -20 and 100 C, slow passives), ff
 |---|---|---|---|
 | vdd, vss | supply | 1.2 V +-10% | one domain; the tank's centre tap is vdd |
 | en | in | CMOS | high: bias on; low: power-down, every leg off, the reference input open and every bank switch on |
-| iref | in | 50 uA into the pin, from a source on VDD | reference current, for example a PMOS mirror output; the pin sits at 0.68 to 0.81 V with en high (ff_cold to ss_hot, schematic, benches/blocks/bias_tb.sp). With en low the pin is open: it rises to the source's ceiling (VDD for a mirror output) and draws leakage only, so the reference may stay on in power-down |
+| fast | in | CMOS | high: the RC filters on the tail's gate lines are bypassed, so the tail follows enable and code changes within the band search's 256 ns settling. Hold it high from en rising until the band search is done (for example fast = not done), then low for the rated phase noise |
+| iref | in | 50 uA into the pin, from a source on VDD | reference current, for example a PMOS mirror output; the pin sits at 0.68 to 0.81 V with en high (ff_cold to ss_hot, schematic, benches/blocks/bias_tb.sp). With en low the pin is open: it rises to the source's ceiling (VDD for a mirror output) and draws leakage only |
 | vctrl | in | 0.3 to 0.9 V | control voltage; frequency rises with vctrl. It must stay at or above 0.3 V whenever en is high: below it the varactors exceed the devices' 1.5 V |
 | code0 to code4 | in | CMOS | bank code; 0 = every bank capacitor off = highest band |
 | outp, outn | out | CML, about VDD - 0.2 V common mode | tank frequency, rated load 20 fF a side |
-| divout | out | CMOS | tank frequency / 32, 130 to 225 MHz; drives 10 fF and one gate |
+| divout | out | CMOS | tank frequency / 32, 140 to 195 MHz; drives 10 fF and one gate |
 
-The band search's ports are in rtl/band_search.sv: clk_ref (125 MHz), rst_n, start, target[9:0] and
-half_step[3:0] in; code[4:0], busy, done, error and count[9:0] out; clk_div from divout. Set half_step to 3 for a
-6.0 GHz target, 2 for 5.5 GHz and 1 for 5.0 GHz: by the split rows and the estimates in the design notes (Tuning split at
-the three targets) those keep the control voltage that the PLL needs within 0.3 to 0.9 V at every corner with a
-count of rounding each way; the band search's own row against the transistor-level bands is still open.
+The band search's ports are in rtl/band_search.sv: clk_ref (125 MHz), rst_n, start, target[9:0] and half_step[3:0]
+in; code[4:0], busy, done, error and count[9:0] out; clk_div from divout.
+
+## Band search
+
+A target count is the wanted frequency over 7.8125 MHz (640, 704 and 768 for 5.0, 5.5 and 6.0 GHz). The search
+keeps a trial bit while the window's count is at least target - half_step. Set half_step to 3 for 6.0 GHz, 2 for
+5.5 GHz and 1 for 5.0 GHz; by the design notes' table (Tuning split at the three targets) those leave the control
+voltage that the PLL needs inside 0.3 to 0.9 V at every corner with a count of rounding each way, so no band-check
+window is needed. A search takes five windows of 512 cycles with 32 cycles of settling before each, about 22 us (26
+us when it ends at code 0, which gets one more window).
+
+The search bench runs the RTL in Icarus on the model's band table at each corner, for the three targets, with each
+window's count rounded down and up in every combination (64 searches a target). In the CI run at cf4cb63 it chose
+codes 20 to 25 for 5.0 GHz, 10 to 12 for 5.5 GHz and 2 for 6.0 GHz over the five corners, and the control voltage
+that the model needs in the chosen band lay at least 170 mV inside 0.3 to 0.9 V (ff_cold, 5.0 GHz, code 25; the
+least margins at the other corners were 185 to 264 mV).
 
 ## Performance
 
-Figures from `signoff run signoff/cobandlock.toml` in the CI run at commit bf26fd3 (spec/table.md and each bench's
-post.log of that run): the extracted core with the other blocks' schematics. Ranges are over the five corners unless
-a corner is named.
+Figures from `signoff run signoff/cobandlock.toml` in the CI run at commit cf4cb63 (spec/table.md and each
+bench's log of that run). The transistor rows are the extracted core with the other blocks' schematics; the model
+rows come from the model at each corner, built from that corner's own block runs on the extracted core.
 
-| parameter | condition | value |
-|---|---|---|
-| frequency, code 0 | 0.3 to 0.9 V, tt | 6.018 to 6.210 GHz |
-| frequency, code 0 at 0.9 V | every corner | 6.180 to 6.210 GHz |
-| frequency, code 16 at 0.6 V | tt | 5.254 GHz |
-| frequency, code 31 at 0.3 V | every corner | 4.508 to 4.748 GHz |
-| band step, codes 15 to 16 at 0.6 V | every corner | 38.3 to 49.6 MHz |
-| bank step error, largest over the 31 steps | every corner, ten mismatch samples each | 0.084 of a step |
-| KVCO, steepest 0.1 V step, code 0 | every corner | 360 to 371 MHz/V |
-| tuning split, least slack (pairs 0-1, 15-16, 30-31) | every corner, half_step 3, 2, 1 | 3.23, 1.72, 0.63 counts |
-| division of the tank frequency | every corner | 32.000 |
-| start-up, en to 400 mV differential peak | every corner, codes 0 and 31 | 7.8 to 14.4 ns |
-| power from vdd, code 16 at 0.6 V | tt | 7.34 mW |
-| worst device voltage (pair, varactors, switches, buffer inputs) | ff_cold, code 0, 0.3 V | 1.422 V |
-| supply current with en low, the reference left on | every corner (whole-circuit schematic) | 0.29 to 4.14 uA |
-| phase noise at 1 MHz | | not yet estimated (needs the model) |
+| parameter | condition | least | tt | greatest | from |
+|---|---|---|---|---|---|
+| frequency, code 0 at 0.9 V | | 6.180 GHz (ff_hot) | 6.210 GHz | 6.210 GHz | transistors, wc |
+| frequency, code 31 at 0.3 V | | 4.511 GHz (ss_hot) | 4.639 GHz | 4.752 GHz (ff_cold) | transistors, wc |
+| frequency, code 16 at 0.6 V | | | 5.256 GHz | | transistors, wc |
+| KVCO, steepest 0.1 V step, code 0 | 0.3 to 0.9 V | 356.5 MHz/V (ss_hot) | 364.2 MHz/V | 369.3 MHz/V (ss_cold) | transistors, kvco |
+| band step, codes 15 to 16 at 0.6 V | | 38.3 MHz (ff_cold) | 44.0 MHz | 49.4 MHz (ss_hot) | transistors, mono |
+| band overlap under mismatch | 10 samples a corner, least of 31 pairs | 52.3% (ss_cold) | 63.4% | 66.9% (ff_cold) | model |
+| control voltage margin of the band search | 5.0, 5.5, 6.0 GHz, both roundings | 170 mV (ff_cold) | 254 mV | 264 mV (ss_hot) | model and RTL |
+| model against transistors | codes 0, 16, 31 at 0.6 V | 0.28% (ff_hot) | 0.40% | 0.47% (ss_cold) | model, tone runs |
+| phase noise at 1 MHz, worst of codes 0, 16, 31 | fast low, 0.6 V | -109.8 dBc/Hz (ff_hot, code 0) | -111.7 dBc/Hz (code 0) | -112.8 dBc/Hz (ss_cold, code 0) | estimate, ISF from .noise |
+| FoM of the core (PN, f0, core power), code 0 | | 182.7 dB (ff_hot) | 185.1 dB | 187.0 dB (ss_cold) | estimate |
+| FoM of the IP (whole-IP power at code 0, 0.9 V) | | 176.3 dB (ff_hot) | 179.1 dB | 181.4 dB (ss_cold) | estimate, power from wc |
+| start-up, en to 400 mV differential peak | codes 0 and 31, fast high | 14.4 ns (ff_cold) | 20.1 to 21.4 ns | 30.9 ns (ss_cold, code 31) | transistors, wc |
+| division of the tank frequency | code 0, 0.9 V | 32.000 | 32.000 | 32.000 | transistors, wc |
+| power from vdd, code 16 at 0.6 V | | | 7.34 mW | | transistors, wc |
+| power from vdd, code 0 at 0.9 V and code 31 at 0.3 V | | 5.19 mW (ss_cold, code 0) | 6.70 and 8.02 mW | 9.94 mW (ff_hot, code 31) | transistors, wc |
+| worst device voltage (pair, varactors, switches, buffer inputs) | ff_cold | | | 1.422 V (code 0, 0.3 V) | transistors, stress |
+| bank step error, largest over 31 steps | 10 mismatch samples a corner | 0.058 | | 0.084 of a step (ff_hot) | extracted core, bank |
+| supply current with en low, the reference left on | | 0.30 uA | | 4.15 uA (ff_hot) | whole-circuit schematic, ioff |
 
-The band search (RTL in Icarus, planned band table) places 5.0, 5.5 and 6.0 GHz at codes 24, 13 and 4, ends with
-error = 1 for targets outside every band or with clk_div stopped, and takes about 22 us (26 us when it ends at code
-0). Routed on the kit's standard cells it has 666 instances and positive setup and hold slack at the slow and fast
-corners with a 5 % derate. The band search has not yet been run against the transistor-level bands; the model that
-gives it their table is still open.
+The estimate takes the noise of every device of the extracted core and of the bias, buffer and divider's first
+stage, the coil's loss, and the bench's reference mirror (a 50 uA PMOS mirror on VDD, as the system feeds the
+pin); the three largest parts at 1 MHz are the tail device, the pair and the bias block (mostly the filter resistor) at tt and ff_hot, each 20 to 35%. It holds with fast low; while fast is high (during the band
+search) the tail filters are bypassed and the noise of the bias and the reference reaches the tail, as in the
+first estimate of the design notes (about -99 dBc/Hz at code 0, tt).
 
 Known limit: at 1.08 V and 100 C with fast passives, a crossing outside the five corners, the divider does not divide
 at 7.2 GHz in its block bench, and in one whole-circuit run it stopped after one edge with the tank at 4.82 GHz
@@ -63,9 +84,17 @@ at 7.2 GHz in its block bench, and in one whole-circuit run it stopped after one
 
 ## Curves
 
-![Start-up at typical](startup_tt.png)
+![Frequency against control voltage, all codes, tt (model)](tuning_tt.png)
 
-![Frequency against control voltage](kvco.png)
+![Band map at the corners (model)](band_map.png)
 
-Both plots are made by scripts/plot_datasheet.py (`make plots`) from the raw files of the run named in their
-titles.
+![Phase noise against offset (estimate)](phase_noise.png)
+
+![Start-up at typical (transistors)](startup_tt.png)
+
+![Frequency against control voltage, code 0, every corner (transistors)](kvco.png)
+
+![The drawn core](vco_core_layout.png)
+
+The plots are made by `make plots` (cobandlock/plots.py) from the run named in their titles; the layout picture by
+`make layout-png` from the GDS of layout/vco_core.py.

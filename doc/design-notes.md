@@ -345,11 +345,12 @@ transistors at tt, against the 1.5% that model_agreement allows; the small-signa
 below. Cause: with the tank held at x, the pair's common source settles to its DC value for that x, so the average
 takes the tail node as following the swing. Its capacitance (the tail cascode's drain and the pair's sources, about
 0.4 pF) holds it near its mean at 2f instead: with the tail node held, C(x) stays within 1.5% of its value at rest,
-where the quasi-static C dips by 12% near x = 0.4 V. Neither limit is the oscillator. Fix: the tank is driven by the
+where the quasi-static C dips by 11% near x = 0.4 V (code 0). Neither limit is the oscillator. Fix: the tank is driven by the
 sine that it runs with (drive.sp), where the tail node moves as it does in the oscillator, and the difference
 between that C and the quasi-static average at 0.6 V is carried to every control voltage. The errors at tt became
-0.38, 0.14 and 0.08% (model bench, signoff sim at dd7a138), and against the kvco and mono benches' transistor points
-of the CI run at bf26fd3 (codes 0, 1, 15, 16, 30 and 31 from 0.3 to 0.9 V) the model lies 0.08 to 0.43% above,
+0.40, 0.14 and 0.07%, and 0.47% at most over the five corners (model bench, CI run at cf4cb63), and against the kvco and mono benches' transistor points
+of the CI run at bf26fd3 (codes 0, 1, 15, 16, 30 and 31 from 0.3 to 0.9 V; the model from a scratch run of its decks
+at tt just before dd7a138) the model lies 0.08 to 0.43% above,
 with the same shape in vctrl within 0.12% across code 0's range.
 
 ### Overlap without transients
@@ -357,7 +358,7 @@ The overlap row runs ten mismatch samples at each corner, so its bench (cobandlo
 only the held tank at 0.3, 0.6 and 0.9 V: the sample's mismatch sits in the bank's MIMs and switches, each cell its
 own instance. It takes the swing from the energy balance instead of transients (the swing at which the describing
 function of the core's G(x) cancels the coil's conductance) and leaves out the driven-tank correction. On the tt
-parameters above that reduced model gives an overlap within 0.9 points of the full model's (63.6 against 64.3%);
+parameters above that reduced model gives an overlap within 0.9 points of the full model's (63.6 against 64.3%, parameters of a scratch run before dd7a138);
 its balanced swing is 24% above the transient's at code 0 (the same tail-node effect), which narrows the bands
 slightly, so the reduced overlap errs low.
 
@@ -380,8 +381,27 @@ both through the 14:1 mirror into the tail current. Codes 16 and 31 gave -109.4 
 vbn_core in the bias block (3.3 MOhm of rhigh, 2.5 pF) with a transmission gate that shorts the resistor while the
 new pin fast is high, from enable until the band search is done. That gave -107.9 dBc/Hz at code 0 (tt), with the
 filter resistor (47%), the reference (21%, through the cascode gate vcn_core, which moves the tail's drain) and the
-tail device itself (12%) left. Fix 2: the same RC and bypass on vcn_core, and 6.5 MOhm on vbn_core. The results are
-in the datasheet and README from the CI run.
+tail device itself (12%) left. Fix 2: the same RC and bypass on vcn_core, and 6.5 MOhm on vbn_core. The model bench
+then gave -111.7 (tt), -112.8 (ss_cold), -111.4 (ss_hot, code 16), -111.0 (ff_cold) and -109.8 dBc/Hz (ff_hot) at
+the worst of codes 0, 16 and 31 (signoff sim at 97a18c9, and the same in the CI run at cf4cb63), against -105; the largest parts at code 0 are now the
+tail device's own flicker noise, the pair and the filter resistor, each 20 to 35%. The stretch row (-110) misses
+at ff_hot by 0.2 dB, where pushing at code 0 is -69 MHz/mA.
+
+### The start-up through the bypass left the whole-circuit window short
+With the filters' 2.5 pF on each line, charged through the bypass by the core leg (100 uA at code 0) and the
+cascode leg (200 uA), the tank at ss_hot, code 31, 0.3 V reached 400 mV 30.3 ns after en instead of 14.4 ns (wc
+bench, signoff sim at 97a18c9, against 50 ns; 30.9 ns at ss_cold in the CI run at cf4cb63). The wc post then found 17 divout edges after that instant where it
+needs 18, and printed no frequency. Fix: the wc run lasts 175 ns instead of 150 ns. A first wc run with the filter
+also never started at all: the fixture had set fast0 = 0 as a default after the deck's own fast0 = 1, and the later
+definition wins, so the 6.5 MOhm stood in the way of the tail's gate. The fixture now sets no default.
+
+### Tool facts met in the model's benches
+- ngspice keeps the plot of every analysis. The tank deck's 400 .ac runs on the extracted core held 8.5 GB and the
+  machine killed three corners' runs; with `.save` of the sources' currents and `destroy all` after each point it
+  runs in a few MB.
+- A `foreach` over a `set` list reads 50u as a number and writes it as 5E-05 into file names; the tone deck's runs
+  are found by the value in their names.
+- A .param given twice takes the later value, also across .include.
 
 ## Output buffer and divide-by-32
 
