@@ -37,6 +37,14 @@ def _fields(path, content):
     raise RawError(f"{path}: header has no 'Variables:' list")
 
 
+def _counts(path, fields):
+    """Variable and point counts of a header."""
+    try:
+        return int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise RawError(f"{path}: variable or point count missing or not a number") from None
+
+
 def _header(path):
     """Point count, variable names and binary offset, checked against the file's size."""
     if not path.is_file():
@@ -47,11 +55,7 @@ def _header(path):
     flags = fields.get("Flags", "").lower().split()
     if "real" not in flags or "complex" in flags:
         raise RawError(f"{path}: flags {fields.get('Flags')!r}; a real transient plot is expected")
-    try:
-        declared = int(fields["No. Variables"])
-        points = int(fields["No. Points"])
-    except (KeyError, ValueError):
-        raise RawError(f"{path}: variable or point count missing or not a number") from None
+    declared, points = _counts(path, fields)
     names = []
     for position, entry in enumerate(listed):
         parts = entry.split()
@@ -139,11 +143,7 @@ def read_noise(path):
         raise RawError(f"{path}: plot {fields.get('Plotname')!r} is not a noise spectrum")
     if "real" not in fields.get("Flags", "").lower().split():
         raise RawError(f"{path}: flags {fields.get('Flags')!r}; real densities are expected")
-    try:
-        declared = int(fields["No. Variables"])
-        points = int(fields["No. Points"])
-    except (KeyError, ValueError):
-        raise RawError(f"{path}: variable or point count missing or not a number") from None
+    declared, points = _counts(path, fields)
     names = []
     for position, entry in enumerate(listed):
         parts = entry.strip("\t ").split("\t")

@@ -54,12 +54,12 @@ XDCORE ncore vbn_diode vss vss sg13_lv_nmos w=16u l=0.52u ng=4
 * enable until the band search is done), so both lines follow enable and code changes as
 * fast as before; the PMOS carries it at ss_cold, where the lines sit too near VDD for the
 * NMOS alone. The tail current gains no DC error: the gates draw no current.
-XRF vbn_diode vbn_core vss rhigh w=0.5u l=2200u
-XCF1 vbn_core vss cap_cmim w=29u l=29u
+XRF vbn_diode vbn_core vss rhigh w=0.5u l=2200u  ; 4700 squares of rhigh, 6.5 MOhm typical
+XCF1 vbn_core vss cap_cmim w=29u l=29u  ; 2 x 1.26 pF: 2.5 pF more charge keeps start-up near 31 ns (ss_cold)
 XCF2 vbn_core vss cap_cmim w=29u l=29u
-XFN vbn_diode fast vbn_core vss sg13_lv_nmos w=10u l=0.13u ng=2
-XFP vbn_diode fastb vbn_core vdd sg13_lv_pmos w=20u l=0.13u ng=4
-XRG vcn_diode vcn_core vss rhigh w=0.5u l=1100u
+XFN vbn_diode fast vbn_core vss sg13_lv_nmos w=10u l=0.13u ng=2  ; a few hundred Ohm where vbn is low (ff)
+XFP vbn_diode fastb vbn_core vdd sg13_lv_pmos w=20u l=0.13u ng=4  ; 20 um: under 1 kOhm with 0.1 V overdrive (ss_cold)
+XRG vcn_diode vcn_core vss rhigh w=0.5u l=1100u  ; half of XRF: the cascode gate moves the tail less
 XCG1 vcn_core vss cap_cmim w=29u l=29u
 XCG2 vcn_core vss cap_cmim w=29u l=29u
 XGN vcn_diode fast vcn_core vss sg13_lv_nmos w=10u l=0.13u ng=2

@@ -345,7 +345,8 @@ transistors at tt, against the 1.5% that model_agreement allows; the small-signa
 below. Cause: with the tank held at x, the pair's common source settles to its DC value for that x, so the average
 takes the tail node as following the swing. Its capacitance (the tail cascode's drain and the pair's sources, about
 0.4 pF) holds it near its mean at 2f instead: with the tail node held, C(x) stays within 1.5% of its value at rest,
-where the quasi-static C dips by 11% near x = 0.4 V (code 0). Neither limit is the oscillator. Fix: the tank is driven by the
+where the quasi-static C dips by 11% near x = 0.4 V (code 0; scratch runs of the tank deck at tt on the extracted
+core, before dd7a138). Neither limit is the oscillator. Fix: the tank is driven by the
 sine that it runs with (drive.sp), where the tail node moves as it does in the oscillator, and the difference
 between that C and the quasi-static average at 0.6 V is carried to every control voltage. The errors at tt became
 0.40, 0.14 and 0.07%, and 0.47% at most over the five corners (model bench, CI run at cf4cb63), and against the kvco and mono benches' transistor points
@@ -375,11 +376,12 @@ ISF of an LC tank, G_coil the coil's conductance (its noise is 4kTG and enters w
 pushing in Hz/A and S_tail the tail current's density. rppd and rhigh make noise in .noise (the bank resistors and
 the filter resistors appear among the contributors). Tail noise near 2f that mixes down is not in the estimate.
 
-The first estimate (tt, model bench on the tree before the tail filters) was -98.9 dBc/Hz at 1 MHz at code 0, where
+The first estimate (tt, extracted core, scratch runs of the model's decks before dd7a138, no tail filter) was -98.9 dBc/Hz at 1 MHz at code 0, where
 pushing is -61 MHz/mA: 64% of it came from the bias block's core leg and 32% from the bench's reference mirror,
 both through the 14:1 mirror into the tail current. Codes 16 and 31 gave -109.4 and -114.0 dBc/Hz. Fix 1: an RC on
 vbn_core in the bias block (3.3 MOhm of rhigh, 2.5 pF) with a transmission gate that shorts the resistor while the
-new pin fast is high, from enable until the band search is done. That gave -107.9 dBc/Hz at code 0 (tt), with the
+new pin fast is high, from enable until the band search is done. That gave -107.9 dBc/Hz at code 0 (tt, signoff sim
+at dd7a138), with the
 filter resistor (47%), the reference (21%, through the cascode gate vcn_core, which moves the tail's drain) and the
 tail device itself (12%) left. Fix 2: the same RC and bypass on vcn_core, and 6.5 MOhm on vbn_core. The model bench
 then gave -111.7 (tt), -112.8 (ss_cold), -111.4 (ss_hot, code 16), -111.0 (ff_cold) and -109.8 dBc/Hz (ff_hot) at
