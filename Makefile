@@ -58,10 +58,10 @@ pytest:
 rules: setup layout
 	$(PYTHON) -m cobandlock.rules build/gds/vco_core.gds vco_core
 
-# the configurations run side by side, the drawn core's (DRC, LVS and its one row) on two workers and
-# the whole circuit's on the rest, so that no more ngspice runs than cores share the machine and no
-# run nears its time limit; then their logs in turn
-JOBS_CORE := 2
+# the configurations run side by side, the drawn core's (DRC, LVS and its one row, about 17 minutes
+# of work) on one worker and the whole circuit's on the rest, so that no more ngspice runs than cores
+# share the machine and no run nears its time limit; then their logs in turn
+JOBS_CORE := 1
 JOBS_MAIN = $(shell n=$$(( $(JOBS) - $(JOBS_CORE) )); [ $$n -ge 1 ] && echo $$n || echo 1)
 signoff:
 	@mkdir -p build; status=0; \

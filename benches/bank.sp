@@ -56,22 +56,43 @@ RSO po op 50
 
 .control
 * CODES
-* each code from its own operating point, then one .ac point at 5.5 GHz
+* each code set at the bank driver's inputs, then one .ac point at 5.5 GHz from an operating
+* point found afresh; the circuit is read once, so each sample's mismatch is drawn once
+op
+let held = v(vdd)
+set supply = "$&held"
+setplot const
 let cap_ff = vector(32)
-let k = 0
-while k < 32
-  alterparam code = $&k
-  reset
-  ac lin 1 5.5g 5.5g
-  let omega = 2*pi*real(frequency)
-  let copen = imag(-i(VACO)/(v(po)-v(on)))/omega
-  let ccore = imag(-i(VAC)/(v(tp)-v(tn)))/omega - copen
-  let ccal = imag(-i(VACC)/(v(cp)-v(cn)))/omega - copen
-  set reading = "$&ccore"
-  set calibration = "$&ccal"
-  setplot const
-  let cap_ff[k] = 1e15*$reading
-  let k = k + 1
+foreach bit4 0 1
+  let level = $bit4*$supply
+  alter VC4 dc = $&level
+  foreach bit3 0 1
+    let level = $bit3*$supply
+    alter VC3 dc = $&level
+    foreach bit2 0 1
+      let level = $bit2*$supply
+      alter VC2 dc = $&level
+      foreach bit1 0 1
+        let level = $bit1*$supply
+        alter VC1 dc = $&level
+        foreach bit0 0 1
+          let level = $bit0*$supply
+          alter VC0 dc = $&level
+          let k = 16*$bit4 + 8*$bit3 + 4*$bit2 + 2*$bit1 + $bit0
+          set k = "$&k"
+          ac lin 1 5.5g 5.5g
+          let omega = 2*pi*real(frequency)
+          let copen = imag(-i(VACO)/(v(po)-v(on)))/omega
+          let ccore = imag(-i(VAC)/(v(tp)-v(tn)))/omega - copen
+          let ccal = imag(-i(VACC)/(v(cp)-v(cn)))/omega - copen
+          set reading = "$&ccore"
+          set calibration = "$&ccal"
+          setplot const
+          let cap_ff[$k] = 1e15*$reading
+        end
+      end
+    end
+  end
 end
 
 * STEPS

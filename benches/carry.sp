@@ -2,7 +2,7 @@ monotonic carry of the drawn core: codes 15 and 16 at 0.6 V
 .include ../ip/coil.sp
 .include ../ip/cml_div2.sp
 .include excitation.sp
-.options method=gear reltol=1e-4
+.options method=trap reltol=1e-4
 
 * SUPPLY, ENABLE, REFERENCE, CONTROL AND CODE
 .param code=15 vctrl=0.6
@@ -21,21 +21,23 @@ Xload outp outn half1p half1n vbn_div1 vdd 0 cml_div2 itail=400u wdata=8u whold=
 CLP outp 0 20f
 CLN outn 0 20f
 
-* START-UP EXCITATION
-Xnoise tp tn tank_noise
-Xlatch xload.mp xload.mn latch_noise_first
+* START
+* the running tank is read, not its start-up: a kick starts it (excitation.sp)
+Xkick tp tn tank_kick
+Xkickl xload.mp xload.mn latch_kick
 
 * RUNS
 * Every point starts from its own operating point, as in the kvco bench, with en high
-* from the start: 10 ns for the swing and 23 ns, over 100 periods at 4.4 GHz and more,
-* for the two groups of 50 periods that the post compares.
+* from the start: 5 ns for the swing after the kick and 23 ns, over 100 periods at 4.4 GHz
+* and more, for the two groups of 50 periods that the post compares. The 4 ps steps move
+* both codes alike (kvco bench).
 .save v(tp) v(tn) v(vctrl) v(vdd) v(code0) v(code1) v(code2) v(code3) v(code4)
 .control
 * CODES 15 AND 16 AT 0.6 V
 foreach code 15 16
   alterparam code = $code
   reset
-  tran 1p 33n 0 2p
+  tran 1p 28n 0 4p
   set rawfile = "mono_c{$code}_v0.60.raw"
   write $rawfile v(tp) v(tn) v(vctrl) v(vdd) v(code0) v(code1) v(code2) v(code3) v(code4)
 end

@@ -2,7 +2,7 @@ KVCO at code 0 from 0.3 to 0.9 V, and code 1 at 0.6 and 0.9 V for the tuning spl
 .include ../ip/coil.sp
 .include ../ip/cml_div2.sp
 .include excitation.sp
-.options method=gear reltol=1e-4
+.options method=trap reltol=1e-4
 
 * SUPPLY, ENABLE, REFERENCE, CONTROL AND CODE
 .param code=0 vctrl=0.3
@@ -21,24 +21,27 @@ Xload outp outn half1p half1n vbn_div1 vdd 0 cml_div2 itail=400u wdata=8u whold=
 CLP outp 0 20f
 CLN outn 0 20f
 
-* START-UP EXCITATION
-Xnoise tp tn tank_noise
-Xlatch xload.mp xload.mn latch_noise_first
+* START
+* the running tank is read, not its start-up: a kick starts it (excitation.sp)
+Xkick tp tn tank_kick
+Xkickl xload.mp xload.mn latch_kick
 
 * RUNS
 * Every point starts from its own operating point: a run that followed the previous
 * solution skipped the bank's plate settling and read up to 45 MHz off. With en high
 * from the start, that operating point holds the bias and the off plates settled, and
-* the swing is full within 8 ns (schematic, tt and ss_cold); each run is 9 ns for that
-* and 17 ns, over 100 periods at 5.9 GHz and more, for the two groups of 50 periods
-* that the post compares.
+* after the kick the swing is full within 4 ns (extracted core, tt, code 0); each run is
+* 5 ns for that and 17 ns, over 100 periods at 5.9 GHz and more, for the two groups of
+* 50 periods that the post compares. Trapezoidal steps of at most 4 ps put the tank 0.2%
+* low at 6.1 GHz (against 0.5 ps steps), the same at neighbouring points, so KVCO and
+* the split keep their figures.
 .save v(tp) v(tn) v(vctrl) v(vdd) v(code0) v(code1) v(code2) v(code3) v(code4)
 .control
 * CODE 0
 foreach vc 0.30 0.40 0.50 0.60 0.70 0.80 0.90
   alterparam vctrl = $vc
   reset
-  tran 1p 26n 0 2p
+  tran 1p 22n 0 4p
   set rawfile = "kvco_c00_v{$vc}.raw"
   write $rawfile v(tp) v(tn) v(vctrl) v(vdd) v(code0) v(code1) v(code2) v(code3) v(code4)
 end
@@ -48,7 +51,7 @@ alterparam code = 1
 foreach vc 0.60 0.90
   alterparam vctrl = $vc
   reset
-  tran 1p 26n 0 2p
+  tran 1p 22n 0 4p
   set rawfile = "kvco_c01_v{$vc}.raw"
   write $rawfile v(tp) v(tn) v(vctrl) v(vdd) v(code0) v(code1) v(code2) v(code3) v(code4)
 end

@@ -2,7 +2,7 @@ monotonic bank and tuning split: codes 15, 16, 30 and 31 on each side of 0.6 V
 .include ../ip/coil.sp
 .include ../ip/cml_div2.sp
 .include excitation.sp
-.options method=gear reltol=1e-4
+.options method=trap reltol=1e-4
 
 * SUPPLY, ENABLE, REFERENCE, CONTROL AND CODE
 .param code=15 vctrl=0.6
@@ -21,14 +21,16 @@ Xload outp outn half1p half1n vbn_div1 vdd 0 cml_div2 itail=400u wdata=8u whold=
 CLP outp 0 20f
 CLN outn 0 20f
 
-* START-UP EXCITATION
-Xnoise tp tn tank_noise
-Xlatch xload.mp xload.mn latch_noise_first
+* START
+* the running tank is read, not its start-up: a kick starts it (excitation.sp)
+Xkick tp tn tank_kick
+Xkickl xload.mp xload.mn latch_kick
 
 * RUNS
 * Every point starts from its own operating point, as in the kvco bench, with en high
-* from the start: 10 ns for the swing and 23 ns, over 100 periods at 4.4 GHz and more,
-* for the two groups of 50 periods that the post compares.
+* from the start: 5 ns for the swing after the kick and 23 ns, over 100 periods at 4.4 GHz
+* and more, for the two groups of 50 periods that the post compares. The 4 ps steps move
+* neighbouring bands alike (kvco bench).
 .save v(tp) v(tn) v(vctrl) v(vdd) v(code0) v(code1) v(code2) v(code3) v(code4)
 .control
 * LOWER BAND OF EACH PAIR, 0.3 AND 0.6 V
@@ -37,7 +39,7 @@ foreach code 15 30
   foreach vc 0.30 0.60
     alterparam vctrl = $vc
     reset
-    tran 1p 33n 0 2p
+    tran 1p 28n 0 4p
     set rawfile = "mono_c{$code}_v{$vc}.raw"
     write $rawfile v(tp) v(tn) v(vctrl) v(vdd) v(code0) v(code1) v(code2) v(code3) v(code4)
   end
@@ -49,7 +51,7 @@ foreach code 16 31
   foreach vc 0.60 0.90
     alterparam vctrl = $vc
     reset
-    tran 1p 33n 0 2p
+    tran 1p 28n 0 4p
     set rawfile = "mono_c{$code}_v{$vc}.raw"
     write $rawfile v(tp) v(tn) v(vctrl) v(vdd) v(code0) v(code1) v(code2) v(code3) v(code4)
   end

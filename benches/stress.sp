@@ -2,7 +2,7 @@ device voltages of the running core at one code and control voltage
 .include ../ip/coil.sp
 .include ../ip/cml_div2.sp
 .include excitation.sp
-.options method=gear reltol=1e-4
+.options method=trap reltol=1e-4
 
 * SUPPLY, ENABLE, REFERENCE, CONTROL AND CODE
 .param en0=1 fast0=0
@@ -19,20 +19,21 @@ Xload outp outn half1p half1n vbn_div1 vdd 0 cml_div2 itail=400u wdata=8u whold=
 CLP outp 0 20f
 CLN outn 0 20f
 
-* START-UP EXCITATION
-Xnoise tp tn tank_noise
-Xlatch xload.mp xload.mn latch_noise_first
+* START
+* the running tank is read, not its start-up: a kick starts it (excitation.sp)
+Xkick tp tn tank_kick
+Xkickl xload.mp xload.mn latch_kick
 
 * RUN
-* With en high from the start, the bias and the bank's off plates begin settled and the
-* swing is full within 8 ns (schematic, tt and ss_cold). The post compares the peaks of
-* the last 5 ns with the 5 ns before, and 22 ns starts both windows at least 4 ns after
-* that.
+* With en high from the start, the bias and the bank's off plates begin settled and
+* after the kick the swing is full within 4 ns (extracted core, tt, code 0). The post
+* compares the peaks of the last 5 ns with the 5 ns before, and 15 ns starts both windows
+* 1 ns after that. Steps of at most 2 ps, over 80 a period, find the peaks.
 .save v(tp) v(tn) v(vctrl) v(xcore.tail) v(sw0) v(sw1) v(sw2) v(sw3) v(sw4)
 .save v(xcore.bp0) v(xcore.bp1) v(xcore.bp2) v(xcore.bp3) v(xcore.bp4)
 .save v(xcore.bn0) v(xcore.bn1) v(xcore.bn2) v(xcore.bn3) v(xcore.bn4)
 .save v(xbuf.tail) v(outp) v(outn)
-.tran 1p 22n 0 2p
+.tran 1p 15n 0 2p
 
 .control
 run

@@ -2,7 +2,7 @@ whole circuit: enable, start-up from noise, and the divided output at one code a
 .include ../ip/cobandlock.sp
 .include ../ip/coil.sp
 .include excitation.sp
-.options method=gear reltol=1e-4
+.options method=trap reltol=1e-4
 * the TSPC stages leave nodes with no DC path; 1 TOhm at every node lets the operating point converge
 .options rshunt=1e12
 
@@ -39,8 +39,9 @@ Xlatch2 xdut.xdiv.x2.mp xdut.xdiv.x2.mn latch_noise_second
 * en rises at 1 ns and the tank reaches 400 mV by 31 ns (30 ns after en at ss_hot, code 31,
 * the tail filters' capacitors charged through their bypass). The post skips the first
 * divout period after that and measures 16, so the run needs 31 ns and 18 divout periods,
-* 128 ns at 4.5 GHz; 175 ns leaves about three periods in hand.
-.tran 1p 175n 0 2p
+* 128 ns at 4.5 GHz; 175 ns leaves about three periods in hand. Trapezoidal steps of at
+* most 4 ps put the tank 0.2% low at 6.1 GHz and less below it (against 0.5 ps steps).
+.tran 1p 175n 0 4p
 
 .control
 run

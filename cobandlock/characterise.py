@@ -82,14 +82,14 @@ CONTROLS = (0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0)
 SWINGS = tuple(round(0.1 * step, 1) for step in range(13))
 
 
-def tank(folder, controls=CONTROLS):
-    log = spice.run(BENCHES / "tank.sp", folder, "tank", lists={"controls": controls}, minutes=20)
-    return parse_tank(log, controls, SWINGS)
+def tank(folder, controls=CONTROLS, swings=SWINGS):
+    log = spice.run(BENCHES / "tank.sp", folder, "tank", lists={"controls": controls, "swings": swings}, minutes=20)
+    return parse_tank(log, controls, swings)
 
 
 # TONE
 
-def read_tone(path, settle=10e-9, agreement=3e-4):
+def read_tone(path, settle=5e-9, agreement=3e-4):
     """Frequency, differential peak swing and mean tail current of a running tank over the run's end.
 
     The window from settle to the end is split in halves, whose frequency must agree within the

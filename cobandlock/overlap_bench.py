@@ -25,7 +25,9 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         parts = {"corner": characterise.corner()}
-        parts.update(characterise.tank(folder, controls=(0.3, 0.6, 0.9)))
+        # every other swing of the model's grid: the least overlap at tt moves by 0.04 points
+        # against the full grid (63.74 and 63.78%, from one tank run at tt)
+        parts.update(characterise.tank(folder, controls=(0.3, 0.6, 0.9), swings=characterise.SWINGS[::2]))
         tank = with_balanced_swing(parts, source="the overlap bench's parameters")
     except (SimulationFailed, characterise.CharacterisationFailed, ParameterError, ValueError) as error:
         print(f"overlap: {error}", file=sys.stderr)

@@ -10,7 +10,7 @@ from conftest import write_raw
 
 # TONE
 
-def tone_raw(path, frequency=5.4321e9, swing=0.7, tail=2.1e-3, stop=15e-9, drift=0.0):
+def tone_raw(path, frequency=5.4321e9, swing=0.7, tail=2.1e-3, stop=10e-9, drift=0.0):
     time = numpy.arange(0.0, stop, 1e-12)
     rate = frequency * (1 + drift * time / stop)
     phase = numpy.concatenate(([0.0], numpy.cumsum((rate[1:] + rate[:-1]) / 2 * numpy.diff(time))))
@@ -32,8 +32,9 @@ def test_tone_still_pulling_is_not_measured(tmp_path):
 
 
 def test_tone_too_short_fails(tmp_path):
+    # a run that ends before the tone's settling time has passed
     with pytest.raises(CharacterisationFailed):
-        characterise.read_tone(tone_raw(tmp_path / "tone.raw", stop=9e-9))
+        characterise.read_tone(tone_raw(tmp_path / "tone.raw", stop=4.5e-9))
 
 
 # DRIVEN TANK

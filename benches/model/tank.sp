@@ -1,5 +1,8 @@
 model tank: differential admittance of the biased core with the tank held, and of the coil
-.options reltol=1e-4
+.options reltol=1e-4 noopiter
+* noopiter: each analysis finds its operating point afresh, and plain Newton iteration gives
+* up after 100 steps here before gmin stepping converges in about 70; going straight to gmin
+* stepping halves the run and leaves C unchanged to nine digits (tank deck, tt)
 
 * SUPPLY, ENABLE, REFERENCE, CONTROL AND CODE
 .include ../../ip/coil.sp

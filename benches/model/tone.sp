@@ -1,7 +1,7 @@
 model tone: the running core at 0.6 V, codes 0, 16 and 31, at the system's reference current and 10% above it
 .include ../../ip/coil.sp
 .include ../excitation.sp
-.options method=gear reltol=1e-4
+.options method=trap reltol=1e-4
 
 * SUPPLY, ENABLE, REFERENCE, CONTROL AND CODE
 .param code=0 vctrl=0.6
@@ -20,14 +20,17 @@ Xload outp outn half1p half1n vbn_div1 vdd 0 cml_div2 itail=400u wdata=8u whold=
 CLP outp 0 20f
 CLN outn 0 20f
 
-* START-UP EXCITATION
-Xnoise tp tn tank_noise
-Xlatch xload.mp xload.mn latch_noise_first
+* START
+* the running tank is read, not its start-up: a kick starts it (excitation.sp)
+Xkick tp tn tank_kick
+Xkickl xload.mp xload.mn latch_kick
 
 * RUNS
 * Each run starts from its own operating point with en high, so the bias and the bank's
-* plates have settled; the swing is full within 6 ns at tt (code 16) and the post reads
-* the last 5 ns, after checking that frequency and swing have stopped moving.
+* plates have settled; after the kick the swing is full within 4 ns (extracted core, tt,
+* code 0) and the post reads the last 5 ns, after checking that frequency and swing have
+* stopped moving. These are the frequencies that the model is judged against: trapezoidal
+* steps of at most 2 ps put the tank 0.05% low at 6.1 GHz (against 0.5 ps steps).
 .save v(tp) v(tn) i(VTAP)
 .control
 set references = ( 5e-05 5.5e-05 )
@@ -36,7 +39,7 @@ foreach code 0 16 31
   foreach reference $references
     alterparam iref_sys = $reference
     reset
-    tran 1p 15n 0 2p
+    tran 1p 10n 0 2p
     set rawfile = "tone_c{$code}_i{$reference}.raw"
     write $rawfile v(tp) v(tn) i(VTAP)
   end

@@ -465,7 +465,7 @@ voltage reaches VDD plus the tank swing (1.77 V at ff_cold), which the three fig
   master's two loads 3 % unequal; we removed that, because it put a simulation aid into the product. The latches are
   now symmetric, and every bench injects each CML master's own noise across its outputs, as it does for the tank:
   10.5 and 6.2 pA/rtHz for the first and second stage from .noise at the balanced point
-  (benches/blocks/div_noise.sp), as seeded trrandom currents of 2.3 and 1.4 uA every 10 ps. div32_tb then divides by
+  (benches/blocks/div_noise.sp), as seeded white currents of 2.3 and 1.4 uA rms sampled every 10 ps. div32_tb then divides by
   exactly 32 at 4.2 and 7.2 GHz, 0.30 and 0.45 V, at all five corners (schematic, `make blocks`).
 - **A wrong division ratio that looked like a divided output.** With the CML stages balanced, the converter's output
   sat mid-rail and the TSPC stages were all transparent at once. Three inverting stages around their own feedback
