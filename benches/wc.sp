@@ -36,12 +36,15 @@ Xlatch2 xdut.xdiv.x2.mp xdut.xdiv.x2.mn latch_noise_second
 .save v(xdut.xcore.bn4) v(xdut.xbuf.tail) v(outp) v(outn)
 
 * RUN
-* en rises at 1 ns and the tank reaches 400 mV by 31 ns (30 ns after en at ss_hot, code 31,
-* the tail filters' capacitors charged through their bypass). The post skips the first
-* divout period after that and measures 16, so the run needs 31 ns and 18 divout periods,
-* 128 ns at 4.5 GHz; 175 ns leaves about three periods in hand. Trapezoidal steps of at
-* most 4 ps put the tank 0.2% low at 6.1 GHz and less below it (against 0.5 ps steps).
-.tran 1p 175n 0 4p
+* en rises at 1 ns and the tank reaches 400 mV by 32.5 ns at worst (ss_cold, code 31). The
+* post skips the first divout period after that and measures 16, so a run needs that time
+* and 18 divout periods: 128 ns at code 31 (4.5 GHz at 0.3 V), 110 ns at code 16 (5.25 GHz
+* at 0.6 V, tt) and 93 ns at code 0 (6.17 GHz at 0.9 V). The run lasts 140 ns at code 0,
+* rising to 175 ns at code 31, which leaves two periods or more in hand. Trapezoidal steps
+* of at most 4 ps put the tank 0.2% low at 6.1 GHz and less below it (against 0.5 ps
+* steps).
+.param tstop={140n + 35n*code/31}
+.tran 1p {tstop} 0 4p
 
 .control
 run

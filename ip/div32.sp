@@ -2,7 +2,7 @@
 
 * CML STAGES
 X1 inp inn half1p half1n vbn1 vdd vss cml_div2 itail=400u wdata=8u whold=6u wclock=8u swing=0.6  ; 50 uA/um in the track pair for speed at 7.2 GHz
-X2 half1p half1n half2p half2n vbn2 vdd vss cml_div2 itail=200u wdata=6u whold=4u wclock=4u swing=0.6  ; half the rate: lower density, more gain, light clock load on X1
+X2 half1p half1n half2p half2n vbn2 vdd vss cml_div2 itail=200u wdata=8u whold=6u wclock=4u swing=0.6  ; half the rate: 25 uA/um in the track pair for gain, light clock load on X1
 
 * CONVERTER
 X3 half2p half2n clock1 idle vbnc vdd vss cml2cmos
