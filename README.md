@@ -24,7 +24,7 @@ divide-by-32 for the search and the PLL. One supply, VDD = 1.2 V (1.08 to 1.32 V
 
 ## Results
 
-The figures below are from the final CI run, `make test` from a clean clone at commit cf4cb63 (2026-12-25, 117
+The figures below are from the final CI run, `make test` from a clean clone at commit b41bc31 (2026-12-26, 35
 minutes on 8 cores), which runs `signoff run` on both configurations at the five corners. The VCO core (pair, tail,
 varactors, fixed MIM and bank) is drawn by layout/vco_core.py, and every transistor figure below is of the core
 extracted from that layout, with the bias, bank driver, buffer and divider from their schematics. The rows band_search,
@@ -33,45 +33,45 @@ from its own block runs on the same extracted core at the same corner; pn_1mhz i
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| band_search | at least 0 mV | 170.23 mV | ff_cold | met on the schematic |
-| f_low | at most 4.95 GHz | 4.7522 GHz | ff_cold code=31 vctrl=0.3 | met on the schematic |
-| f_high | at least 6.05 GHz | 6.1804 GHz | ff_hot code=0 vctrl=0.9 | met on the schematic |
-| kvco | at most 400 MHz/V | 369.33 MHz/V | ss_cold | met on the schematic |
-| overlap | at least 25 % | 52.31 % | ss_cold sample 4 | met on the schematic |
-| mono | at least 0 MHz | 38.328 MHz | ff_cold | met on the schematic |
-| startup_code0 | at most 50 ns | 28.202 ns | ss_cold code=0 vctrl=0.9 | met on the schematic |
-| startup_code31 | at most 50 ns | 30.934 ns | ss_cold code=31 vctrl=0.3 | met on the schematic |
-| pn_1mhz | at most -105 dBc/Hz | -109.79 dBc/Hz | ff_hot | met on the schematic |
-| pn_1mhz_stretch | at most -110 dBc/Hz | -109.79 dBc/Hz | ff_hot | missed on the schematic (stretch) |
-| power | at most 19 mW | 7.3408 mW | tt code=16 vctrl=0.6 | met on the schematic |
-| model_agreement | at most 1.5 % | 0.471 % | ss_cold | met on the schematic |
-| function_tt | at least 5 GHz, at most 6 GHz | 5.2564 GHz | tt code=16 vctrl=0.6 | met on the schematic |
-| function | at least 31.95, at most 32.05 | 32 | ss_cold code=0 vctrl=0.9 | met on the schematic |
+| band_search | at least 0 mV | 169.21 mV | ff_cold | met on the schematic |
+| f_low | at most 4.95 GHz | 4.7497 GHz | ff_cold code=31 vctrl=0.3 | met on the schematic |
+| f_high | at least 6.05 GHz | 6.1744 GHz | ff_hot code=0 vctrl=0.9 | met on the schematic |
+| kvco | at most 400 MHz/V | 367.13 MHz/V | ss_cold | met on the schematic |
+| overlap | at least 25 % | 52.62 % | ss_cold sample 4 | met on the schematic |
+| mono | at least 0 MHz | 38.166 MHz | ff_cold | met on the schematic |
+| startup_code0 | at most 50 ns | 28.656 ns | ss_cold code=0 vctrl=0.9 | met on the schematic |
+| startup_code31 | at most 50 ns | 31.236 ns | ss_cold code=31 vctrl=0.3 | met on the schematic |
+| pn_1mhz | at most -105 dBc/Hz | -109.74 dBc/Hz | ff_hot | met on the schematic |
+| pn_1mhz_stretch | at most -110 dBc/Hz | -109.74 dBc/Hz | ff_hot | missed on the schematic (stretch) |
+| power | at most 19 mW | 7.3441 mW | tt code=16 vctrl=0.6 | met on the schematic |
+| model_agreement | at most 1.5 % | 0.405 % | ss_cold | met on the schematic |
+| function_tt | at least 5 GHz, at most 6 GHz | 5.2532 GHz | tt code=16 vctrl=0.6 | met on the schematic |
+| function | at least 31.95, at most 32.05 | 32 | ss_hot code=0 vctrl=0.9 | met on the schematic |
 | logic_bench | at most 0 | 0 | tt | met |
 | logic_reset | at most 0 | 0 | tt | met |
 | flow_drc | at most 0 | 0 | tt | met |
 | flow_setup | at least 0 ns | 1.7188 ns | tt | met |
 | flow_hold | at least 0 ns | 0.0684 ns | tt | met |
-| vstress | at most 1.5 V | 1.4219 V | ff_cold code=0 vctrl=0.3 | met on the schematic |
-| kvco_min | at least 0 MHz/V | 146.16 MHz/V | ss_cold | met on the schematic |
-| split_0_1 | at least 0.5 counts | 3.3043 counts | ff_hot | met on the schematic |
-| split_15_16 | at least 0.5 counts | 1.7279 counts | ss_cold | met on the schematic |
-| split_30_31 | at least 0.5 counts | 0.67438 counts | ff_hot | met on the schematic |
+| vstress | at most 1.5 V | 1.4238 V | ff_cold code=0 vctrl=0.3 | met on the schematic |
+| kvco_min | at least 0 MHz/V | 147.13 MHz/V | ss_cold | met on the schematic |
+| split_0_1 | at least 0.5 counts | 3.2846 counts | ff_hot | met on the schematic |
+| split_15_16 | at least 0.5 counts | 1.7258 counts | ss_cold | met on the schematic |
+| split_30_31 | at least 0.5 counts | 0.66739 counts | ff_hot | met on the schematic |
 | bank_error | at most 0.25 LSB | 0.083568 LSB | ff_hot sample 3 | met on the schematic |
 | bank_step | at least 0 fF | 8.501 fF | ff_hot sample 3 | met on the schematic |
-| ioff | at most 10 uA | 4.1453 uA | ff_hot | met on the schematic |
+| ioff | at most 10 uA | 4.146 uA | ff_hot | met on the schematic |
 | iref_rail | at least 0 mV | 0 mV | ss_cold | met on the schematic |
 
 The core's own configuration (`signoff run signoff/vco_core.toml`, same run): DRC clean, LVS match, extraction, the
-15-to-16 step on the extracted core 38.3 MHz at least, the layout fault caught; SIGNOFF PASS. The whole circuit's
+15-to-16 step on the extracted core 38.2 MHz at least, the layout fault caught; SIGNOFF PASS. The whole circuit's
 configuration also ends SIGNOFF PASS: every row is met, and its three planted faults are caught. The stretch row for
-phase noise misses by 0.2 dB at ff_hot (-109.8 against -110 dBc/Hz) and gates nothing. signoff's status column
+phase noise misses by 0.3 dB at ff_hot (-109.7 against -110 dBc/Hz) and gates nothing. signoff's status column
 reads 'met on the schematic' for the transistor and model rows: their runs hold the extracted core, and the run's
 log notes that bank_drv, bias, cml_buffer and div32 were simulated from their netlists, with no layout extracted.
 Only SIGNOFF PASS is signed off.
 
-signoff/pending, which `make test` prints, still holds one item of the project's own: the divider at 1.08 V and
-100 C with fast passives, a crossing outside the five corners where it does not divide at 7.2 GHz (design notes,
+signoff/pending, which `make test` prints, is empty. The divider, which did not divide at 1.08 V and 100 C with
+fast passives (a crossing outside the five corners), now divides there with a wider second stage (design notes,
 Crossings).
 
 ## Use

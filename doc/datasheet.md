@@ -25,7 +25,7 @@ extracted core at the same corner. Phase noise is an estimate from .noise and th
 | vctrl | in | 0.3 to 0.9 V | control voltage; frequency rises with vctrl. It must stay at or above 0.3 V whenever en is high: below it the varactors exceed the devices' 1.5 V |
 | code0 to code4 | in | CMOS | bank code; 0 = every bank capacitor off = highest band |
 | outp, outn | out | CML, about VDD - 0.2 V common mode | tank frequency, rated load 20 fF a side |
-| divout | out | CMOS | tank frequency / 32, 140 to 195 MHz; drives 10 fF and one gate |
+| divout | out | CMOS | tank frequency / 32, 140 to 195 MHz; drives 10 fF and one gate. From about 6 ns after en rises, before the tank has started, it runs free with 4 to 6 ns periods, since the CML stages oscillate without input (wc bench, CI run at b41bc31); the band search's 256 ns settling keeps that out of its counts |
 
 The band search's ports are in rtl/band_search.sv: clk_ref (125 MHz), rst_n, start, target[9:0] and half_step[3:0]
 in; code[4:0], busy, done, error and count[9:0] out; clk_div from divout.
@@ -40,35 +40,35 @@ window is needed. A search takes five windows of 512 cycles with 32 cycles of se
 us when it ends at code 0, which gets one more window).
 
 The search bench runs the RTL in Icarus on the model's band table at each corner, for the three targets, with each
-window's count rounded down and up in every combination (64 searches a target). In the CI run at cf4cb63 it chose
+window's count rounded down and up in every combination (64 searches a target). In the CI run at b41bc31 it chose
 codes 20 to 25 for 5.0 GHz, 10 to 12 for 5.5 GHz and 2 for 6.0 GHz over the five corners, and the control voltage
-that the model needs in the chosen band lay at least 170 mV inside 0.3 to 0.9 V (ff_cold, 5.0 GHz, code 25; the
-least margins at the other corners were 185 to 264 mV).
+that the model needs in the chosen band lay at least 169 mV inside 0.3 to 0.9 V (ff_cold, 5.0 GHz, codes 24 and 25;
+the least margins at the other corners were 184 to 267 mV).
 
 ## Performance
 
-Figures from `signoff run signoff/cobandlock.toml` in the CI run at commit cf4cb63 (spec/table.md and each
+Figures from `signoff run signoff/cobandlock.toml` in the CI run at commit b41bc31 (spec/table.md and each
 bench's log of that run). The transistor rows are the extracted core with the other blocks' schematics; the model
 rows come from the model at each corner, built from that corner's own block runs on the extracted core.
 
 | parameter | condition | least | tt | greatest | from |
 |---|---|---|---|---|---|
-| frequency, code 0 at 0.9 V | | 6.180 GHz (ff_hot) | 6.210 GHz | 6.210 GHz | transistors, wc |
-| frequency, code 31 at 0.3 V | | 4.511 GHz (ss_hot) | 4.639 GHz | 4.752 GHz (ff_cold) | transistors, wc |
-| frequency, code 16 at 0.6 V | | | 5.256 GHz | | transistors, wc |
-| KVCO, steepest 0.1 V step, code 0 | 0.3 to 0.9 V | 356.5 MHz/V (ss_hot) | 364.2 MHz/V | 369.3 MHz/V (ss_cold) | transistors, kvco |
-| band step, codes 15 to 16 at 0.6 V | | 38.3 MHz (ff_cold) | 44.0 MHz | 49.4 MHz (ss_hot) | transistors, mono |
-| band overlap under mismatch | 10 samples a corner, least of 31 pairs | 52.3% (ss_cold) | 63.4% | 66.9% (ff_cold) | model |
-| control voltage margin of the band search | 5.0, 5.5, 6.0 GHz, both roundings | 170 mV (ff_cold) | 254 mV | 264 mV (ss_hot) | model and RTL |
-| model against transistors | codes 0, 16, 31 at 0.6 V | 0.28% (ff_hot) | 0.40% | 0.47% (ss_cold) | model, tone runs |
-| phase noise at 1 MHz, worst of codes 0, 16, 31 | fast low, 0.6 V | -109.8 dBc/Hz (ff_hot, code 0) | -111.7 dBc/Hz (code 0) | -112.8 dBc/Hz (ss_cold, code 0) | estimate, ISF from .noise |
-| FoM of the core (PN, f0, core power), code 0 | | 182.7 dB (ff_hot) | 185.1 dB | 187.0 dB (ss_cold) | estimate |
-| FoM of the IP (whole-IP power at code 0, 0.9 V) | | 176.3 dB (ff_hot) | 179.1 dB | 181.4 dB (ss_cold) | estimate, power from wc |
-| start-up, en to 400 mV differential peak | codes 0 and 31, fast high | 14.4 ns (ff_cold) | 20.1 to 21.4 ns | 30.9 ns (ss_cold, code 31) | transistors, wc |
+| frequency, code 0 at 0.9 V | | 6.174 GHz (ff_hot) | 6.204 GHz | 6.204 GHz | transistors, wc |
+| frequency, code 31 at 0.3 V | | 4.509 GHz (ss_hot) | 4.637 GHz | 4.750 GHz (ff_cold) | transistors, wc |
+| frequency, code 16 at 0.6 V | | | 5.253 GHz | | transistors, wc |
+| KVCO, steepest 0.1 V step, code 0 | 0.3 to 0.9 V | 354.1 MHz/V (ss_hot) | 362.2 MHz/V | 367.1 MHz/V (ss_cold) | transistors, kvco |
+| band step, codes 15 to 16 at 0.6 V | | 38.2 MHz (ff_cold) | 43.8 MHz | 49.2 MHz (ss_hot) | transistors, mono |
+| band overlap under mismatch | 10 samples a corner, least of 31 pairs | 52.6% (ss_cold) | 63.4% | 66.9% (ff_cold) | model |
+| control voltage margin of the band search | 5.0, 5.5, 6.0 GHz, both roundings | 169 mV (ff_cold) | 251 mV | 267 mV (ss_hot) | model and RTL |
+| model against transistors | codes 0, 16, 31 at 0.6 V | 0.21% (ff_hot) | 0.33% | 0.41% (ss_cold) | model, tone runs |
+| phase noise at 1 MHz, worst of codes 0, 16, 31 | fast low, 0.6 V | -109.7 dBc/Hz (ff_hot, code 0) | -111.6 dBc/Hz (code 0) | -112.7 dBc/Hz (ss_cold, code 0) | estimate, ISF from .noise |
+| FoM of the core (PN, f0, core power), code 0 | | 182.6 dB (ff_hot) | 185.0 dB | 186.9 dB (ss_cold) | estimate |
+| FoM of the IP (whole-IP power at code 0, 0.9 V) | | 176.2 dB (ff_hot) | 179.1 dB | 181.3 dB (ss_cold) | estimate, power from wc |
+| start-up, en to 400 mV differential peak | codes 0 and 31, fast high | 14.9 ns (ff_cold, code 31) | 19.3 to 21.4 ns | 31.2 ns (ss_cold, code 31) | transistors, wc |
 | division of the tank frequency | code 0, 0.9 V | 32.000 | 32.000 | 32.000 | transistors, wc |
 | power from vdd, code 16 at 0.6 V | | | 7.34 mW | | transistors, wc |
-| power from vdd, code 0 at 0.9 V and code 31 at 0.3 V | | 5.19 mW (ss_cold, code 0) | 6.70 and 8.02 mW | 9.94 mW (ff_hot, code 31) | transistors, wc |
-| worst device voltage (pair, varactors, switches, buffer inputs) | ff_cold | | | 1.422 V (code 0, 0.3 V) | transistors, stress |
+| power from vdd, code 0 at 0.9 V and code 31 at 0.3 V | | 5.21 mW (ss_cold, code 0) | 6.70 and 8.03 mW | 9.94 mW (ff_hot, code 31) | transistors, wc |
+| worst device voltage (pair, varactors, switches, buffer inputs) | ff_cold | | | 1.424 V (code 0, 0.3 V) | transistors, stress |
 | bank step error, largest over 31 steps | 10 mismatch samples a corner | 0.058 | | 0.084 of a step (ff_hot) | extracted core, bank |
 | supply current with en low, the reference left on | | 0.30 uA | | 4.15 uA (ff_hot) | whole-circuit schematic, ioff |
 
@@ -78,9 +78,9 @@ pin); the three largest parts at 1 MHz are the tail device, the pair and the bia
 search) the tail filters are bypassed and the noise of the bias and the reference reaches the tail, as in the
 first estimate of the design notes (about -99 dBc/Hz at code 0, tt).
 
-Known limit: at 1.08 V and 100 C with fast passives, a crossing outside the five corners, the divider does not divide
-at 7.2 GHz in its block bench, and in one whole-circuit run it stopped after one edge with the tank at 4.82 GHz
-(design notes, Crossings).
+At the crossings outside the five corners (slow or fast MOS with the other passives, 1.08 and 1.32 V, -20 and
+100 C) the range holds and the divider divides, also at 1.08 V and 100 C with fast passives, where it did not until
+its second stage was widened (design notes, Crossings).
 
 ## Curves
 

@@ -269,11 +269,11 @@ swapped (schematic).
 | corner | MOS, passives, VDD, T | wc: f (GHz) | wc: vstress (V) | div32_tb, 4.2 and 7.2 GHz |
 |---|---|---|---|---|
 | xssbcs_lo_cold | ss, bcs, 1.08 V, -20 C | 4.839 (code 31, 0.3 V) | 1.127 | divides |
-| xssbcs_lo_hot | ss, bcs, 1.08 V, 100 C | 4.820 from the tank; divout stops | 1.108 | 4.2 GHz only |
+| xssbcs_lo_hot | ss, bcs, 1.08 V, 100 C | 4.820 from the tank; divout stops (divides since b41bc31) | 1.108 | 4.2 GHz only (both since b41bc31) |
 | xssbcs_hi_cold | ss, bcs, 1.32 V, -20 C | 4.806 | 1.426 | divides |
 | xssbcs_hi_hot | ss, bcs, 1.32 V, 100 C | 4.793 | 1.397 | divides |
 | xss_cold_hi | ss, wcs, 1.32 V, -20 C | 4.515; code 0: 6.164 | 1.354; 1.347 | divides |
-| xff_hot_lo | ff, bcs, 1.08 V, 100 C | 4.776 from the tank, divout late; code 0: 6.241 from the tank, divout erratic | 1.119; 1.105 | 4.2 GHz only |
+| xff_hot_lo | ff, bcs, 1.08 V, 100 C | 4.776 from the tank, divout late; code 0: 6.241 from the tank, divout erratic (both divide since b41bc31) | 1.119; 1.105 | 4.2 GHz only (both since b41bc31) |
 | xffwcs_lo_cold | ff, wcs, 1.08 V, -20 C | 6.157 (code 0, 0.9 V) | 1.111 | divides |
 | xffwcs_lo_hot | ff, wcs, 1.08 V, 100 C | 6.139 | 1.113 | divides |
 | xffwcs_hi_cold | ff, wcs, 1.32 V, -20 C | 6.103 | 1.341 | divides |
@@ -285,16 +285,19 @@ code 31 and 0.15% at code 0 (ss_cold), so about 0.26% and 0.07% lower in frequen
 enable is 1.000 to 1.028 of its settled current and its code-31 tail 2.49 to 2.89 mA at the ten corners; the buffer's
 largest device voltage is 1.31 V.
 
-The divider does not serve at 1.08 V and 100 C with fast passives. In the wc bench at xssbcs_lo_hot divout stops
+The divider did not serve at 1.08 V and 100 C with fast passives. In the wc bench at xssbcs_lo_hot divout stopped
 high after its first edge for the rest of the 150 ns run, with the tank at 4.820 GHz and 0.61 V differential peak
-(read from the tank's own crossings); at xff_hot_lo it gives one period of 32.9 ns and then divides by 32 (6.70 ns
-periods at a 4.776 GHz tank), so the run holds 17 divided periods after the swing where the post needs 18. At code 0
-there (6.241 GHz tank) divout gives periods of 26.8, 14.5, 36.5, 7.9 and 19.7 ns before it divides by 32 (5.127 ns)
-for the last 36 ns of the run. The block deck divides at 4.2 GHz at both corners but not at 7.2 GHz, at both swings.
-The likely cause, not yet tested: the CML stages' loads are rppd, whose sheet resistance is 234 Ohm with fast
-passives against 286 with slow ones, so their swing and gain at a fixed tail current are lowest where the
-transistors are also hot and the supply low; the specification's ss_hot has slow passives and divides to 8.5 GHz.
-This case stands in signoff/pending, for the divider to be mended.
+(read from the tank's own crossings); at xff_hot_lo it gave one period of 32.9 ns and then divided by 32 (6.70 ns
+periods at a 4.776 GHz tank), so the run held 17 divided periods after the swing where the post needs 18. At code 0
+there (6.241 GHz tank) divout gave periods of 26.8, 14.5, 36.5, 7.9 and 19.7 ns before it divided by 32 (5.127 ns)
+for the last 36 ns of the run. The block deck divided at 4.2 GHz at both corners but not at 7.2 GHz, at both swings.
+The cause was the second CML stage's loop gain, and its track and hold pairs are now wider (Output buffer and
+divide-by-32, Design failures). With that (commit b41bc31's divider, the wc deck and benches of that commit, extracted core,
+scratch configuration with the two corners) the wc bench divides by 32 at both: xssbcs_lo_hot code 31 at 0.3 V
+4.811 GHz (start-up 24.8 ns), xff_hot_lo code 0 at 0.9 V 6.235 GHz (18.3 ns) and code 31 at 0.3 V 4.766 GHz
+(17.6 ns), and div32_tb divides at the five corners and all ten crossings (schematic). The latches' start-up noise is
+not the cause: with trnoise in place of trrandom (which can put nothing into the circuit at some step caps; Sign-off
+run time, below) the old divider still did not divide at 7.2 GHz at xssbcs_lo_hot.
 
 ### Layout of the core
 layout/vco_core.py draws the core with the kit's PCells through klayout.db (`make layout`, build/gds/vco_core.gds):
@@ -328,8 +331,8 @@ extracted core, with the bias, bank driver, buffer and the divider's first stage
   (x from 0 to 1.2 V) and the control from 0.2 to 1.0 V, the tail running at the code's current. The describing
   function (2/pi) * integral over 0..pi of C(A cos t) sin^2 t dt averages every nonlinear capacitance of the core over
   the swing (varactors, pair, switches, buffer inputs).
-- tone.sp: 15 ns transients from the operating point at codes 0, 16 and 31 at 0.6 V, at the system's 50 uA and at
-  55 uA. They give the swing A (differential peak) and the tail current; the two reference currents give the pushing
+- tone.sp: 10 ns transients from the operating point, the tank started by a kick (Sign-off run time, below), at
+  codes 0, 16 and 31 at 0.6 V, at the system's 50 uA and at 55 uA (15 ns from noise until 25624f5). They give the swing A (differential peak) and the tail current; the two reference currents give the pushing
   df/dI. The frequencies of the 50 uA runs are the transistor figures that the model is held to, and they feed
   nothing else.
 - drive.sp: the core with its tank driven by a differential sine of the run's swing at the model's quasi-static
@@ -405,6 +408,55 @@ definition wins, so the 6.5 MOhm stood in the way of the tail's gate. The fixtur
   are found by the value in their names.
 - A .param given twice takes the later value, also across .include.
 
+## Sign-off run time
+
+The CI run at cf4cb63 took 117 minutes on 8 cores. Nearly all of it was ngspice stepping the extracted core, whose
+290 PSP transistors (the layout's fingers, each its own device) cost about 10 ms a step, three Newton iterations of
+2.7 ms, three quarters of that in device evaluation (kvco deck, tt). Two things set the number of steps:
+
+- The start-up noise was trrandom, held samples every 10 ps, and each sample is a breakpoint. The runs averaged
+  1.25 ps steps under a 2 ps cap: one 26 ns kvco point took 20,806 points, and 13,027, the cap's count, with the
+  noise source taken out.
+- Gear integration needs small steps for the frequency. Against 0.5 ps trapezoidal steps (6.1204 GHz, code 0,
+  0.6 V, tt), gear with a 2 ps cap reads the tank 0.21% low and with 1 ps 0.05% low, trapezoidal steps of 2, 3 and
+  4 ps 0.05, 0.12 and 0.21% low, and the noise-driven gear runs of the benches 0.12% low (one kvco point, scratch
+  runs on the run folder of the CI run at cf4cb63).
+
+What we changed (commit 25624f5):
+
+- Benches that read the running tank (kvco, mono, carry, stress, and the model's tone runs) start it with a kick, a
+  100 ps pulse of 2 mA across the tank, and carry no noise source. The swing is full within 4 ns (the first 25
+  periods read 6.074 GHz, the next 25 within 0.003% of the last), so each run is 4 to 5 ns shorter, and the steps
+  follow the cap.
+- Integration is trapezoidal, with a 4 ps cap in wc, kvco, mono and carry (0.21% low at 6.1 GHz, alike at
+  neighbouring points, so KVCO, the band steps and the splits keep their figures; f_low and f_high hold 4% and 2%
+  margins), and a 2 ps cap in the tone runs (the frequencies that the model is judged against, 0.05% low), the
+  stress runs (over 80 points a period for the peaks) and the drive runs (C within 0.003% of 0.25 ps steps, where
+  gear with 1 ps read it 0.04% high).
+- The start-up noise is trnoise, white samples of the same rms every 10 ps. With a 4 ps cap, trrandom put nothing
+  into the circuit (4e-8 V rms across an LC where 1, 2 and 8 ps caps give 3.5e-4 V, ngspice 45), while trnoise gives
+  the same noise at 1 to 8 ps. We met this as a start-up 4 ns late (23.4 ns at tt, code 16, where the CI run at
+  cf4cb63 read 19.7 ns): the tank's noise before start-up was a tenth of what 2 ps steps give. With trnoise and
+  4 ps steps the start-up reads 19.6 ns there (scratch run), and 31.5 ns at ss_cold, code 31, in the CI run at
+  25624f5 (30.9 ns at cf4cb63).
+- The held-tank decks (tank, noise) set `noopiter`. Each .ac finds its operating point afresh, and plain Newton
+  iteration gave up after 100 steps before gmin stepping converged in about 70; going straight to gmin stepping
+  halves the tank deck and leaves C unchanged to nine digits.
+- The bank deck sets each code at the driver's sources with `alter` instead of `alterparam` and `reset`, which
+  re-read the whole netlist for each of the 32 codes: 3.7 s a sample instead of 22.7 s, the same figures to six
+  digits (tt, sample 1), and each sample's mismatch is drawn once.
+- The overlap bench takes every other swing of the model's grid (0 to 1.2 V in 0.2 V steps): the least overlap at tt
+  moves from 63.78 to 63.74% (the model bench's tank run at tt, scratch run at 25624f5).
+- The drawn core's configuration (DRC, LVS, extraction and the carry bench, about 17 minutes of work) runs on one
+  worker and the whole circuit's on seven.
+
+The CI run at 25624f5 took 39 minutes on 8 cores (2,347 s), against 117, with every row met as before. Its runs
+took on average (at most), against the CI run at cf4cb63: wc 360 s a run (393 s; about 875 s before), kvco 435 s a
+corner (447 s; about 1,350 s), mono 520 s (540 s; about 1,700 s), model 439 s (469 s; about 870 s), search 326 s
+(370 s; 566 s), an overlap sample 27 s (65 s; 84 s) and a bank sample 5 s (7 s; 21 s). Then the wc run was cut to what its window
+needs, 140 ns at code 0 rising to 175 ns at code 31 (b41bc31), which saves about a tenth of its time, and the CI
+run at b41bc31 took 35 minutes (2,122 s).
+
 ## Output buffer and divide-by-32
 
 The buffer is an NMOS differential pair with rppd loads, DC-coupled to the tank. Its gates sit at VDD and swing 0.30 to
@@ -422,7 +474,7 @@ loads and the kit's junction areas. Nothing here has been laid out.
 |---|---|---|
 | cml_buffer | 1.77 to 1.80 mA | pair 8 um / 0.13 um, tail 90 um (18 fingers), loads 340 Ohm |
 | cml_div2, first stage | 0.8 mA (two latches of 400 uA) | track 8 um, hold 6 um, clock 8 um, 0.6 V swing |
-| cml_div2, second stage | 0.4 mA (two latches of 200 uA) | track 6 um, hold 4 um, clock 4 um, 0.6 V swing |
+| cml_div2, second stage | 0.4 mA (two latches of 200 uA) | track 8 um, hold 6 um, clock 4 um, 0.6 V swing |
 | cml2cmos and TSPC stages | about 0.12 mA | converter tail 200 uA; TSPC devices 0.5 to 1 um |
 | div32, total | 1.32 to 1.35 mA | |
 
@@ -478,8 +530,19 @@ voltage reaches VDD plus the tank swing (1.77 V at ff_cold), which the three fig
   to work as a switch in triode, and raised the swing to 0.6 V for gain.
 - **The second stage did not start at ss_hot, 7.2 GHz.** The first stage's output reached only 0.2 V differential
   peak there, and a second stage with the first stage's current density had too little gain to respond. The second
-  stage now runs at a lower density (33 uA/um in the track pair) with 0.6 V swing, and its clock pair is half the
+  stage now runs at a lower density (33 uA/um in the track pair, 25 uA/um since the fix below) with 0.6 V swing, and its clock pair is half the
   width, which also halves its load on the first stage.
+- **The second stage did not divide at 1.08 V and 100 C with fast passives.** At that crossing (slow or fast MOS,
+  rppd at its low end) div32_tb did not divide at 7.2 GHz, and in the wc bench divout stopped after one edge (slow
+  MOS, code 31) or ran erratic for 110 ns (fast MOS, code 0). The first stage divided there (3.6 GHz, 0.44 V
+  differential peak to peak at its output); the second stage only rang at 1.17 GHz with 0.05 to 0.08 V. Cause: the
+  latch's loop gain gm R, with R at its lowest and gm at its hottest and lowest supply. More current with the same
+  devices (300 uA, at 0.6 or 0.7 V swing) made it worse, since R falls with the swing held; a larger swing (0.75 V)
+  or wider track and hold pairs at the same current both divided. Fix: the second stage's track pair is 8 um and its
+  hold pair 6 um (25 uA/um), with the current, swing and clock pair unchanged (commit b41bc31; the variants were
+  scratch runs of div32_tb at that crossing, schematic). div32_tb then divides at 4.2 and 7.2 GHz, 0.30 and 0.45 V, at
+  the five corners and the ten crossings, each of eight divout periods within 0.021 of 32 input periods, and the wc
+  bench divides at both crossings (extracted core; Crossings, above).
 - **A longer channel did not buy speed.** The kit's reverse short-channel effect makes l = 0.13 um devices about
   40 mV higher in threshold than l = 0.18 um, so we tried l = 0.18 and 0.2 um for headroom. Their transit frequency is
   lower at every current density (ss_hot, 20 uA/um: 18.7 GHz at 0.13 um, 14.0 GHz at 0.18 um), and the divider was
@@ -504,6 +567,10 @@ voltage reaches VDD plus the tank swing (1.77 V at ff_cold), which the three fig
   slower track pair. The tails still carry about 80 % of their nominal current there, and division holds at every
   corner. A cascoded or higher-voltage bias would not help, since the limit is the stack, not the mirror.
 - The buffer's current reaches 2.01 mA at ff_hot with the 0.45 V tank swing, against a 2 mA budget.
+- Before the tank has started, divout already runs: from about 6 ns after en rises it toggles with 4 to 6 ns
+  periods (5.0 ns at tt, 5.6 ns at ss_cold, 4.1 to 4.4 ns at ff_hot), since a static CML divider oscillates on its
+  own with no input (wc bench, CI run at b41bc31, the divider's schematic). The band search's first window opens
+  after 256 ns of settling, so the count never sees it; a PLL that watches divout must also wait for the tank.
 - Input capacitance is 12 to 16 fF a side, single-ended, read from the fundamental of the input current at 4.2 and
   7.2 GHz (a 30 fF calibration capacitor on the same source reads 30.04 to 30.07 fF). That is 6 to 8 fF differential,
   against about 20 fF allowed.
