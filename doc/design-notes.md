@@ -482,8 +482,11 @@ loads and the kit's junction areas. Nothing here has been laid out.
 
 Schematic figures, div32 behind cml_buffer (benches/blocks/div32_tb.sp and div32_range_tb.sp), 20 fF on each buffer
 output, divout loaded with 10 fF and one inverter. The count check takes eight divout periods after the second
-divout edge and compares each with 32 input periods. Every pass below is 32.000 for each of the eight periods
-(within 0.004). Each run starts from the transient's own operating point, with no initial conditions.
+divout edge and compares each with 32 input periods. The first table is of the divider as it is since b41bc31
+(div32_range_tb through blocksim at b4f8a91, and div32_tb through blocksim in a scratch copy with the same
+divider, both at the five corners), but for the 8.5 GHz row, which is older. Every pass there is within 0.031 of 32 for each of the eight periods; the earlier runs,
+whose latch noise was trrandom, were within 0.004. Each run starts from the transient's own operating point, with no
+initial conditions.
 
 | input | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -493,10 +496,12 @@ divout edge and compares each with 32 input periods. Every pass below is 32.000 
 | 8.0 GHz, 0.30 V | pass | pass | pass | pass | pass |
 | 8.5 GHz, 0.30 V | | pass | pass | | |
 | 9.0 GHz, 0.30 V | pass | fail | fail | pass | pass |
-| 10.0 GHz, 0.30 V | fail | fail | fail | pass | pass |
+| 10.0 GHz, 0.30 V | fail | fail | fail | pass | fail (37.3 to 37.8; passed before b41bc31) |
 
-The upper limit is between 8.5 and 9.0 GHz at the slow corners, 18 % above the range. No lower limit was found down
-to 1 GHz.
+The upper limit is between 8.5 and 9.0 GHz at the slow corners, 18 % above the range, and between 9 and 10 GHz at
+ff_hot since the second stage was widened. No lower limit was found down to 1 GHz. The figures below are from the
+runs before b41bc31; the divider's current there now reads 1.29 to 1.36 mA (tt), 1.06 to 1.08 (ss_cold), 1.08 to
+1.11 (ss_hot), 1.47 to 1.55 (ff_cold) and 1.50 to 1.60 mA (ff_hot) wherever it divides.
 
 | figure (schematic) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
