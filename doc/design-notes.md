@@ -359,8 +359,8 @@ with the same shape in vctrl within 0.12% across code 0's range.
 
 ### Overlap without transients
 The overlap row runs ten mismatch samples at each corner, so its bench (cobandlock/overlap_bench.py) simulates
-only the held tank at 0.3, 0.6 and 0.9 V: the sample's mismatch sits in the bank's MIMs and switches, each cell its
-own instance. It takes the swing from the energy balance instead of transients (the swing at which the describing
+only the held tank at 0.3, 0.6 and 0.9 V, on every other swing of the model's grid (Sign-off run time, below): the
+sample's mismatch sits in the bank's MIMs and switches, each cell its own instance. It takes the swing from the energy balance instead of transients (the swing at which the describing
 function of the core's G(x) cancels the coil's conductance) and leaves out the driven-tank correction. On the tt
 parameters above that reduced model gives an overlap within 0.9 points of the full model's (63.6 against 64.3%, parameters of a scratch run before dd7a138);
 its balanced swing is 24% above the transient's at code 0 (the same tail-node effect), which narrows the bands
