@@ -34,16 +34,16 @@ First review
      - high
      - Short (0.13 um) varactor slices, whose higher threshold moves the C-V
        down, with a long slice to spread it; sized from the C-V at all corners.
-     - Split rows met (design notes); band_search met, 170 mV least margin
+     - Split rows met (design notes); band_search met, 169 mV least margin
        (ff_cold, 5.0 GHz) with every count rounded both ways; overlap met,
-       52.3% least (ss_cold), CI run at cf4cb63.
+       52.6% least (ss_cold), CI run at b41bc31.
    * - R3
      - The model's small-signal C-V overstates the span by about 30% under the
        tank's swing.
      - medium
      - Describing-function average of the C-V over the swing, with the
        tank driven at its swing for the pair's tail node (design notes).
-     - model_agreement row met: 0.47% largest error, CI run at cf4cb63.
+     - model_agreement row met: 0.41% largest error, CI run at b41bc31.
    * - R4
      - The search can hang with no clk_div, or count short just after start or
        a code change.
@@ -140,7 +140,7 @@ Second review
        worst control voltage; half_step is set from the measured tuning on
        each side of 0.6 V.
      - search bench: 64 searches a target with every window's count rounded
-       down and up; least margin 170 mV (ff_cold), CI run at cf4cb63.
+       down and up; least margin 169 mV (ff_cold), CI run at b41bc31.
    * - S2
      - The stress row never ran its worst case (ff_cold, code 0, 0.3 V), and
        a discharged loop filter (vctrl = 0 V) gives more.
