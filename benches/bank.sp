@@ -57,7 +57,8 @@ RSO po op 50
 .control
 * CODES
 * each code set at the bank driver's inputs, then one .ac point at 5.5 GHz from an operating
-* point found afresh; the circuit is read once, so each sample's mismatch is drawn once
+* point found afresh; the circuit is read once for all 32 codes (a reset at each code gave
+* the same figures, six times slower)
 op
 let held = v(vdd)
 set supply = "$&held"

@@ -1,8 +1,9 @@
 model noise: noise currents into the held tank, codes 0, 16 and 31
 .options reltol=1e-4 noopiter
-* noopiter: each analysis finds its operating point afresh, and plain Newton iteration gives
-* up after 100 steps here before gmin stepping converges in about 70; going straight to gmin
-* stepping halves the run and leaves C unchanged to nine digits (tank deck, tt)
+* noopiter: each analysis finds its operating point afresh, and in the tank deck, which
+* holds the same circuit, plain Newton iteration gives up after 100 steps before gmin stepping
+* converges in about 70; going straight to gmin stepping halved that deck and left C unchanged
+* to nine digits (tt). This deck's noise figures were not compared with and without it.
 
 * SUPPLY, ENABLE, REFERENCE, CONTROL AND CODE
 .param code=0 vctrl=0.6

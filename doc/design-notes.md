@@ -433,18 +433,13 @@ What we changed (commit 25624f5):
   margins), and a 2 ps cap in the tone runs (the frequencies that the model is judged against, 0.05% low), the
   stress runs (over 80 points a period for the peaks) and the drive runs (C within 0.003% of 0.25 ps steps, where
   gear with 1 ps read it 0.04% high).
-- The start-up noise is trnoise, white samples of the same rms every 10 ps. With a 4 ps cap, trrandom put nothing
-  into the circuit (4e-8 V rms across an LC where 1, 2 and 8 ps caps give 3.5e-4 V, ngspice 45), while trnoise gives
-  the same noise at 1 to 8 ps. We met this as a start-up 4 ns late (23.4 ns at tt, code 16, where the CI run at
-  cf4cb63 read 19.7 ns): the tank's noise before start-up was a tenth of what 2 ps steps give. With trnoise and
-  4 ps steps the start-up reads 19.6 ns there (scratch run), and 31.5 ns at ss_cold, code 31, in the CI run at
-  25624f5 (30.9 ns at cf4cb63).
+- The start-up noise is trnoise, white samples of the same rms every 10 ps (below).
 - The held-tank decks (tank, noise) set `noopiter`. Each .ac finds its operating point afresh, and plain Newton
   iteration gave up after 100 steps before gmin stepping converged in about 70; going straight to gmin stepping
   halves the tank deck and leaves C unchanged to nine digits.
 - The bank deck sets each code at the driver's sources with `alter` instead of `alterparam` and `reset`, which
   re-read the whole netlist for each of the 32 codes: 3.7 s a sample instead of 22.7 s, the same figures to six
-  digits (tt, sample 1), and each sample's mismatch is drawn once.
+  digits (tt, sample 1).
 - The overlap bench takes every other swing of the model's grid (0 to 1.2 V in 0.2 V steps): the least overlap at tt
   moves from 63.78 to 63.74% (the model bench's tank run at tt, scratch run at 25624f5).
 - The drawn core's configuration (DRC, LVS, extraction and the carry bench, about 17 minutes of work) runs on one
@@ -456,6 +451,14 @@ corner (447 s; about 1,350 s), mono 520 s (540 s; about 1,700 s), model 439 s (4
 (370 s; 566 s), an overlap sample 27 s (65 s; 84 s) and a bank sample 5 s (7 s; 21 s). Then the wc run was cut to what its window
 needs, 140 ns at code 0 rising to 175 ns at code 31 (b41bc31), which saves about a tenth of its time, and the CI
 run at b41bc31 took 35 minutes (2,122 s).
+
+### The start-up noise that put nothing in
+The first wc trial with 4 ps steps started 4 ns late (23.4 ns at tt, code 16, where the CI run at cf4cb63 read
+19.7 ns), and the tank's noise before start-up was a tenth of what 2 ps steps give. Cause: with a 4 ps cap,
+trrandom's held samples put nothing into the circuit (4e-8 V rms across an LC where 1, 2 and 8 ps caps give
+3.5e-4 V, ngspice 45). Fix: the noise sources are trnoise, which gives the same noise at 1 to 8 ps. With trnoise
+and 4 ps steps the start-up reads 19.6 ns there (scratch run), and 31.5 ns at ss_cold, code 31, in the CI run at
+25624f5 (30.9 ns at cf4cb63).
 
 ## Output buffer and divide-by-32
 
