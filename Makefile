@@ -6,7 +6,7 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 JOBS ?= $(shell nproc)
 export PIP_DISABLE_PIP_VERSION_CHECK = 1
 
-.PHONY: all help setup wc test pytest rules signoff pending layout layout-png blocks logic band-table flow plots clean
+.PHONY: all help setup wc test pytest rules signoff pending layout layout-png blocks crossings logic band-table flow plots clean
 
 # MAIN JOB
 # the whole circuit at typical, code 16 at 0.6 V
@@ -23,6 +23,7 @@ help:
 	@echo "make signoff     signoff run on signoff/cobandlock.toml and signoff/vco_core.toml"
 	@echo "make pending     the open rows (signoff/pending)"
 	@echo "make blocks      the block decks of benches/blocks at every corner (design benches)"
+	@echo "make crossings   the wc and divider benches at the crossings of the ranges (CROSSING=name for one)"
 	@echo "make logic       the band search's self-checking bench and reset test in Icarus"
 	@echo "make band-table  tb/band_table_model_tt.svh from a model bench run at tt (RUN=folder, COMMIT=name)"
 	@echo "make flow        the stock OpenROAD flow on the band search"
@@ -91,6 +92,11 @@ blocks: setup
 	for deck in benches/blocks/*_tb.sp; do \
 	  $(PYTHON) -m cobandlock.blocksim $$deck --corner all --param code=0 --param vctrl=0.6 --jobs 5 || exit 1; \
 	done
+
+# the crossings of the specification's ranges, outside sign-off; results go to the design notes
+CROSSING ?=
+crossings: setup layout
+	$(PYTHON) -m cobandlock.crossings --jobs $(JOBS) $(if $(CROSSING),--corner $(CROSSING))
 
 logic: setup
 	$(PYTHON) -m cobandlock.logic_bench

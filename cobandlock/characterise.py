@@ -136,6 +136,30 @@ def tones(folder, references=REFERENCES):
             for code in TONE_CODES for reference in references}
 
 
+# POINTS OFF THE CALIBRATION
+# both ends of the control range at codes 0 and 31, and codes 8 and 24 between the calibrated ones
+CHECK_POINTS = ((0, 0.3), (0, 0.9), (31, 0.3), (31, 0.9), (8, 0.75), (24, 0.45))
+
+
+def checks(folder, points=CHECK_POINTS):
+    """The running tank at each (code, control voltage) given, read as the tones are: {point: tone}."""
+    spice.run(BENCHES / "check.sp", folder, "check", minutes=30,
+              lists={"codes": [f"{code:d}" for code, _ in points], "controls": [f"{control:g}" for _, control in points]})
+    return {(code, control): read_tone(Path(folder) / f"check_c{code:d}_v{control:g}.raw") for code, control in points}
+
+
+def subset(parts, controls, swings):
+    """The tank part of the parameters cut to the control voltages and swings given, which it must hold."""
+    tank = parts["tank"]
+    rows = [tank["controls_v"].index(value) for value in controls]
+    columns = [tank["swings_v"].index(value) for value in swings]
+    cut = lambda table: [[[table[code][row][column] for column in columns] for row in rows]
+                         for code in range(len(tank["codes"]))]
+    return {**parts, "tank": {**tank, "controls_v": list(controls), "swings_v": list(swings),
+                              "capacitance_f": cut(tank["capacitance_f"]),
+                              "conductance_s": cut(tank["conductance_s"])}}
+
+
 # NOISE
 
 def device_roles(netlist):

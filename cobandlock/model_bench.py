@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy
 
 from .post import note
-from . import characterise
+from . import characterise, overlap_bench
 from .model import Model, ParameterError
 from .spice import SimulationFailed
 
@@ -58,6 +58,31 @@ def main():
         balanced = model.balanced_amplitude(code)
         print(f"swing_balance_c{code}_v = {balanced:.4f}")
     print(f"err_pct = {max(errors):.3f}")
+
+    # AGREEMENT OFF THE CALIBRATION
+    # the full model, and the overlap bench's reduced one, against the transistors at points that
+    # the driven-tank correction does not use, and the reduced one at the calibrated points too
+    try:
+        checks = characterise.checks(folder)
+        reduced = overlap_bench.reduced_model(
+            characterise.subset(parts, overlap_bench.CONTROLS, overlap_bench.SWINGS))
+    except (SimulationFailed, characterise.CharacterisationFailed, ParameterError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    held_out, reduced_errors = [], []
+    points = {point: tone["frequency_hz"] for point, tone in checks.items()}
+    points.update({(code, 0.6): tones[(code, nominal)]["frequency_hz"] for code in characterise.TONE_CODES})
+    for (code, control), transistors in points.items():
+        name = f"c{code}_v{control:g}".replace(".", "p")
+        predicted, cut = model.frequency(code, control), reduced.frequency(code, control)
+        reduced_errors.append(abs(cut - transistors) / transistors * 100)
+        print(f"f_reduced_{name}_ghz = {cut / 1e9:.5f}")
+        if (code, control) in checks:
+            held_out.append(abs(predicted - transistors) / transistors * 100)
+            print(f"f_transistors_{name}_ghz = {transistors / 1e9:.5f}")
+            print(f"f_model_{name}_ghz = {predicted / 1e9:.5f}")
+    print(f"err_held_out_pct = {max(held_out):.3f}")
+    print(f"err_reduced_pct = {max(reduced_errors):.3f}")
     (folder / "transistors.json").write_text(json.dumps(
         {str(code): tones[(code, nominal)]["frequency_hz"] for code in characterise.TONE_CODES}))
 

@@ -5,7 +5,7 @@ import numpy
 import pytest
 
 from cobandlock import model
-from cobandlock.model import CODES, Model, ParameterError
+from cobandlock.model import BOLTZMANN, CODES, Model, ParameterError
 
 INDUCTANCE = 1.5e-9
 COIL_C = 30e-15
@@ -128,3 +128,101 @@ def test_a_written_file_loads_back(tmp_path):
     path = tmp_path / "model_parameters.json"
     path.write_text(json.dumps(parameters()))
     assert model.load(path).frequency(16, 0.6) == pytest.approx(Model(parameters()).frequency(16, 0.6))
+
+
+# PHASE NOISE, CLOSED FORMS
+
+KELVIN = 27.0 + 273.15
+TAIL_OFFSETS = [1e3, 1e4, 1e5, 1e6, 1e7, 1e8]
+
+
+def noise(differential=None, tail=None, pushing=0.0):
+    """Noise parameters of the test tank: flat densities by group, A^2/Hz."""
+    codes = [0, 16, 31]
+    return {
+        "codes": codes, "swings_v": SWINGS, "frequencies_hz": FREQUENCIES,
+        "differential_a2_per_hz": {group: [[[density] * 3 for _ in SWINGS] for _ in codes]
+                                   for group, density in (differential or {}).items()},
+        "tail_offsets_hz": TAIL_OFFSETS,
+        "tail_a2_per_hz": {group: [[density] * len(TAIL_OFFSETS) for _ in codes]
+                           for group, density in (tail or {}).items()},
+        "pushing_hz_per_a": [pushing] * 3,
+    }
+
+
+def without_coil_loss():
+    quiet = parameters()
+    quiet["coil"]["conductance_s"] = [0.0] * 3
+    return Model(quiet)
+
+
+def charge(code, amplitude=0.7):
+    return (COIL_C + 400e-15 + code * 12e-15) * amplitude
+
+
+@pytest.mark.parametrize("offset", [1e5, 1e6, 1e7])
+def test_coil_alone_gives_kt_g_over_q_squared_and_offset_squared(offset):
+    tank = Model(parameters())
+    levels, shares = tank.phase_noise(noise(), 16, [offset])
+    expected = BOLTZMANN * KELVIN * 2e-3 / (charge(16) ** 2 * (2 * math.pi * offset) ** 2)
+    assert levels[0] == pytest.approx(10 * math.log10(expected), abs=1e-6)
+    assert shares["coil"][0] == pytest.approx(1.0)
+
+
+def test_flat_differential_density_gives_a_quarter_over_q_squared():
+    # the ISF of a sinusoidal tank has a mean square of 1/2, and L is half the phase density
+    density = 1e-22
+    levels, shares = without_coil_loss().phase_noise(noise({"pair": density}), 0, [1e6])
+    expected = density / (4 * charge(0) ** 2 * (2 * math.pi * 1e6) ** 2)
+    assert levels[0] == pytest.approx(10 * math.log10(expected), abs=1e-6)
+    assert shares["pair"][0] == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("offset", [1e4, 1e6])
+def test_tail_noise_through_pushing_gives_k_squared_s_over_two_offset_squared(offset):
+    density, pushing = 1e-20, 6e10
+    levels, _ = without_coil_loss().phase_noise(noise(tail={"tail": density}, pushing=pushing), 31, [offset])
+    assert levels[0] == pytest.approx(10 * math.log10(pushing ** 2 * density / (2 * offset ** 2)), abs=1e-6)
+
+
+def test_shares_split_the_total_as_the_parts_do():
+    density = 1e-22
+    levels, shares = Model(parameters()).phase_noise(noise({"pair": density}), 16, [1e6])
+    coil = BOLTZMANN * KELVIN * 2e-3
+    pair = density / 4
+    assert shares["pair"][0] == pytest.approx(pair / (pair + coil), rel=1e-9)
+    assert shares["coil"][0] + shares["pair"][0] == pytest.approx(1.0)
+
+
+# CONTROL VOLTAGE FOR A TARGET
+
+def tuned():
+    # the core loses 60 fF as the control rises from 0.2 to 1.0 V
+    return Model(parameters(held=lambda control, swing: -75e-15 * (control - 0.2)))
+
+
+def test_control_for_a_target_inside_the_range_lands_on_it():
+    tank = tuned()
+    for control in (0.31, 0.45, 0.6, 0.88):
+        target = tank.frequency(16, control)
+        assert tank.control_for(16, target) == pytest.approx(control, abs=1e-6)
+
+
+@pytest.mark.parametrize("beyond", [10e6, 40e6])
+def test_control_for_a_target_above_the_band_extrapolates_from_the_top(beyond):
+    tank = tuned()
+    top = tank.frequency(16, 0.9)
+    slope = (top - tank.frequency(16, 0.85)) / 0.05
+    got = tank.control_for(16, top + beyond)
+    assert got > 0.9
+    assert got == pytest.approx(0.9 + beyond / slope, rel=1e-9)
+
+
+@pytest.mark.parametrize("beyond", [10e6, 40e6])
+def test_control_for_a_target_below_the_band_extrapolates_from_the_bottom(beyond):
+    tank = tuned()
+    bottom = tank.frequency(16, 0.3)
+    slope = (tank.frequency(16, 0.35) - bottom) / 0.05
+    got = tank.control_for(16, bottom - beyond)
+    assert got < 0.3
+    assert got == pytest.approx(0.3 - beyond / slope, rel=1e-9)
