@@ -24,8 +24,8 @@ First review
      - A fixed tail doubles the swing from code 31 to code 0 (Rp grows as f^2), so
        devices see about 1.9 to 2 V at ff_cold and code 31 barely starts at ss_hot.
      - high
-     - Tail current follows the code (100 uA + 3.04 uA a step into a 1/12 diode,
-       1.2 to 2.33 mA); off bank plates held near VDD/2 through rppd.
+     - Tail current follows the code (100 uA + 3.03 uA a step into a 1/14
+       diode, 1.40 to 2.72 mA); off bank plates held near VDD/2 through rppd.
      - Own row vstress at ff_cold, codes 0 and 31, 0.3 and 0.9 V: 1.469 V
        worst; startup rows met (11.0 ns worst, ss_hot code 31).
    * - R2
@@ -87,8 +87,9 @@ First review
    * - R10
      - 170 ns runs end before 16 divided periods at 4.42 GHz.
      - high
-     - 250 ns runs; the window starts four divided periods after the swing
-       reaches 400 mV.
+     - The run lasts as long as start-up and 18 divided periods need (140 ns
+       at code 0 rising to 175 ns at code 31); the window skips the first
+       divided period after the swing reaches 400 mV.
      - f_low and startup rows met at ss_hot.
    * - R11
      - KVCO was budgeted as a typical mean but is judged at its steepest step

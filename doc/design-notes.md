@@ -366,6 +366,17 @@ parameters above that reduced model gives an overlap within 0.9 points of the fu
 its balanced swing is 24% above the transient's at code 0 (the same tail-node effect), which narrows the bands
 slightly, so the reduced overlap errs low.
 
+### The model off its calibration
+The driven-tank correction is measured at codes 0, 16 and 31 at 0.6 V, exactly where model_agreement judges the
+model, so that row cannot show how the model does at the ends of the control range, where the band search and the
+overlap are decided. The model bench therefore also runs the tank (benches/model/check.sp, read as the tone runs) at
+points that the calibration does not use: codes 0 and 31 at 0.3 and 0.9 V, code 8 at 0.75 V and code 24 at 0.45 V.
+Two own rows hold the model there: model_held_out (the full model) and model_reduced (the overlap bench's model,
+built the same way from the same tank run cut to its grid, against those points and the three calibrated ones). At
+tt (signoff sim of the model bench at d6ff37a, extracted core with the PMOS slices) the full model lies within 0.37%
+of the transistors off its calibration and the reduced one within 0.66%, where the limit is 1.5%. The six runs add
+about 4 minutes a corner to the model bench.
+
 ### Phase noise, an ISF estimate
 ngspice has no periodic noise analysis, so the figure is an estimate from .noise. The noise deck holds the tank at
 VDD +- x/2 as the tank deck does and reads the Norton noise current into it, device by device, near the carrier at
