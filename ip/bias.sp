@@ -51,21 +51,52 @@ XDCORE ncore vbn_diode vss vss sg13_lv_nmos w=16u l=0.52u ng=4
 * beside it: 6.5 MOhm on vbn puts the corner near 6 kHz and leaves the resistor's own noise
 * near 2 nV/rtHz at 1 MHz on the tail gate; 3.3 MOhm serves vcn, whose path into the tail
 * current is weaker. A transmission gate shorts each resistor while fast is high (from
-* enable until the band search is done), so both lines follow enable and code changes as
-* fast as before; the PMOS carries it at ss_cold, where the lines sit too near VDD for the
+* enable until the band search is done) and for a fixed time after en rises (below), so
+* both lines follow enable and code changes as fast as before, whatever fast is; the PMOS carries it at ss_cold, where the lines sit too near VDD for the
 * NMOS alone. The tail current gains no DC error: the gates draw no current.
 XRF vbn_diode vbn_core vss rhigh w=0.5u l=2200u  ; 4700 squares of rhigh, 6.5 MOhm typical
 XCF1 vbn_core vss cap_cmim w=29u l=29u  ; 2 x 1.26 pF: 2.5 pF more charge keeps start-up near 31 ns (ss_cold)
 XCF2 vbn_core vss cap_cmim w=29u l=29u
-XFN vbn_diode fast vbn_core vss sg13_lv_nmos w=10u l=0.13u ng=2  ; a few hundred Ohm where vbn is low (ff)
-XFP vbn_diode fastb vbn_core vdd sg13_lv_pmos w=20u l=0.13u ng=4  ; 20 um: under 1 kOhm with 0.1 V overdrive (ss_cold)
+XFN vbn_diode byp vbn_core vss sg13_lv_nmos w=10u l=0.13u ng=2  ; a few hundred Ohm where vbn is low (ff)
+XFP vbn_diode bypb vbn_core vdd sg13_lv_pmos w=20u l=0.13u ng=4  ; 20 um: under 1 kOhm with 0.1 V overdrive (ss_cold)
 XRG vcn_diode vcn_core vss rhigh w=0.5u l=1100u  ; half of XRF: the cascode gate moves the tail less
 XCG1 vcn_core vss cap_cmim w=29u l=29u
 XCG2 vcn_core vss cap_cmim w=29u l=29u
-XGN vcn_diode fast vcn_core vss sg13_lv_nmos w=10u l=0.13u ng=2
-XGP vcn_diode fastb vcn_core vdd sg13_lv_pmos w=20u l=0.13u ng=4
+XGN vcn_diode byp vcn_core vss sg13_lv_nmos w=10u l=0.13u ng=2
+XGP vcn_diode bypb vcn_core vdd sg13_lv_pmos w=20u l=0.13u ng=4
+
+* ENABLE ONE-SHOT
+* The gates above close while byp = fast OR pulse is high, pulse from en rising until osd,
+* charged through XOSR into XOSC, crosses XOSI's threshold (about 0.45 VDD): 0.6 RC. Start-up
+* takes at most about 32 ns and the band search waits 256 ns before its first window, so
+* RC = 130 kOhm x 1.26 pF puts the pulse near 100 ns, twice the start-up where it is
+* shortest and half the wait where it is longest; rppd (+-10%) rather than rhigh (+-25%)
+* holds that spread. Measured: 99 ns at tt, 77 (ff_cold) to 127 ns (ss_cold)
+* (benches/blocks/bias_tb.sp, schematic). With en low XOSN holds osd at ground (1.26 pF
+* through about 2 kOhm, 3 ns), so a quick re-enable gets a full pulse, and every gate sits
+* at a rail: it draws leakage only.
+XOSP osr enb vdd vdd sg13_lv_pmos w=1u l=0.13u
+XOSR osr osd vss rppd w=0.5u l=250u  ; 500 squares, 130 kOhm typical
+XOSC osd vss cap_cmim w=29u l=29u  ; 1.26 pF
+XOSN osd enb vss vss sg13_lv_nmos w=2u l=0.13u
+* long devices: osd ramps slowly, so the crossing current stays small
+XOSIP osq osd vdd vdd sg13_lv_pmos w=1u l=0.5u
+XOSIN osq osd vss vss sg13_lv_nmos w=0.5u l=0.5u
+* pulseb = NAND(en, osq)
+XOSAP pulseb en vdd vdd sg13_lv_pmos w=1u l=0.13u
+XOSBP pulseb osq vdd vdd sg13_lv_pmos w=1u l=0.13u
+XOSAN pulseb en osm vss sg13_lv_nmos w=1u l=0.13u
+XOSBN osm osq vss vss sg13_lv_nmos w=1u l=0.13u
+* byp = NAND(fastb, pulseb) = fast OR pulse, into 20 um of NMOS gates
 XFI fastb fast vdd vdd sg13_lv_pmos w=1u l=0.13u
 XFJ fastb fast vss vss sg13_lv_nmos w=0.5u l=0.13u
+XBYAP byp fastb vdd vdd sg13_lv_pmos w=2u l=0.13u
+XBYBP byp pulseb vdd vdd sg13_lv_pmos w=2u l=0.13u
+XBYAN byp fastb bym vss sg13_lv_nmos w=2u l=0.13u
+XBYBN bym pulseb vss vss sg13_lv_nmos w=2u l=0.13u
+* bypb into 40 um of PMOS gates
+XBYIP bypb byp vdd vdd sg13_lv_pmos w=4u l=0.13u
+XBYIN bypb byp vss vss sg13_lv_nmos w=2u l=0.13u
 
 * CORE CASCODE LEG
 * 200 uA into a cascode copy at the reference cascode's current density (6.25 uA/um
@@ -114,4 +145,11 @@ XCW3 vbn_div1 vss cparasitic c=20f
 XCW4 vbn_div2 vss cparasitic c=20f
 XCW5 vbn_c2c vss cparasitic c=25f
 XCW6 vbp vss cparasitic c=20f
+* the one-shot's nets, local, and the bypass lines to the four gates
+XCW8 osd vss cparasitic c=5f
+XCW9 osq vss cparasitic c=2f
+XCW10 pulseb vss cparasitic c=3f
+XCW11 byp vss cparasitic c=20f
+XCW12 bypb vss cparasitic c=20f
+XCW13 fastb vss cparasitic c=3f
 .ends bias

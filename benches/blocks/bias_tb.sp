@@ -7,10 +7,12 @@ bias legs against the code, power-down current and settling after enable
 .param b4={floor(code/16)-2*floor(code/32)}
 
 VDD vdd 0 {vdd}
-VEN enx 0 pwl(0 0 10n 0 10.1n {vdd})
+* en rises at 10 ns, falls at 300 ns after the one-shot has ended, and rises again 20 ns
+* later: the second pulse shows the reset
+VEN enx 0 pwl(0 0 10n 0 10.1n {vdd} 300n {vdd} 300.1n 0 320n 0 320.1n {vdd})
 REN enx en 200
-* fast high from enable, as during calibration
-VFAST fastx 0 {vdd}
+* fast low, as after a finished search, so the one-shot alone bypasses the tail filters
+VFAST fastx 0 0
 RFAST fastx fast 200
 * the reference as the system feeds it: a PMOS mirror output (benches/fixture.sp), on a
 * supply of its own so that i(VDD) is the IP's current alone; run with --param code=N
@@ -43,9 +45,27 @@ XT3 t vbn_div1 0 0 sg13_lv_nmos w=40u l=0.26u ng=8
 XT4 t vbn_div2 0 0 sg13_lv_nmos w=20u l=0.26u ng=4
 XT5 t vbn_c2c 0 0 sg13_lv_nmos w=10u l=0.26u ng=2
 
-.tran 10p 60n
+.tran 10p 520n
 .control
 run
+* ONE-SHOT
+* en rising through VDD/2 to the bypass line falling through it, both enables
+let half = vdd/2
+meas tran ten1 when v(en)=half rise=1
+meas tran tend1 when v(xbias.byp)=half fall=1
+meas tran ten2 when v(en)=half rise=2
+meas tran tend2 when v(xbias.byp)=half fall=2
+let pulse_ns = (tend1-ten1)*1e9
+let repulse_ns = (tend2-ten2)*1e9
+echo "pulse_ns = $&pulse_ns"
+echo "repulse_ns = $&repulse_ns"
+* supply current with en high after the pulse, and with en low after the first
+meas tran ilate avg i(VDD) from=250n to=300n
+let ilate_ua = -ilate*1e6
+echo "ilate_ua = $&ilate_ua"
+meas tran ilow avg i(VDD) from=310n to=319n
+let ilow_ua = -ilow*1e6
+echo "ilow_ua = $&ilow_ua"
 meas tran ioff avg i(VDD) from=5n to=9n
 meas tran icore avg i(VT1) from=50n to=60n
 let icore_ua = -icore*1e6
