@@ -24,6 +24,30 @@ BIAS_BAND = 0.02             # vbn_core settled within +-2% of final
 BIAS_WINDOW = 1e-9           # s; several tank periods
 
 VECTORS = sorted({"tp", "tn", "divout", "en", "vbn_core", "ivdd", "vdd"} | set(STRESS_VECTORS))
+# what the start-up measurement reads
+START_VECTORS = ["tp", "tn", "en", "vdd"]
+
+
+def start_up(program, waves):
+    """(en rising through VDD/2, first 400 mV differential peak after it), s; None where not found.
+
+    Prints t_swing_ns when both are found, and notes why not otherwise."""
+    time = waves["time"]
+    supply = waves["vdd"]
+    differential = waves["tp"] - waves["tn"]
+    edge_hysteresis = EDGE_HYSTERESIS * float(numpy.mean(supply))
+    enable = first_rising(time, waves["en"] - supply / 2, edge_hysteresis)
+    if enable is None:
+        note(program, "en never rises through VDD/2; no timed figure")
+        return None, None
+    swing_instant = first_reaching(time, numpy.abs(differential), SWING_THRESHOLD, after=enable)
+    if swing_instant is None:
+        peak = float(numpy.max(numpy.abs(differential[time >= enable])))
+        note(program, f"the tank never reaches {SWING_THRESHOLD} V differential (peak {peak:.3g} V): "
+                      "oscillator did not start; no t_swing_ns")
+        return enable, None
+    figure("t_swing_ns", (swing_instant - enable) * 1e9)
+    return enable, swing_instant
 
 
 def measure(folder):
@@ -39,17 +63,10 @@ def measure(folder):
     note(PROGRAM, f"worst device voltage {volts:.4g} V: {device}, {TERMINALS[pair]}")
 
     # START-UP
-    enable = first_rising(time, waves["en"] - supply / 2, edge_hysteresis)
-    if enable is None:
-        note(PROGRAM, "en never rises through VDD/2; no timed figure")
-        return
-    swing_instant = first_reaching(time, numpy.abs(differential), SWING_THRESHOLD, after=enable)
+    enable, swing_instant = start_up(PROGRAM, waves)
     if swing_instant is None:
-        peak = float(numpy.max(numpy.abs(differential[time >= enable])))
-        note(PROGRAM, f"the tank never reaches {SWING_THRESHOLD} V differential (peak {peak:.3g} V): "
-                      "oscillator did not start; only vstress_v printed")
+        note(PROGRAM, "no start-up: only vstress_v printed")
         return
-    figure("t_swing_ns", (swing_instant - enable) * 1e9)
 
     # WINDOW OF 16 DIVOUT PERIODS
     edges = rising_crossings(time, waves["divout"] - supply / 2, edge_hysteresis)
