@@ -52,8 +52,9 @@ XDCORE ncore vbn_diode vss vss sg13_lv_nmos w=16u l=0.52u ng=4
 * near 2 nV/rtHz at 1 MHz on the tail gate; 3.3 MOhm serves vcn, whose path into the tail
 * current is weaker. A transmission gate shorts each resistor while fast is high (from
 * enable until the band search is done) and for a fixed time after en rises (below), so
-* both lines follow enable and code changes as fast as before, whatever fast is; the PMOS carries it at ss_cold, where the lines sit too near VDD for the
-* NMOS alone. The tail current gains no DC error: the gates draw no current.
+* both lines follow enable and code changes as fast as before, whatever fast is; the PMOS
+* carries it at ss_cold, where the lines sit too near VDD for the NMOS alone. The tail
+* current gains no DC error: the gates draw no current.
 XRF vbn_diode vbn_core vss rhigh w=0.5u l=2200u  ; 4700 squares of rhigh, 6.5 MOhm typical
 XCF1 vbn_core vss cap_cmim w=29u l=29u  ; 2 x 1.26 pF: 2.5 pF more charge keeps start-up near 31 ns (ss_cold)
 XCF2 vbn_core vss cap_cmim w=29u l=29u
@@ -69,9 +70,9 @@ XGP vcn_diode bypb vcn_core vdd sg13_lv_pmos w=20u l=0.13u ng=4
 * The gates above close while byp = fast OR pulse is high, pulse from en rising until osd,
 * charged through XOSR into XOSC, crosses XOSI's threshold (about 0.45 VDD): 0.6 RC. Start-up
 * takes at most about 32 ns and the band search waits 256 ns before its first window, so
-* RC = 130 kOhm x 1.26 pF puts the pulse near 100 ns, twice the start-up where it is
-* shortest and half the wait where it is longest; rppd (+-10%) rather than rhigh (+-25%)
-* holds that spread. Measured: 99 ns at tt, 77 (ff_cold) to 127 ns (ss_cold)
+* RC = 130 kOhm x 1.26 pF puts the pulse near 100 ns: over twice the slowest start-up
+* where it is shortest, half the wait where it is longest; rppd (+-10%) rather than rhigh
+* (+-25%) holds that spread. Measured: 99 ns at tt, 77 (ff_cold) to 127 ns (ss_cold)
 * (benches/blocks/bias_tb.sp, schematic). With en low XOSN holds osd at ground (1.26 pF
 * through about 2 kOhm, 3 ns), so a quick re-enable gets a full pulse, and every gate sits
 * at a rail: it draws leakage only.

@@ -318,6 +318,59 @@ by cobandlock/layout_plot.py (`make layout-png`).
 - signoff puts only the cells that a deck instantiates into the run, so a deck that uses cml_div2 alone must
   include its file.
 
+### Enable without fast
+With fast low, vbn_core charged through the filter's 6.5 MOhm into about 3.5 pF (tau about 23 us), so a re-enable
+after a finished search (fast low) started in tens of microseconds: the wc bench at tt, code 31, 0.3 V with fast low
+ended its 175 ns with the tank at 0.5 mV (design review, E3). The bias block now closes the filters' bypass for a
+fixed time after en rises, whatever fast is: byp = fast OR pulse drives the four transmission gates, and pulse is a
+one-shot of kit parts (ip/bias.sp, ENABLE ONE-SHOT): XOSP charges osd from VDD through 500 squares of rppd (130 kOhm)
+into one 1.26 pF MIM while en is high, XOSI (long devices, for its slow input) ends the pulse at about 0.45 VDD,
+0.6 RC, and NAND gates form pulse = en AND NOT osd and byp. Start-up takes at most about 32 ns and the band search
+waits 256 ns before its first window, so the pulse is set near 100 ns, over twice the slowest start-up where it is
+shortest and half the wait where it is longest; rppd (+-10% over the corners) rather than rhigh (+-25%) holds that spread. With en
+low, XOSN holds osd at ground and every gate sits at a rail. With fast high the bypass is closed as before.
+
+bias_tb (benches/blocks/bias_tb.sp, now with fast held low and a second enable 20 ns after en falls at 300 ns;
+schematic; `python3 -m cobandlock.blocksim benches/blocks/bias_tb.sp --corner all --param code=0`, and code=31, at
+dad1c71):
+
+| corner | pulse (ns) | pulse after 20 ns low (ns) | vbn_core within 2%, code 0 / 31 (ns) | tail peak / settled, code 0 / 31 | supply current with en low (uA) |
+|---|---|---|---|---|---|
+| tt | 99.05 | 99.05 | 25.5 / 14.6 | 0.999 / 1.045 | 0.004 |
+| ss_cold | 127.15 | 127.15 | 33.9 / 30.8 | 0.962 / 0.972 | 0.0002 |
+| ss_hot | 125.90 | 125.90 | 33.5 / 22.5 | 0.979 / 1.005 | 0.019 |
+| ff_cold | 77.26 | 77.26 | 20.1 / 11.3 | 1.001 / 1.079 | 0.007 |
+| ff_hot | 79.70 | 79.70 | 22.3 / 12.4 | 1.000 / 1.048 | 0.33 |
+
+The pulse after a 20 ns power-down is the first to five digits: the capacitor is discharged. At tt, code 0, the bias
+settles as it did with fast high and the old block (25.49 ns against 25.47 ns, the same deck with fast high at
+50ce298).
+
+Start-up with fast low, whole circuit (benches/startup.sp: ip/cobandlock.sp with the extracted core, en rising at
+1 ns, fast0 = 0, 60 ns, seeded start-up noise; `signoff sim signoff/cobandlock.toml startup --corner C --at code=0
+--at vctrl=0.9`, and code=31 at 0.3 V, at dad1c71; run through a scratch configuration that only includes
+signoff/cobandlock.toml under another name, so that two runs had folders of their own), against 50 ns:
+
+| corner | code 0, 0.9 V (ns) | code 31, 0.3 V (ns) |
+|---|---|---|
+| tt | 21.81 | 19.39 |
+| ss_cold | 28.76 | 30.99 |
+| ss_hot | 27.43 | 29.98 |
+| ff_cold | 17.44 | 14.75 |
+| ff_hot | 17.14 | 16.13 |
+
+These match the start-up with fast high in the wc bench (14.9 to 31.2 ns in the CI run at b41bc31): the one-shot
+does what fast did. The shortest pulse (77 ns, ff_cold) is 4.4 times that corner's slowest start-up (17.4 ns) and
+2.5 times the slowest start-up anywhere (31.0 ns, ss_cold); the longest (127 ns, ss_cold) ends 129 ns before the
+search's first window would open if the search started with en. The same bench with the bias of 50ce298 (scratch configuration, tt, code 31, with that
+commit's trnoise) ends its 60 ns with the tank at 0.40 mV peak: the post prints no t_swing_ns and exits non-zero,
+so the row fails.
+
+The ioff row with the one-shot (`signoff sim signoff/cobandlock.toml ioff --corner C`, whole-circuit schematic, at
+dad1c71): 0.468 (tt), 0.662 (ss_cold), 0.889 (ss_hot), 0.301 (ff_cold) and 4.209 uA (ff_hot) against 10 uA, the iref
+pin taking at most 0.112 uA; at ff_hot the old block gave 4.146 uA on the same bench (scratch configuration with
+the bias of 50ce298).
+
 ## Model, phase noise and the band search on the model
 
 ### How the model is built
@@ -459,6 +512,30 @@ trrandom's held samples put nothing into the circuit (4e-8 V rms across an LC wh
 3.5e-4 V, ngspice 45). Fix: the noise sources are trnoise, which gives the same noise at 1 to 8 ps. With trnoise
 and 4 ps steps the start-up reads 19.6 ns there (scratch run), and 31.5 ns at ss_cold, code 31, in the CI run at
 25624f5 (30.9 ns at cf4cb63).
+
+trnoise, though, is not seeded by the run (signoff: 'trrandom repeats; trnoise does not'): two runs of one trnoise
+deck with one seed gave 0.44 mV and 0.09 mV peaks (design review, E5). The cause of trrandom's silence is narrower
+than the step cap: on a lone LC (1.5 nH, 0.558 pF, 622 Ohm, 200 ns, scratch runs at 50ce298) trrandom held 10 ps
+gave 2.8e-9 V rms at a 4 ps cap but 1.86e-4 V at 1, 2, 3 and 5 ps caps, and held 20 ps it gave 1.81e-4 V at 2, 3, 4
+and 5 ps caps but 3.1e-9 V at an 8 ps cap: it fails where the hold is 2.5 steps, and 1 ps caps are not needed. The
+start-up sources (benches/excitation.sp) are now trrandom held 20 ps, five steps of the benches' 4 ps cap, with
+sigma set for the same densities (1.74, 1.66 and 0.98 uA for 11, 10.5 and 6.2 pA/rtHz; the hold's sinc^2 is 0.96
+at 5.5 GHz). tests/test_startup.py puts the tank's source across that LC at the startup and wc benches' cap and
+checks the rms against 11 pA/rtHz (1.78e-4 V read, 1.84e-4 V expected), and that seed 1 repeats exactly and seed 2
+differs. Two runs of the start-up bench at tt, code 31, 0.3 V (`signoff sim signoff/cobandlock.toml startup --corner
+tt --at code=31 --at vctrl=0.3`, twice, at dad1c71) gave 19.39075 ns both times, with every saved sample of tp, tn, en
+and vdd identical (24,007 points). The wc bench at tt, code 16, 0.6 V with the seeded noise (`signoff sim
+signoff/cobandlock.toml wc --corner tt --at code=16 --at vctrl=0.6`, at dad1c71): t_swing_ns 20.49 (19.6 to 19.7 ns
+with trnoise, above), fvco_ghz 5.2553 (5.2532 in the CI run at b41bc31), power_mw 7.357 (7.344), swing_v 0.3495,
+t_bias_ns 19.88, vstress_v 1.222, n_tank 512.
+
+The price is breakpoints: every 20 ps sample is one, and the steps after it start short. The wc run above took
+63,236 points for its 158 ns (2.5 ps on average, where the 4 ps cap alone gives 39,500) and 493 s on a shared
+machine. The start-up bench at tt, code 31 took 24,007 points and 188 to 194 s with trrandom, and 15,024 points and
+117 s with the trnoise sources of 50ce298 (19.17 ns; scratch configuration at dad1c71), so the benches that start
+the tank from noise (wc, startup) run about 1.6 times as long. A 40 ps hold (10 steps) would take back about half
+of the extra points on the lone LC, at a sinc^2 of 0.81 at 6.2 GHz. The shorter steps also read the tank a little
+less low (trapezoidal steps read it low, above): fvco at tt, code 16 rose by 0.04%.
 
 ## Output buffer and divide-by-32
 
