@@ -522,7 +522,8 @@ start-up sources (benches/excitation.sp) are now trrandom held 20 ps, five steps
 sigma set for the same densities (1.74, 1.66 and 0.98 uA for 11, 10.5 and 6.2 pA/rtHz; the hold's sinc^2 is 0.96
 at 5.5 GHz). tests/test_startup.py puts the tank's source across that LC at the startup and wc benches' cap and
 checks the rms against 11 pA/rtHz (1.78e-4 V read, 1.84e-4 V expected), and that seed 1 repeats exactly and seed 2
-differs. Two runs of the start-up bench at tt, code 31, 0.3 V (`signoff sim signoff/cobandlock.toml startup --corner
+differs. In the start-up bench itself (tt, code 31) the tank's differential noise before en, 0.2 to 1 ns, is 0.047
+mV rms with trrandom and 0.053 mV with trnoise (the runs below). Two runs of the start-up bench at tt, code 31, 0.3 V (`signoff sim signoff/cobandlock.toml startup --corner
 tt --at code=31 --at vctrl=0.3`, twice, at dad1c71) gave 19.39075 ns both times, with every saved sample of tp, tn, en
 and vdd identical (24,007 points). The wc bench at tt, code 16, 0.6 V with the seeded noise (`signoff sim
 signoff/cobandlock.toml wc --corner tt --at code=16 --at vctrl=0.6`, at dad1c71): t_swing_ns 20.49 (19.6 to 19.7 ns
