@@ -515,20 +515,22 @@ and 4 ps steps the start-up reads 19.6 ns there (scratch run), and 31.5 ns at ss
 
 trnoise, though, is not seeded by the run (signoff: 'trrandom repeats; trnoise does not'): two runs of one trnoise
 deck with one seed gave 0.44 mV and 0.09 mV peaks (design review, E5). The cause of trrandom's silence is narrower
-than the step cap: on a lone LC (1.5 nH, 0.558 pF, 622 Ohm, 200 ns, scratch runs at 50ce298) trrandom held 10 ps
-gave 2.8e-9 V rms at a 4 ps cap but 1.86e-4 V at 1, 2, 3 and 5 ps caps, and held 20 ps it gave 1.81e-4 V at 2, 3, 4
-and 5 ps caps but 3.1e-9 V at an 8 ps cap: it fails where the hold is 2.5 steps, and 1 ps caps are not needed. The
-start-up sources (benches/excitation.sp) are now trrandom held 20 ps, five steps of the benches' 4 ps cap, with
-sigma set for the same densities (1.74, 1.66 and 0.98 uA for 11, 10.5 and 6.2 pA/rtHz; the hold's sinc^2 is 0.96
-at 5.5 GHz). tests/test_startup.py puts the tank's source across that LC at the startup and wc benches' cap and
-checks the rms against 11 pA/rtHz (1.78e-4 V read, 1.84e-4 V expected), and that seed 1 repeats exactly and seed 2
-differs. In the start-up bench itself (tt, code 31) the tank's differential noise before en, 0.2 to 1 ns, is 0.047
-mV rms with trrandom and 0.053 mV with trnoise (the runs below). Two runs of the start-up bench at tt, code 31, 0.3 V (`signoff sim signoff/cobandlock.toml startup --corner
-tt --at code=31 --at vctrl=0.3`, twice, at dad1c71) gave 19.39075 ns both times, with every saved sample of tp, tn, en
-and vdd identical (24,007 points). The wc bench at tt, code 16, 0.6 V with the seeded noise (`signoff sim
-signoff/cobandlock.toml wc --corner tt --at code=16 --at vctrl=0.6`, at dad1c71): t_swing_ns 20.49 (19.6 to 19.7 ns
-with trnoise, above), fvco_ghz 5.2553 (5.2532 in the CI run at b41bc31), power_mw 7.357 (7.344), swing_v 0.3495,
-t_bias_ns 19.88, vstress_v 1.222, n_tank 512.
+than the step cap: on a lone LC (1.5 nH, 0.558 pF, 622 Ohm, 200 ns, scratch runs at 50ce298) trrandom held 10 ps gave
+2.8e-9 V rms at a 4 ps cap but 1.86e-4 V at 1, 2, 3 and 5 ps caps, and held 20 ps it gave 1.81e-4 V at 2, 3, 4 and 5
+ps caps but 3.1e-9 V at an 8 ps cap: it fails where the hold is 2.5 steps, and 1 ps caps are not needed. The start-up
+sources (benches/excitation.sp) are now trrandom held 20 ps, five steps of the benches' 4 ps cap, with sigma set for
+the same densities (1.74, 1.66 and 0.98 uA for 11, 10.5 and 6.2 pA/rtHz; the hold's sinc^2 is 0.96 at 5.5 GHz).
+tests/test_startup.py puts the tank's source across that LC at the startup and wc benches' cap and checks the rms
+against 11 pA/rtHz (1.78e-4 V read, 1.84e-4 V expected), and that seed 1 repeats exactly and seed 2 differs. In the
+start-up bench itself (tt, code 31) the tank's differential noise before en, 0.2 to 1 ns, is 0.047 mV rms with
+trrandom and 0.053 mV with trnoise (the runs below). Two runs of the start-up bench at tt, code 31, 0.3 V
+(`signoff sim signoff/cobandlock.toml startup --corner tt --at code=31 --at vctrl=0.3`, twice, at dad1c71, the same
+way) gave 19.39075 ns both times, with every saved sample of tp, tn, en and vdd identical (24,007 points). The wc
+bench at tt, code 16, 0.6 V with the seeded noise
+(`signoff sim signoff/cobandlock.toml wc --corner tt --at code=16 --at vctrl=0.6`, at dad1c71, through the scratch
+configuration of Enable without fast): t_swing_ns 20.49 (19.6 to 19.7 ns with trnoise, above), fvco_ghz 5.2553
+(5.2532 in the CI run at b41bc31), power_mw 7.357 (7.344), swing_v 0.3495, t_bias_ns 19.88, vstress_v 1.222, n_tank
+512.
 
 The price is breakpoints: every 20 ps sample is one, and the steps after it start short. The wc run above took
 63,236 points for its 158 ns (2.5 ps on average, where the 4 ps cap alone gives 39,500) and 493 s on a shared
