@@ -3,7 +3,7 @@ divider: the buffer and the divide-by-32 at their design currents, fed with the 
 .include ../ip/cml2cmos.sp
 .include ../ip/tspc_div2.sp
 .include ../ip/div32.sp
-.include excitation.sp
+.include start_noise.sp
 .options method=gear reltol=1e-4
 * the TSPC stages leave nodes with no DC path; 1 TOhm at every node lets the operating point converge
 .options rshunt=1e12
@@ -49,7 +49,7 @@ XLN dl divout 0 0 sg13_lv_nmos w=0.5u l=0.13u
 
 * START
 * the masters of the CML stages leave their balanced point on their own noise, as in the IP
-* (excitation.sp); a stage short of gain then rings at its own rate instead of dividing
+* (start_noise.sp); a stage short of gain then rings at its own rate instead of dividing
 Xlatch1 xdiv.x1.mp xdiv.x1.mn latch_noise_first
 Xlatch2 xdiv.x2.mp xdiv.x2.mn latch_noise_second
 

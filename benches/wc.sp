@@ -1,7 +1,7 @@
 whole circuit: enable, start-up from noise, and the divided output at one code and control voltage
 .include ../ip/cobandlock.sp
 .include ../ip/coil.sp
-.include excitation.sp
+.include start_noise.sp
 .options method=trap reltol=1e-4
 * the TSPC stages leave nodes with no DC path; 1 TOhm at every node lets the operating point converge
 .options rshunt=1e12
@@ -24,6 +24,7 @@ XLP dl divout vdd vdd sg13_lv_pmos w=1u l=0.13u
 XLN dl divout 0 0 sg13_lv_nmos w=0.5u l=0.13u
 
 * START-UP EXCITATION
+* seeded noise for the first 40 ns (start_noise.sp, generated)
 Xnoise xdut.tp xdut.tn tank_noise
 Xlatch1 xdut.xdiv.x1.mp xdut.xdiv.x1.mn latch_noise_first
 Xlatch2 xdut.xdiv.x2.mp xdut.xdiv.x2.mn latch_noise_second

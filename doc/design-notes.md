@@ -551,6 +551,16 @@ the tank from noise (wc, startup) run about 1.6 times as long. A 40 ps hold (10 
 of the extra points on the lone LC, at a sinc^2 of 0.81 at 6.2 GHz. The shorter steps also read the tank a little
 less low (trapezoidal steps read it low, above): fvco at tt, code 16 rose by 0.04%.
 
+Breakpoints are only needed while a tank starts, so the sources are now a PWL of the same samples for the first
+40 ns of a run and zero after it (benches/start_noise.sp, written by cobandlock/start_noise.py with fixed seeds,
+one a source): Gaussian samples every 20 ps joined by straight lines, sigma as above, whose density is 2 sigma^2 T
+times sinc^4(f T), 0.92 at 5.5 GHz. The latest start-up reaches 400 mV near 31 ns and has grown out of the noise
+well before, and the runs step at their own pace after 40 ns. On the lone LC (40 ns, 4 ps cap) the tank reads
+1.68e-4 V rms against 1.76e-4 V expected; tests/test_startup.py checks the density over a 200 ns window, that the
+committed file is the generator's and that one seed repeats. The start-up bench at ss_cold, code 31, 0.3 V read
+31.31 ns in 161 s (signoff sim at the commit that brought the PWL, machine shared with other runs). The divider
+bench's latches start from the same sources.
+
 ## Output buffer and divide-by-32
 
 The buffer is an NMOS differential pair with rppd loads, DC-coupled to the tank. Its gates sit at VDD and swing 0.30 to
