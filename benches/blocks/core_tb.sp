@@ -51,7 +51,8 @@ CB vbn 0 50f
 Xcoil tp tn vdd coil
 Xdut tp tn vctrl vbn vcn sw0 sw1 sw2 sw3 sw4 swb0 swb1 swb2 swb3 swb4 0 vco_core
 * the tank's own noise, as in the wc bench
-INZ tp tn dc 0 trnoise(2.5u 10p 0 0)
+.include ../../benches/start_noise.sp
+Xnoise tp tn tank_noise
 
 .tran 1p 40n 0 2p
 .control

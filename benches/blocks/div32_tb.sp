@@ -49,10 +49,11 @@ CPINN outn 0 20f
 Xdivider outp outn divout vbn1 vbn2 vbnc vdddiv 0 div32
 CPIN divout 0 10f
 
-* The divider latches' own noise, from .noise at their balanced point (benches/blocks/div_noise.sp):
-* 10.5 and 6.2 pA/rtHz across the masters of the first and second stage, 2.3 and 1.4 uA samples.
-INZ1 xdivider.x1.mp xdivider.x1.mn dc 0 trnoise(2.3u 10p 0 0)
-INZ2 xdivider.x2.mp xdivider.x2.mn dc 0 trnoise(1.4u 10p 0 0)
+* The divider latches' own noise, from .noise at their balanced point (benches/blocks/div_noise.sp),
+* seeded, for the first 40 ns
+.include ../../benches/start_noise.sp
+Xlatch1 xdivider.x1.mp xdivider.x1.mn latch_noise_first
+Xlatch2 xdivider.x2.mp xdivider.x2.mn latch_noise_second
 XL1 gate divout 0 0 sg13_lv_nmos w=0.5u l=0.13u
 XL2 gate divout vddload vddload sg13_lv_pmos w=1u l=0.13u
 
