@@ -227,3 +227,80 @@ extracted core unless it says otherwise.
      - low
      - Comments and datasheet rewritten from the runs.
      - ip/core.sp, ip/bias.sp comments; datasheet pins table.
+
+Fourth review
+-------------
+
+The fourth review read the netlists, benches, model and documents at commit
+50ce298, where every locked row was met, and measured two of its cases (E2 by
+held-out runs, E5 by a two-run deck). The findings E7 to E9 (device limits of
+1.6 V, the cascode tail, phase noise over the tuning range) belong to the
+amplitude-regulation work and are not answered here. The last column names the
+run that answers each case: the CI run at commit TBD_CI, on the extracted core
+unless it says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 7 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - E1
+     - The tuning block holds PMOS accumulation slices beside the NMOS
+       varactors, which the specification does not draw; without them the
+       NMOS C-V midpoint moves from about 0.55 V (ss_cold) to 0.90 V (ff_hot),
+       so no fixed half_step serves every corner with a search at 0.6 V alone.
+     - high
+     - NMOS varactors only, in the schematic and the layout; the band search
+       gains a band check at 0.35 and 0.85 V that steps one band while the
+       target lies outside the band there.
+     - TBD_E1
+   * - E2
+     - model_agreement is judged where the model is calibrated (codes 0, 16
+       and 31 at 0.6 V); the ends of the control range and the overlap bench's
+       reduced model are held by nothing.
+     - medium
+     - The model bench runs the tank at six points off the calibration; own
+       rows hold the full model and the overlap bench's model there.
+     - TBD_E2
+   * - E3
+     - Start-up within 50 ns holds only with fast high, and nothing in the IP
+       drives fast: a re-enable after a finished search starts in tens of
+       microseconds.
+     - high
+     - A one-shot of rppd and MIM in the bias block bypasses the tail filters
+       for about 100 ns after en rises, whatever fast is; the band search
+       drives fast from start until done.
+     - TBD_E3
+   * - E4
+     - The divider failed at 1.08 V and 100 C with fast passives, was mended,
+       and the case was not kept as a row.
+     - medium
+     - An own row runs the buffer and divider at ff_hot at 1.08 V, with a
+       planted fault (the second stage at its old widths) that it must catch;
+       the slow-MOS, fast-passive range point stays a recorded run outside CI
+       (make crossings).
+     - TBD_E4
+   * - E5
+     - The start-up noise was trnoise, which the run's seed does not fix: two
+       runs of one deck gave 0.44 and 0.09 mV peaks.
+     - medium
+     - Seeded samples from a committed generator, as a PWL for the first
+       40 ns of a run.
+     - TBD_E5
+   * - E6
+     - The search bench printed rounding misses and search errors but gated
+       neither.
+     - medium
+     - Own rows, each at most 0.
+     - TBD_E6
+   * - E10
+     - The search and overlap benches rebuild the model's block runs, and CI
+       took 35 to 39 minutes against an aim of 30.
+     - low
+     - The search bench keeps the runs that its table needs and takes every
+       other swing of the tank grid; each bench's time is measured.
+     - TBD_E10
