@@ -28,8 +28,8 @@ def run(command, log, cwd):
     return result
 
 
-def simulate(top, source, work, table):
-    """Compile the band search with one bench in Icarus and run it; its standard output."""
+def simulate(top, source, work, table, plusargs=None):
+    """Compile the band search with one bench in Icarus and run it with plusargs ("+name=value"); its standard output."""
     work = pathlib.Path(work).resolve()
     program = work / f"{top}.vvp"
     compile_command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(program), "-s", top, "-I", str(TB)]
@@ -39,7 +39,7 @@ def simulate(top, source, work, table):
     compiled = run(compile_command, work / f"{top}.compile.log", work)
     if compiled.returncode != 0:
         raise LogicFailed(f"{top} did not compile (see {work / (top + '.compile.log')})")
-    simulated = run(["vvp", "-n", str(program)], work / f"{top}.log", work)
+    simulated = run(["vvp", "-n", str(program), *(plusargs or [])], work / f"{top}.log", work)
     if simulated.returncode != 0:
         raise LogicFailed(f"{top} ended with status {simulated.returncode} (see {work / (top + '.log')})")
     if "$finish called" not in simulated.stdout + simulated.stderr:
