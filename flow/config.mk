@@ -13,9 +13,10 @@ export SYNTH_HDL_FRONTEND = slang
 export CORNERS = slow fast
 
 # FLOORPLAN
-# the power ring wants a core of 100 um or more, 20 um inside the die
-export DIE_AREA      = 0 0 160 160
-export CORE_AREA     = 20 20 140 140
+# the power ring wants a core of 100 um or more, 20 um inside the die; with the band check the
+# synthesised cells take about 13,300 um2, so the core is 170 um square (about 0.46 of it)
+export DIE_AREA      = 0 0 210 210
+export CORE_AREA     = 20 20 190 190
 export PLACE_DENSITY = 0.55
 
 # CLOCK TREE

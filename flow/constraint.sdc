@@ -16,7 +16,7 @@ set_clock_groups -asynchronous -group [get_clocks clk_ref] -group [get_clocks cl
 # PORTS
 # 20% of clk_ref outside the block, on both ends
 set io_delay [expr {0.2 * $ref_period}]
-set inputs [get_ports {rst_n start target[*] half_step[*]}]
+set inputs [get_ports {rst_n start band_check target[*] half_step[*]}]
 set outputs [all_outputs]
 
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X $inputs
