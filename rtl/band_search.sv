@@ -27,8 +27,9 @@ module band_search (
   // TIMING
   localparam int SETTLE_CYCLES       = 32;    // bank switch and rppd settling, 256 ns
   localparam int WINDOW_CYCLES       = 512;   // 4096 ns, count = f_vco x 128 ns
-  // The loop slews vctrl by up to 0.5 V onto a held level; 1024 ns leaves it about 5 time
-  // constants of a 200 ns hold driver, well under a check count.
+  // The loop slews vctrl by up to 0.6 V onto a held level; 1024 ns leaves it about 5 time
+  // constants of a 200 ns hold driver, well under a check count. With the check it also comes
+  // before the first search window, as the loop leaves vctrl where it last locked.
   localparam int CHECK_SETTLE_CYCLES = 128;
   localparam int CHECK_WINDOW_CYCLES = 2048;  // 4 x WINDOW_CYCLES: a check count is 4 x a search count
   localparam int STEP_LIMIT          = 4;     // band steps of one check, both levels together
@@ -196,7 +197,7 @@ module band_search (
               stepped_down <= 1'b0;
               steps        <= '0;
               code         <= 5'b10000;
-              timer        <= 11'(SETTLE_CYCLES - 1);
+              timer        <= band_check ? 11'(CHECK_SETTLE_CYCLES - 1) : 11'(SETTLE_CYCLES - 1);
               vctrl_sel    <= VCTRL_MID;
               busy         <= 1'b1;
               done         <= 1'b0;

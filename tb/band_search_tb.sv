@@ -15,7 +15,8 @@ module band_search_tb;
   localparam int  CHECK_SETTLE_CYCLES = 128;
   localparam int  STEP_LIMIT      = 4;
   localparam int  SEARCH_CYCLES   = 5000;      // 40 us; a search takes about 2800
-  // six search windows (3330 cycles) and six check windows of 128 + 2048 + 8 + 1 cycles, margin 140
+  // six search windows of 549 cycles, 96 more for the first level settle, and six check windows
+  // of 2182 (128 + 2048, collect and decide): 16482, margin about 100
   localparam int  CHECKED_CYCLES  = 16580;
   localparam int  STOPPED_CYCLES  = 620;       // settle 32, window 512, watchdog 64, margin 12
   localparam int  CHECK_STOPPED_CYCLES = 2124; // rest of a check window 2048, watchdog 64, margin 12
@@ -157,9 +158,13 @@ module band_search_tb;
   // Each window's level and code, and the time they held before it opened. The check windows
   // make the trace, e.g. " L16 L17 H17".
   bit      monitor_on     = 1'b0;
+  bit      check_taken    = 1'b0;    // band_check at the last start
   int      search_windows = 0;
   string   trace          = "";
   realtime last_change    = 0.0;
+  realtime last_level     = 0.0;
+
+  always @(vctrl_sel) last_level = $realtime;
 
   always @(code or vctrl_sel) begin
     last_change = $realtime;
@@ -187,12 +192,15 @@ module band_search_tb;
     if (monitor_on && held < needed - REF_PERIOD_NS)
       fail($sformatf("window at vctrl_sel %0d code %0d opened %.1f ns after a change, settle %.1f ns",
                      vctrl_sel, code, held, needed));
+    // with the check, the loop gets the level settle after every change of level, the first too
+    if (monitor_on && check_taken && $realtime - last_level < (CHECK_SETTLE_CYCLES - 1) * REF_PERIOD_NS)
+      fail($sformatf("window at vctrl_sel %0d opened %.1f ns after the level changed, settle %.1f ns",
+                     vctrl_sel, $realtime - last_level, CHECK_SETTLE_CYCLES * REF_PERIOD_NS));
   end
 
   // FAST AND VCTRL_SEL IN EVERY STATE
   // Sampled mid-cycle: fast and vctrl_sel 0 while idle (before start, after done), fast high and
   // a level held while busy, the levels taken in the order 1, 2, 3 and 2 only with band_check.
-  bit         check_taken = 1'b0;     // band_check at the last start
   logic [1:0] sel_last    = 2'd0;
   int         state_samples [8];
 
