@@ -379,9 +379,9 @@ module band_search_tb;
   task automatic check_checked(input string label, input int wanted, input int half, input bit bank_stuck,
                                output int downs, output int ups);
     int    start_code, sure_code, could_code, count_low, count_high, band, steps, level, window, counted;
-    bit    path_error, ended;
+    bit    path_error, ended, diverged;
     real   exact;
-    string path, first;
+    string path, first, more;
     downs = -1;
     ups = -1;
     if (!outputs_known()) begin
@@ -416,8 +416,14 @@ module band_search_tb;
     window = 0;
     ended = 1'b0;
     path_error = 1'b0;
-    while (!ended && window < check_windows) begin
+    diverged = 1'b0;
+    while (!ended && !diverged && window < check_windows) begin
       path = {path, $sformatf(" %s%0d", (level == 2) ? "L" : "H", band)};
+      // the replay reads the counts of the windows that the search took, while it follows them
+      if (path.len() > trace.len() || trace.substr(0, path.len() - 1) != path) begin
+        diverged = 1'b1;
+        continue;
+      end
       exact = check_count(bank_stuck ? start_code : band, level);
       counted = check_counts[window];
       if (counted != $floor(exact) && counted != $ceil(exact))
@@ -453,8 +459,9 @@ module band_search_tb;
       end
     end
     if (!ended || window != check_windows || path != trace || band != code || path_error !== error) begin
-      fail($sformatf("%s: check '%s' in %0d windows ended at code %0d error %b; its counts give '%s'%s ending at %0d error %b",
-                     label, trace, check_windows, code, error, path, ended ? "" : " and more windows", band, path_error));
+      more = ended ? "" : " and more";
+      fail($sformatf("%s: check '%s' in %0d windows ended at code %0d error %b; its counts lead to '%s'%s, code %0d error %b",
+                     label, trace, check_windows, code, error, path, more, band, path_error));
       downs = -1;
       ups = -1;
     end
