@@ -628,3 +628,88 @@ Cause: the platform's routing tracks miss the standard-cell grid. Fix: flow/trac
 on Metal1 to Metal5, and flow/fastroute.tcl a global-routing layer adjustment of 0.3. The same RTL then took 11 s and
 1 min 24 s, 2 min 21 s in all; the final RTL takes 2 min 1 s, with zero violations after detailed routing (flow on
 two cores).
+
+### Band check
+With NMOS varactors alone the C-V midpoint moves about 0.35 V over the corners, so a band chosen at 0.6 V alone may
+need a control voltage outside 0.3 to 0.9 V. With `band_check` high (read at start) the search is followed by a
+check of its band at the loop's two check levels:
+
+1. `vctrl_sel` = 1 (loop holds 0.6 V) from start; the five-step search and, at code 0, its extra window, as before.
+   With the check the first search window waits 128 cycles, not 32, since the loop slews vctrl onto 0.6 V from
+   where it last locked.
+2. `vctrl_sel` = 2 (0.35 V), 128 cycles of settle, one check window of 2048 cycles. While the count is above
+   4 x target (the target lies under the band at the low level), code + 1 (next lower band), settle, count again.
+3. `vctrl_sel` = 3 (0.85 V), settle, check window. While the count is below 4 x target, code - 1, settle, count
+   again.
+4. Done, `vctrl_sel` = 0 (loop). `fast` is high from start until done (it is `busy`).
+
+The check ends with error when a step would pass code 31 or code 0, when a fifth step is asked for (4 in all, both
+levels together), or when the high level asks for a step up after the low level stepped down: the target then lies
+between the two bands' ranges, and stepping back would only return to a band known to sit above it. With the check
+on, the search's own error at a saturated code gives way to the check's (a target just over code 0's 0.6 V count but
+inside it at 0.85 V is served). `count` keeps the search's 0.6 V count. The watchdog covers the check windows; a
+watchdog there ends with the code under check. With `band_check` low the sequence and timing are those of the
+search alone.
+
+Check window: 2048 cycles, 4 x the search window, so that a check count is 4 x a search count and 4 x target is a
+shift of the target, with a 12-bit saturating counter. Its rounding is one check count, a quarter of a search count
+(about 2 MHz at the VCO). The architecture's NMOS-only estimate puts the overlap of bands 30 and 31 between the check
+levels near 2.5 counts; a 512-cycle window's rounding of one count on each level would take most of it, a 2048-cycle
+window a tenth a level. 8192 cycles would cut that to a sixteenth of a count for 49 us more a window.
+
+Settle: 128 cycles (1024 ns). The loop must hold each level within 1024 ns of the change to well under a check
+count (1 check count is 2 MHz, 6 mV at code 0 to 12 mV at code 31 at this table's gains); the benches model its slew as done
+in 400 ns. The bank's own settle inside a level is covered by the same wait.
+
+Times (RTL in Icarus at f26d4bc, model table at tt, `python3 -m cobandlock.logic_bench`, verbose): search alone
+21.98 us (26.36 us when it ends at code 0); with the check and no step 57.64 us (62.01 us at code 0); each step adds
+17.46 us (2182 cycles: one step down 75.10 us, two up 92.54 us); the step limit reached after the search's five
+windows 127.42 us. Worst case, six search and six check windows: 16482 cycles, 131.9 us, under the bench's bound of
+16580 cycles.
+
+Benches. The logic bench's tank follows the code after 20 ns and the level after 400 ns, at the table's frequency for
+that code and level. Steps that the tt table cannot give (each band spans 10 to 22 counts between the levels, more
+than a step) come from tanks whose tuning is flat over part of the range: the tank at 0.6 V running as the table's
+at 0.35 V (steps down) or 0.85 V (steps up), a control line stuck at the low level (the gap error), a bank stuck after
+the search (step limit both ways). Each case's target is found in the table (its search sure, every rounding of its
+check windows on one path with the steps asked for), so a regenerated table keeps the cases. Each checked search is
+replayed on the counts its check windows took (each the table's count rounded down or up) and must give the same
+windows, code and error. Two cases round a check window onto exactly 4 x target (low level down, high level up)
+and must not step. fast and vctrl_sel are sampled every cycle in every state: 0 when idle, before the first start
+and after done, fast high while busy, levels only in the order 1, 2, 3, and 1 alone with band_check low; a window
+must open 32 cycles after a code change and, with the check, 128 after a level change. Twenty mutations of the check
+(step limit off or 5, gap rule off, limits at 0 and 31 off, >= for >, <= for <, settle 16, window 2047, first settle
+32 or 128 regardless of band_check, watchdog clearing a bit in the check, fast only in the search, wrong high level,
+count overwritten, band_check ignored, vctrl_sel not reset or kept after done, a short low window) each gave
+failures or unknown outputs above zero; the planted faults logic_keep_without_half_step (17 failures) and
+logic_check_step_at_equal_count (2 failures) are caught (`signoff sim signoff/cobandlock.toml logic --corner tt` at
+f26d4bc; logic_bench 0 failures, logic_reset 0 unknown outputs, 9.8 s).
+
+Corner bench (tb/band_search_corner_tb.sv): targets and half_steps by plusargs; each target's search with every
+rounding of the search windows (64 patterns, the sixth window's bit only where that window opens) crossed with four
+check schemes (every check window down, every one up, low up and high down, the reverse). On the tt table with
+640/1, 704/2, 768/3, 677/2 and 602/1 (target/half_step): 640 searches, rounding_misses 0, 75.6 s of Icarus on one
+core (at 2757383); the chosen codes 22, 11, 2, 15 and 30 or 31, none with error.
+
+Flow at 2757383 (`make flow`, two cores, 2 min 32 s): route_violations 0, setup slack 1.505 ns (slow), hold slack
+0.078 ns (fast), 5% derate; 985 cells, 13,329 um2.
+
+### Rounding misses after a check
+The first corner-bench run gave 1279 rounding misses in 1280 searches, all in the first search window, counting 674
+where the tb had set 681 or 682. Cause: a search started a few cycles after the last one's done, while the loop was
+still slewing vctrl from the high check level; the first window opened 32 cycles after start, before the 400 ns
+slew of the bench's loop, and counted partly at 0.85 V. Fix: with the check, the first search window waits the
+level settle (128 cycles); the logic bench now requires 128 cycles after every level change before a window. With the
+first settle back at 32 cycles it reports 37 failures (RTL in Icarus).
+
+### A tie at 4 x target passed the bench
+With the low-level step taken at a count equal to 4 x target (>= for >) the first logic bench reported no failure.
+Cause: it accepted any path that some rounding of each check window allowed, and a count could round onto 4 x target
+either way. Fix: each check is replayed on the counts its windows took, and two cases restart clk_div at a check
+window's opening so that its count lands on 4 x target; the slip now gives 2 failures, and is kept as the planted
+fault logic_check_step_at_equal_count.
+
+### Placement over 100% in the flow
+The first flow run on the RTL with the check stopped in global placement: 1011 cells of 13,257 um2 in a 14,005 um2
+core (108%). Cause: the check adds a 12-bit counter and comparisons, an 11-bit timer and the phase and step state
+(91 flops after synthesis). Fix: a 170 um core in a 210 um die (about 0.47 utilisation).
