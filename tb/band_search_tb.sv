@@ -519,14 +519,21 @@ module band_search_tb;
       end
       if (same && fits) found = wanted;
     end
-    if (found < 0) fail($sformatf("%s: the table offers no target", label));
   endtask
 
   task automatic step_case(input string label, input int half, input bit bank_stuck, input int want_downs,
                            input int want_ups, input bit want_error, input int want_code, input int beyond = 0);
-    int wanted, downs, ups;
-    find_target(label, half, bank_stuck, want_downs, want_ups, want_error, want_code, beyond, wanted);
-    if (wanted < 0) return;
+    int wanted, downs, ups, tried;
+    // a half_step under 0 asks for the largest from 15 down that gives such a target
+    wanted = -1;
+    for (tried = (half < 0) ? 15 : half; wanted < 0 && tried >= ((half < 0) ? 0 : half); tried--) begin
+      find_target(label, tried, bank_stuck, want_downs, want_ups, want_error, want_code, beyond, wanted);
+      if (wanted >= 0) half = tried;
+    end
+    if (wanted < 0) begin
+      fail($sformatf("%s: the table offers no target", label));
+      return;
+    end
     checked_search(label, wanted, half, bank_stuck, downs, ups);
     if (downs != want_downs || ups != want_ups || error !== want_error)
       fail($sformatf("%s: target %0d, %0d steps down and %0d up, error %b; meant %0d down, %0d up, error %b",
@@ -765,12 +772,12 @@ module band_search_tb;
 
     // target over the band at the high level: a half_step that keeps bits too long
     set_levels(1, 2, 3);
-    step_case("over the band at the high level, one step up", 15, 1'b0, 0, 1, 1'b0, -1);
+    step_case("over the band at the high level, one step up", -1, 1'b0, 0, 1, 1'b0, -1);
     // tuning flat above 0.6 V: two steps up
     set_levels(3, 2, 3);
-    step_case("over the band at the high level, two steps up", 15, 1'b0, 0, 2, 1'b0, -1);
+    step_case("over the band at the high level, two steps up", -1, 1'b0, 0, 2, 1'b0, -1);
     set_levels(1, 2, 3);
-    step_case("over the band at the high level, bank stuck: step limit", 15, 1'b1, 0, STEP_LIMIT, 1'b1, -1);
+    step_case("over the band at the high level, bank stuck: step limit", -1, 1'b1, 0, STEP_LIMIT, 1'b1, -1);
 
     // limits
     step_case("code 0, over the band at the high level: error", 0, 1'b0, 0, 0, 1'b1, 0);
@@ -781,7 +788,7 @@ module band_search_tb;
     set_levels(2, 2, 3);
     step_case("one step down onto code 31", 0, 1'b0, 1, 0, 1'b0, 31);
     set_levels(3, 2, 3);
-    step_case("one step up onto code 0", 15, 1'b0, 0, 1, 1'b0, 0);
+    step_case("one step up onto code 0", -1, 1'b0, 0, 1, 1'b0, 0);
     set_levels(1, 2, 3);
 
     // a check count equal to 4 x target

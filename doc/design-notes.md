@@ -689,7 +689,10 @@ Corner bench (tb/band_search_corner_tb.sv): targets and half_steps by plusargs; 
 rounding of the search windows (64 patterns, the sixth window's bit only where that window opens) crossed with four
 check schemes (every check window down, every one up, low up and high down, the reverse). On the tt table with
 640/1, 704/2, 768/3, 677/2 and 602/1 (target/half_step): 640 searches, rounding_misses 0, 75.6 s of Icarus on one
-core (at 2757383); the chosen codes 22, 11, 2, 15 and 30 or 31, none with error.
+core (at 2757383); the chosen codes 22, 11, 2, 15 and 30 or 31, none with error. On the ss_cold and ff_hot tables
+(model bench runs at cbc92b3, tables by cobandlock.band_table, not committed), with the two extra targets between
+bands 15/16 and 30/31 of each corner (669/2 and 589/1 at ss_cold, 683/2 and 614/1 at ff_hot): 640 searches each,
+rounding_misses 0, none with error, 63.5 s and 72.4 s. The logic bench on those two tables also gives 0 failures.
 
 Flow at 2757383 (`make flow`, two cores, 2 min 32 s): route_violations 0, setup slack 1.505 ns (slow), hold slack
 0.078 ns (fast), 5% derate; 985 cells, 13,329 um2.
@@ -713,3 +716,9 @@ fault logic_check_step_at_equal_count.
 The first flow run on the RTL with the check stopped in global placement: 1011 cells of 13,257 um2 in a 14,005 um2
 core (108%). Cause: the check adds a 12-bit counter and comparisons, an 11-bit timer and the phase and step state
 (91 flops after synthesis). Fix: a 170 um core in a 210 um die (about 0.47 utilisation).
+
+### A logic-bench case without a target on another corner's table
+On the ff_hot table the case 'one step up onto code 0' found no target: with half_step 15 every target that puts
+the search on code 1 also keeps code 2's bit, since that corner's bands 1 and 2 lie 8 counts apart at 0.85 V. Cause:
+the up-step cases fixed half_step at 15. Fix: they try half_step from 15 down and take the first that gives a sure
+target; the tt, ss_cold and ff_hot tables then give 0 failures (RTL in Icarus, logic bench with --table).
