@@ -102,7 +102,7 @@ logic: setup
 	$(PYTHON) -m cobandlock.logic_bench
 
 # the logic bench's table: the model at tt from a model bench run (signoff sim ... model --corner tt)
-RUN ?= build/signoff/cobandlock/spec/model/tt
+RUN ?= build/signoff/cobandlock.sim.model/spec/model/tt
 band-table: setup
 	$(PYTHON) -m cobandlock.band_table $(RUN)/model_parameters.json tb/band_table_model_tt.svh --run "$(COMMIT)"
 

@@ -3,23 +3,26 @@
 cobandlock is a 5.0 to 6.0 GHz LC voltage-controlled oscillator for the clock PLL of a
 half-rate serial-link chip on IHP SG13G2. A 5-bit switched MIM bank, picked at start-up by a
 counter-based binary band search, splits the range into 32 bands, so the varactors need only
-a small KVCO. The IP holds the core, its bank and bias, a CML output buffer and a
-divide-by-32 for the search and the PLL. One supply, VDD = 1.2 V (1.08 to 1.32 V), -20 to
-100 C.
+a small KVCO. The varactors are sg13_lv NMOS in inversion (source and drain on vctrl, bulk on
+ground, gates on the tank), whose C-V moves with the corner, so the search checks its band at
+0.35 and 0.85 V and steps one band where the target lies outside it. The IP holds the core, its
+bank and bias, a CML output buffer and a divide-by-32 for the search and the PLL. One supply,
+VDD = 1.2 V (1.08 to 1.32 V), -20 to 100 C.
 
 ```
                  VDD (centre tap)
                      |
                 coil (lumped, Q = 12; outside the drawn core)
                  tp  |  tn
- vctrl ---[ tuning: varactors + fixed MIM + 5-bit MIM bank ]--- sw, swb <--[ bank_drv ]<-- code[4:0], en
+ vctrl ---[ tuning: NMOS varactors + fixed MIM + 5-bit MIM bank ]--- sw, swb <--[ bank_drv ]<-- code[4:0], en
                  |          |
-               [ core: cross-coupled NMOS pair, NMOS tail ]<-- vbn_core
+               [ core: cross-coupled NMOS pair, cascoded NMOS tail ]<-- vbn_core, vcn_core
                                                                  |
- iref, en, fast -->[ bias: cascode mirror, one leg a block, core leg follows the code, RC on the tail's gates ]
+ iref, en, fast -->[ bias: cascode mirror, one leg a block, core leg follows the code,
+                     RC on the tail's gates, bypassed by fast or for 100 ns after en rises ]
  tp,tn --> [ cml_buffer ] --> outp,outn --> [ div32: 2 x CML /2, CML-to-CMOS, 3 x TSPC /2 ] --> divout
- clk_ref, rst_n, start, target, half_step --> [ band_search (RTL) ] <-- divout
-                                                '--> code[4:0], busy, done, error, count
+ clk_ref, rst_n, start, target, half_step, band_check --> [ band_search (RTL) ] <-- divout
+                      '--> code[4:0], fast, vctrl_sel[1:0] (to the loop), busy, done, error, count
 ```
 
 ## Results

@@ -3,8 +3,9 @@
 cobandlock is a 5.0 to 6.0 GHz LC VCO for the clock PLL of a serial link, on IHP SG13G2 with one 1.2 V supply. A
 5-bit switched MIM bank splits the range into 32 overlapping bands, and a counter-based binary band search
 (rtl/band_search.sv) picks the band at start-up: it counts divided edges over 512 cycles of a 125 MHz reference
-with the control voltage at 0.6 V. The PLL then tunes within the band from 0.3 to 0.9 V. The IP holds the core
-(cross-coupled NMOS pair, cascoded tail, varactors, fixed MIM and bank), the bank driver, the bias, a CML output
+with the control voltage held at 0.6 V, then checks the chosen band at 0.35 and 0.85 V and steps one band while the
+target lies outside it. The PLL then tunes within the band from 0.3 to 0.9 V. The IP holds the core (cross-coupled
+NMOS pair, cascoded tail, NMOS inversion-mode varactors, fixed MIM and bank), the bank driver, the bias, a CML output
 buffer and a divide-by-32; the coil is a lumped model with Q = 12, outside the drawn core.
 
 Every figure names its run and says where it comes from. The VCO core is drawn (layout/vco_core.py) and every
@@ -19,31 +20,49 @@ extracted core at the same corner. Phase noise is an estimate from .noise and th
 | pin | direction | level | use |
 |---|---|---|---|
 | vdd, vss | supply | 1.2 V +-10% | one domain; the tank's centre tap is vdd |
-| en | in | CMOS | high: bias on; low: power-down, every leg off, the reference input open and every bank switch on |
-| fast | in | CMOS | high: the RC filters on the tail's gate lines are bypassed, so the tail follows enable and code changes within the band search's 256 ns settling. Hold it high from en rising until the band search is done (for example fast = not done), then low for the rated phase noise |
+| en | in | CMOS | high: bias on; low: power-down, every leg off, the reference input open and every bank switch on. For about 100 ns after en rises (77 to 127 ns over the corners, schematic, benches/blocks/bias_tb.sp) the tail's filters are bypassed, so the tank starts within 50 ns whatever fast is |
+| fast | in | CMOS | high: the RC filters on the tail's gate lines are bypassed, so the tail follows code changes within the band search's 256 ns settling. The band search drives it (its fast output, high from start until done); low for the rated phase noise |
 | iref | in | 50 uA into the pin, from a source on VDD | reference current, for example a PMOS mirror output; the pin sits at 0.68 to 0.81 V with en high (ff_cold to ss_hot, schematic, benches/blocks/bias_tb.sp). With en low the pin is open: it rises to the source's ceiling (VDD for a mirror output) and draws leakage only |
 | vctrl | in | 0.3 to 0.9 V | control voltage; frequency rises with vctrl. It must stay at or above 0.3 V whenever en is high: below it the varactors exceed the devices' 1.5 V |
 | code0 to code4 | in | CMOS | bank code; 0 = every bank capacitor off = highest band |
 | outp, outn | out | CML, about VDD - 0.2 V common mode | tank frequency, rated load 20 fF a side |
 | divout | out | CMOS | tank frequency / 32, 140 to 195 MHz; drives 10 fF and one gate. From about 6 ns after en rises, before the tank has started, it runs free with 4 to 6 ns periods, since the CML stages oscillate without input (wc bench, CI run at b41bc31); the band search's 256 ns settling keeps that out of its counts |
 
-The band search's ports are in rtl/band_search.sv: clk_ref (125 MHz), rst_n, start, target[9:0] and half_step[3:0]
-in; code[4:0], busy, done, error and count[9:0] out; clk_div from divout.
+The band search (rtl/band_search.sv) runs on clk_ref and counts clk_div, which divout drives:
+
+| port | direction | width | use |
+|---|---|---|---|
+| clk_ref | in | 1 | 125 MHz reference |
+| rst_n | in | 1 | asynchronous reset, active low |
+| start | in | 1 | a rising edge starts a calibration |
+| target | in | 10 | wanted frequency over 7.8125 MHz (640, 704 and 768 for 5.0, 5.5 and 6.0 GHz) |
+| half_step | in | 4 | counts below the target that still keep a trial bit |
+| band_check | in | 1 | read at start: high runs the band check after the search, low gives the search at 0.6 V alone |
+| clk_div | in | 1 | from divout |
+| code | out | 5 | bank code, to code0 to code4 |
+| vctrl_sel | out | 2 | level asked of the loop: 0 loop closed, 1 hold 0.6 V, 2 hold 0.35 V, 3 hold 0.85 V |
+| fast | out | 1 | high from start until done, to the IP's fast pin |
+| busy, done, error | out | 1 each | calibration running, finished, finished without a band that holds the target |
+| count | out | 10 | the kept count of the search at 0.6 V |
 
 ## Band search
 
-A target count is the wanted frequency over 7.8125 MHz (640, 704 and 768 for 5.0, 5.5 and 6.0 GHz). The search
-keeps a trial bit while the window's count is at least target - half_step. Set half_step to 3 for 6.0 GHz, 2 for
-5.5 GHz and 1 for 5.0 GHz; by the design notes' table (Tuning split at the three targets) those leave the control
-voltage that the PLL needs inside 0.3 to 0.9 V at every corner with a count of rounding each way, so no band-check
-window is needed. A search takes five windows of 512 cycles with 32 cycles of settling before each, about 22 us (26
-us when it ends at code 0, which gets one more window).
+A target count is the wanted frequency over 7.8125 MHz (640, 704 and 768 for 5.0, 5.5 and 6.0 GHz). With vctrl_sel
+at 1 the loop holds 0.6 V, and the search keeps a trial bit while the window's count is at least target - half_step
+(half_step 3 for 6.0 GHz, 2 for 5.5 GHz and 1 for 5.0 GHz). With band_check high the search then checks the chosen
+band. The loop holds 0.35 V (vctrl_sel 2) and one window of 2048 cycles counts four times a search count; while that
+count is above 4 x target, the target lies under the band and the code steps to the next lower band (code + 1) and
+counts again. Then the same at 0.85 V (vctrl_sel 3), stepping up (code - 1) while the count is below 4 x target. The
+check ends with error after four steps, past code 0 or 31, or when the low level stepped down and the high level asks
+for a step up. After the check the target lies in the band between 0.35 and 0.85 V, which leaves the loop about
+50 mV from either end of 0.3 to 0.9 V for temperature drift.
 
-The search bench runs the RTL in Icarus on the model's band table at each corner, for the three targets, with each
-window's count rounded down and up in every combination (64 searches a target). In the CI run at b41bc31 it chose
-codes 20 to 25 for 5.0 GHz, 10 to 12 for 5.5 GHz and 2 for 6.0 GHz over the five corners, and the control voltage
-that the model needs in the chosen band lay at least 169 mV inside 0.3 to 0.9 V (ff_cold, 5.0 GHz, codes 24 and 25;
-the least margins at the other corners were 184 to 267 mV).
+The loop must hold each level it is asked for within 1 us (128 clk_ref cycles of settling before each check window)
+to well under one check count, 6 to 12 mV. A calibration takes 22.0 us for the search alone (26.4 us when it ends at
+code 0, which gets one more window), 57.6 us with the check (62.0 us at code 0) plus 17.5 us for each band step, and
+131.9 us at most (RTL in Icarus, logic bench).
+
+TBD_SEARCH
 
 ## Performance
 
