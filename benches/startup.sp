@@ -33,9 +33,10 @@ Xlatch2 xdut.xdiv.x2.mp xdut.xdiv.x2.mn latch_noise_second
 .save v(xdut.tp) v(xdut.tn) v(en) v(vdd)
 
 * RUN
-* 60 ns: the row's 50 ns after en and some room to see a late start; the one-shot's
-* pulse (about 70 ns at its shortest) outlasts the run. Steps as in the wc bench.
-.tran 1p 60n 0 4p
+* 55 ns: the row's 50 ns after en rises at 1 ns, and 4 ns to see a late start; the
+* one-shot's pulse (77 ns at its shortest, ff_cold) outlasts the run. Steps as in the wc
+* bench.
+.tran 1p 55n 0 4p
 
 .control
 run
