@@ -1,4 +1,4 @@
-monotonic bank and tuning split: codes 15, 16, 30 and 31 on each side of 0.6 V
+monotonic bank and tuning split: codes 15 and 16 at 0.6 V, the lower band of each pair at 0.35 V, the upper at 0.85 V
 .include ../ip/coil.sp
 .include ../ip/cml_div2.sp
 .include excitation.sp
@@ -33,28 +33,34 @@ Xkickl xload.mp xload.mn latch_kick
 * neighbouring bands alike (kvco bench).
 .save v(tp) v(tn) v(vctrl) v(vdd) v(code0) v(code1) v(code2) v(code3) v(code4)
 .control
-* LOWER BAND OF EACH PAIR, 0.3 AND 0.6 V
-foreach code 15 30
+* CARRY, 0.6 V
+foreach code 15 16
   alterparam code = $code
-  foreach vc 0.30 0.60
-    alterparam vctrl = $vc
-    reset
-    tran 1p 28n 0 4p
-    set rawfile = "mono_c{$code}_v{$vc}.raw"
-    write $rawfile v(tp) v(tn) v(vctrl) v(vdd) v(code0) v(code1) v(code2) v(code3) v(code4)
-  end
+  alterparam vctrl = 0.60
+  reset
+  tran 1p 28n 0 4p
+  set rawfile = "mono_c{$code}_v0.60.raw"
+  write $rawfile v(tp) v(tn) v(vctrl) v(vdd) v(code0) v(code1) v(code2) v(code3) v(code4)
 end
 
-* UPPER BAND OF EACH PAIR, 0.6 AND 0.9 V
+* LOWER BAND OF EACH PAIR AT THE LOW CHECK LEVEL, 0.35 V
+foreach code 15 30
+  alterparam code = $code
+  alterparam vctrl = 0.35
+  reset
+  tran 1p 28n 0 4p
+  set rawfile = "mono_c{$code}_v0.35.raw"
+  write $rawfile v(tp) v(tn) v(vctrl) v(vdd) v(code0) v(code1) v(code2) v(code3) v(code4)
+end
+
+* UPPER BAND OF EACH PAIR AT THE HIGH CHECK LEVEL, 0.85 V
 foreach code 16 31
   alterparam code = $code
-  foreach vc 0.60 0.90
-    alterparam vctrl = $vc
-    reset
-    tran 1p 28n 0 4p
-    set rawfile = "mono_c{$code}_v{$vc}.raw"
-    write $rawfile v(tp) v(tn) v(vctrl) v(vdd) v(code0) v(code1) v(code2) v(code3) v(code4)
-  end
+  alterparam vctrl = 0.85
+  reset
+  tran 1p 28n 0 4p
+  set rawfile = "mono_c{$code}_v0.85.raw"
+  write $rawfile v(tp) v(tn) v(vctrl) v(vdd) v(code0) v(code1) v(code2) v(code3) v(code4)
 end
 .endc
 .end

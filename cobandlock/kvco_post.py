@@ -10,10 +10,13 @@ PROGRAM = "kvco_post"
 BENCH = "kvco"
 
 # KVCO SWEEP
-# code 0 over 0.3 to 0.9 V, at the control voltages of the files found, no step over 0.1 V
+# code 0 over 0.3 to 0.9 V, at the control voltages of the files found, no step over 0.1 V; every
+# file joins the steps, so the bench's 0.05 V points give the steepest 0.05 V step
 CODE = 0
 FIRST, LAST, STEP = 0.3, 0.9, 0.1
 FIGURES = ["kvco_mhz_per_v", "kvco_min_mhz_per_v", "f_min_ghz", "f_max_ghz"]
+# and the steepest step over the 0.1 V points alone, as earlier runs read it
+COARSE = "kvco_0p1_mhz_per_v"
 
 # TUNING SPLIT
 PAIRS = [0]
@@ -40,6 +43,9 @@ def kvco(frequencies):
     figure("f_max_ghz", max(values) / 1e9)
     note(PROGRAM, f"steepest step {describe(points[index])} to {controls[index + 1]:.2f} V, "
                   f"flattest {describe(points[least])} to {controls[least + 1]:.2f} V")
+    grid = [vctrl for vctrl in controls if abs(vctrl / STEP - round(vctrl / STEP)) < 1e-6]
+    if numpy.allclose(numpy.diff(grid), STEP) and grid[0] == FIRST and grid[-1] == LAST and len(grid) < len(controls):
+        figure(COARSE, steepest_slope(grid, [frequencies[CODE, vctrl] for vctrl in grid])[0] / 1e6)
     return None
 
 

@@ -1,4 +1,16 @@
-from cobandlock.post import figure, lacking, note
+"""Tuning split of adjacent bands at the band check's levels.
+
+After its five-step search at 0.6 V the band search holds the control voltage at a low and a
+high check level and counts a window at each. A target between bands c and c + 1 (band c + 1
+the lower in frequency) is served when the two bands' ranges between the check levels overlap:
+band c reaches down to f(c, LOW), band c + 1 up to f(c + 1, HIGH). The split of the pair is that
+overlap in counts less the rounding of the two check windows.
+"""
+import sys
+from pathlib import Path
+
+from cobandlock.measure import NotMeasured
+from cobandlock.post import describe, figure, lacking, note, sweep, tank_frequency
 
 # COUNT
 # 512 cycles of the 125 MHz reference count the tank divided by 32
@@ -7,61 +19,130 @@ WINDOW_CYCLES = 512
 DIVISION = 32
 COUNT_HZ = REFERENCE_HZ * DIVISION / WINDOW_CYCLES
 
-# CONTROL VOLTAGES
-LOW, MIDDLE, HIGH = 0.3, 0.6, 0.9
+# CHECK LEVELS
+LOW, HIGH = 0.35, 0.85
 
-# HALF STEPS, BY TARGET
-# The band search's half_step input for each target, an integer count; the split table
-# of the design notes sets them.
-HALF_STEPS = {6.0e9: 3, 5.5e9: 2, 5.0e9: 1}
+# ROUNDING
+# The check windows count 4 x the search's window, so a reading may be one of its own counts, a
+# quarter of the search's, off: half a count over the two readings that the overlap takes.
+CHECK_WINDOWS = 4
+ROUNDING = 2 / CHECK_WINDOWS
 
-# PAIRS AND THEIR NEAREST TARGETS
-TARGETS = {(0, 1): 6.0e9, (15, 16): 5.5e9, (30, 31): 5.0e9}
+# PAIRS
+PAIRS = [(0, 1), (15, 16), (30, 31)]
 
 
-def name(lower, part="slack"):
-    """Figure name of a pair's slack, or of its above, below or step part."""
-    if part == "slack":
+def name(lower, part="split"):
+    """Figure name of a pair's split, or of its part: low (band lower at LOW), high (band
+    lower + 1 at HIGH) or overlap, all in counts."""
+    if part == "split":
         return f"split_{lower}_{lower + 1}_counts"
     return f"split_{lower}_{lower + 1}_{part}_counts"
 
 
 def points(lower):
-    """The four points that the split of bands lower and lower + 1 needs."""
-    return [(lower, LOW), (lower, MIDDLE), (lower + 1, MIDDLE), (lower + 1, HIGH)]
+    """The two points that the split of bands lower and lower + 1 needs."""
+    return [(lower, LOW), (lower + 1, HIGH)]
 
 
-def half_step(lower):
-    """half_step of the target nearest the pair (lower, lower + 1)."""
-    return HALF_STEPS[TARGETS[lower, lower + 1]]
+def split(frequencies, lower):
+    """(split, low, high) in counts for the pair (lower, lower + 1).
 
-
-def slack(frequencies, lower, half_step):
-    """(slack, above, below, step) in counts for the pair (lower, lower + 1).
-
-    above is the tuning above 0.6 V in band lower + 1, below the tuning under 0.6 V in band
-    lower, and step the distance of the two bands at 0.6 V. A search that keeps a bit while
-    count >= target - half_step needs above >= half_step + 1 and below >= step - half_step + 1.
+    low is band lower's count at the low check level, the bottom of its range, and high band
+    lower + 1's count at the high check level, the top of its range; their overlap is
+    high - low, and the split is the overlap less ROUNDING.
     """
-    upper = lower + 1
-    above = (frequencies[upper, HIGH] - frequencies[upper, MIDDLE]) / COUNT_HZ
-    below = (frequencies[lower, MIDDLE] - frequencies[lower, LOW]) / COUNT_HZ
-    step = (frequencies[lower, MIDDLE] - frequencies[upper, MIDDLE]) / COUNT_HZ
-    return min(above - (half_step + 1), below - (step - half_step + 1)), above, below, step
+    low = frequencies[lower, LOW] / COUNT_HZ
+    high = frequencies[lower + 1, HIGH] / COUNT_HZ
+    return high - low - ROUNDING, low, high
+
+
+def band_range(frequencies, code):
+    """(count at LOW, count at HIGH) of a band; None for an end that the run lacks."""
+    return tuple(None if frequencies.get((code, level)) is None else frequencies[code, level] / COUNT_HZ
+                 for level in (LOW, HIGH))
 
 
 def report(program, frequencies, lower):
-    """Print the pair's slack and its parts; return a failure naming the points it lacks, or None."""
+    """Print the pair's split and its parts; return a failure naming the points it lacks, or None."""
     failure = lacking(frequencies, points(lower), [name(lower)])
     if failure:
         return failure
-    steps = half_step(lower)
-    least, above, below, step = slack(frequencies, lower, steps)
-    figure(name(lower), least)
-    figure(name(lower, "above"), above)
-    figure(name(lower, "below"), below)
-    figure(name(lower, "step"), step)
-    note(program, f"bands {lower} and {lower + 1}: A = {above:.2f} counts above 0.6 V in band {lower + 1}, "
-                  f"B = {below:.2f} below 0.6 V in band {lower}, S = {step:.2f}, h = {steps} "
-                  f"(target {TARGETS[lower, lower + 1] / 1e9:.1f} GHz), slack {least:.2f}")
+    value, low, high = split(frequencies, lower)
+    figure(name(lower), value)
+    figure(name(lower, "low"), low)
+    figure(name(lower, "high"), high)
+    figure(name(lower, "overlap"), high - low)
+    ranges = []
+    for code in (lower, lower + 1):
+        ends = band_range(frequencies, code)
+        if None not in ends:
+            figure(f"band_{code}_range_counts", ends[1] - ends[0])
+        shown = " to ".join("?" if end is None else f"{end:.2f}" for end in ends)
+        ranges.append(f"band {code} {shown}")
+    note(program, f"bands {lower} and {lower + 1} between {LOW:.2f} and {HIGH:.2f} V: {', '.join(ranges)} counts; "
+                  f"overlap {high - low:.2f}, less {ROUNDING:.2f} of rounding, split {value:.2f}")
     return None
+
+
+def worst(values):
+    """(key, value) of the least value of a mapping, as the worst split over corners; None values are
+    lacking and make it fail."""
+    lacking_keys = [key for key, value in values.items() if value is None]
+    if lacking_keys or not values:
+        raise ValueError(f"no split at {', '.join(map(str, lacking_keys)) or 'any point'}")
+    key = min(values, key=lambda key: values[key])
+    return key, values[key]
+
+
+def table(runs):
+    """Lines of a table over {corner: {(code, vctrl): Hz}}: per pair and corner, the ends of each
+    band's range between the check levels that the runs hold, the overlap and the split, then
+    the worst corner of each pair."""
+    lines = ["| pair | corner | band c at 0.35 V | band c at 0.85 V | band c+1 at 0.35 V | band c+1 at 0.85 V "
+             "| overlap | split |", "|---|---|---|---|---|---|---|---|"]
+    worst_lines = []
+    for lower, upper in PAIRS:
+        values = {}
+        for corner, frequencies in runs.items():
+            if any(frequencies.get(point) is None for point in points(lower)):
+                values[corner] = None
+                continue
+            value, low, high = split(frequencies, lower)
+            values[corner] = value
+            ends = [end for code in (lower, upper) for end in band_range(frequencies, code)]
+            cells = ["" if end is None else f"{end:.2f}" for end in ends]
+            lines.append(f"| ({lower}, {upper}) | {corner} | {' | '.join(cells)} | {high - low:.2f} | {value:.2f} |")
+        try:
+            corner, value = worst(values)
+            worst_lines.append(f"worst split of ({lower}, {upper}): {value:.2f} counts at {corner}")
+        except ValueError as error:
+            worst_lines.append(f"({lower}, {upper}): {error}")
+    return lines + [""] + worst_lines
+
+
+def main(arguments):
+    """python3 -m cobandlock.split CORNER=FOLDER ...: the table over run folders of the kvco and mono
+    benches (several folders may name one corner); exits 1 when a folder holds neither bench's
+    files or a pair lacks a point."""
+    runs = {}
+    for argument in arguments:
+        corner, _, folder = argument.partition("=")
+        benches = [bench for bench in ("kvco", "mono") if list(Path(folder).glob(f"{bench}_*.raw"))]
+        if not corner or not benches:
+            note("split", f"{argument}: not CORNER=FOLDER with kvco or mono point files")
+            return 1
+        for bench in benches:
+            for point, path in sweep(folder, bench).items():
+                try:
+                    runs.setdefault(corner, {})[point] = tank_frequency(path)
+                except NotMeasured as reason:
+                    note("split", f"{describe(point)} ({path}): {reason}")
+                    runs.setdefault(corner, {})[point] = None
+    lines = table(runs)
+    print("\n".join(lines))
+    return 1 if any(": no split at" in line for line in lines) else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

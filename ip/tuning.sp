@@ -97,14 +97,6 @@ XVP1 vctrl tp vctrl vss sg13_lv_nmos w=66u l=0.13u ng=24
 XVN1 vctrl tn vctrl vss sg13_lv_nmos w=66u l=0.13u ng=24
 XVP2 vctrl tp vctrl vss sg13_lv_nmos w=10u l=0.26u ng=4
 XVN2 vctrl tn vctrl vss sg13_lv_nmos w=10u l=0.26u ng=4
-* PMOS slices, gate on the tank and well, source and drain on vctrl: accumulation
-* under the gate, with a C-V spread over 0.3 to 0.9 V that sits lower than the NMOS
-* slices'; they keep tuning below 0.6 V at ff, where the NMOS slices have moved up to
-* 0.85 to 0.9 V. 10 um is what the 5.0 GHz split needs at ff_hot, and it brings the
-* steepest 0.1 V step at code 0 to 384 MHz/V at ff_hot and 376 at ss_cold (extracted
-* core with this slice added beside it, bias from a current source), close to 400
-XVP3 vctrl tp vctrl vctrl sg13_lv_pmos w=10u l=0.5u ng=4
-XVN3 vctrl tn vctrl vctrl sg13_lv_pmos w=10u l=0.5u ng=4
 * FIXED CAPACITANCE
 * makes up the top of the tank budget, about 6.3 GHz at code 0 and 0.9 V
 XCF tp tn cap_cmim w=5.0u l=5.0u

@@ -7,7 +7,7 @@ Writes build/gds/vco_core.gds (top cell vco_core) from the IHP SG13G2 kit's PCel
 Floor plan, x = 0 on the axis of the pair, top to bottom:
   tail band      XMT over its cascode XMC, column by column, the tail line under them; the
                  decoupling MIMs on vbn (left) and vcn (right)
-  pair band      XVP3 XVP1 XVP2 | XM1/XM2 in one row, ABBA, tp bus above, tn bus below | XVN2 XVN1 XVN3
+  pair band      ... XVP2 XVP1 | XM1/XM2 in one row, ABBA, tp bus above, tn bus below | XVN1 XVN2 ...
                  (the varactor group turned 180 degrees about the pair's centre); vctrl under it
   bank           4 x 8 slots of cells alike but for the MIM (trimmed by bit), each bit
                  point-symmetric about the centre; tp and tn straps on TopMetal1 over each row;
@@ -33,9 +33,8 @@ SIZES = dict(
     pair=dict(w=75, l=0.13, ng=30),      # XM1, XM2 (core): the cross-coupled pair
     tail=dict(w=224, l=0.52, ng=56),     # XMT (core): the tail, drain on cas
     cascode=dict(w=224, l=0.13, ng=56),  # XMC (core): the tail's cascode, from cas to tail
-    var1=dict(w=66, l=0.13, ng=24),      # XVP1, XVN1 (tuning): short varactor slices
-    var2=dict(w=10, l=0.26, ng=4),       # XVP2, XVN2 (tuning): long varactor slices
-    var3=dict(w=10, l=0.5, ng=4, kind="pmos"),  # XVP3, XVN3 (tuning): PMOS varactor slices, well on vctrl
+    # XVP<k>, XVN<k> (tuning): the NMOS varactor slices, k = 1, 2, ..., drawn from the pair outwards
+    var=[dict(w=66, l=0.13, ng=24), dict(w=10, l=0.26, ng=4)],
     cf=5.0,                              # XCF (tuning): fixed MIM, w = l (its room holds up to 11)
     decap=18,                            # XCDB (vbn), XCDC (vcn) (core): decoupling MIMs to vss, w = l
     mim={0: 4.31, 1: 4.43, 2: 4.48, 3: 4.43, 4: 4.40},  # XCP, XCN (bank cells of bit b): MIMs trimmed by bit
@@ -280,22 +279,13 @@ def tail_column():
 
 
 def varactor(name, size, wmax):
-    """One varactor slice: gate bar above with straps up to the bus, S/D columns down to the vctrl
-    line, which lies under the tallest slice of the group (fingers wmax). A PMOS slice gets its
-    well tie."""
+    """One NMOS varactor slice: gate bar above with straps up to the bus, S/D columns down to the
+    vctrl line, which lies under the tallest slice of the group (fingers wmax)."""
     wf = size["w"] / size["ng"]
-    kind = size.get("kind", "nmos")
     pen = Pen(name)
-    cell, cols, polys, width = fet(wf, size["l"], size["ng"], kind)
+    cell, cols, polys, width = fet(wf, size["l"], size["ng"])
     pen.put(cell, 0, 0)
     ym = gate_bar(pen, cols, polys, wf, top=True)
-    if kind == "pmos":
-        # the well is the slice's bulk, on vctrl: an n+ tie bar under the slice, which its S/D
-        # columns cross on their way down, and the NWell grown over it
-        pen.box("act", 0, -0.95, width, -0.6)
-        pen.box("m1", 0, wf - wmax - (TLINE[0] + TLINE[1]) / 2, width, -0.6)
-        pen.contacts(0, -0.95, width, -0.6)
-        pen.box("nwell", -0.31, -1.19, width + 0.31, wf + 0.31)
     for k, col in enumerate(cols):
         cx = (col[0] + col[1]) / 2
         pen.box("m1", col[0], wf - wmax - (TLINE[0] + TLINE[1]) / 2, col[1], 0)
@@ -608,21 +598,21 @@ def main(out):
     # varactor groups: XVP left of the pair; XVN is the same group turned 180 degrees about the pair's centre
     pcx, pcy = 0.0, py0 + pwf / 2
     grp = Pen("varactors")
-    wmax = max(v["w"] / v["ng"] for v in (SIZES["var1"], SIZES["var2"], SIZES["var3"]))
-    v1c, v1w, v1wf = varactor("varactor1", SIZES["var1"], wmax)
-    v2c, v2w, v2wf = varactor("varactor2", SIZES["var2"], wmax)
-    v3c, v3w, v3wf = varactor("varactor3", SIZES["var3"], wmax)
+    wmax = max(v["w"] / v["ng"] for v in SIZES["var"])
     gx1 = px0 - 1.9 - 0.6 - 2.5 - pcx          # right end of the group, relative to the centre
-    xv2 = gx1 - v2w
-    xv1 = xv2 - 1.5 - v1w
-    xv3 = xv1 - 2.0 - v3w                      # the PMOS slice outermost, its well clear of the others
-    for (cell, x, wf) in ((v1c, xv1, v1wf), (v2c, xv2, v2wf), (v3c, xv3, v3wf)):
+    x, widths, wfs = gx1 + 1.5, [], []
+    for k, size in enumerate(SIZES["var"], 1):
+        cell, width, wf = varactor(f"varactor{k}", size, wmax)
+        x -= 1.5 + width
         grp.put(cell, x, pwf / 2 - wf)          # tops level with the pair's
-    vy = (pwf / 2 - max(v1wf, v2wf, v3wf) - TLINE[1], pwf / 2 - max(v1wf, v2wf, v3wf) - TLINE[0])
-    grp.box("m1", xv3 - 0.2, vy[0], gx1 + 0.2, vy[1])
-    gl = min(xv3, gx1 - ROOM["var_scale"] * (v1w + v2w + v3w) - 1.5)
+        widths.append(width)
+        wfs.append(wf)
+    xv = x                                     # the group's outer end
+    vy = (pwf / 2 - max(wfs) - TLINE[1], pwf / 2 - max(wfs) - TLINE[0])
+    grp.box("m1", xv - 0.2, vy[0], gx1 + 0.2, vy[1])
+    gl = min(xv, gx1 - ROOM["var_scale"] * sum(widths) - 1.5)
     grp.stack("m1", "m4", gl - 1.2, vy[0], gl - 0.2, vy[1])
-    grp.box("m1", gl - 1.2, vy[0], xv3, vy[1])
+    grp.box("m1", gl - 1.2, vy[0], xv, vy[1])
     grp.ring(gl - 1.9, vy[0] - 0.6, gx1 + 1.0, pwf / 2 + BUS[1] + 0.5)
     assert pcy + vy[0] - 1.2 >= py0 - 3.9 - 1e-6, "the varactors reach under the pair band's foot"
     t.put(grp.cell, pcx, pcy)
@@ -644,7 +634,7 @@ def main(out):
     # from the varactors' straps across the pair, lifted every few um to their TopMetal2 arm.
     x_tp = px0 - 0.5 - TM2_MIN - TRUNK / 2 - 0.1
     x_tn = -x_tp
-    for (yb, xa, xb) in ((bp_, pcx + xv3 - 0.5, px1 + 0.5), (bn_, px0 - 0.5, pcx - xv3 + 0.5)):
+    for (yb, xa, xb) in ((bp_, pcx + xv - 0.5, px1 + 0.5), (bn_, px0 - 0.5, pcx - xv + 0.5)):
         yc = (yb[0] + yb[1]) / 2
         t.box("m3", xa, yb[0], xb, yb[1])
         t.box("tm2", xa, yc - ARM / 2, xb, yc + ARM / 2)
@@ -652,7 +642,7 @@ def main(out):
         for i in range(n):
             x = xa + 1.0 + i * (xb - xa - 2.0) / (n - 1)
             t.stack("m3", "tm2", x - LAND / 2, yc - LAND / 2, x + LAND / 2, yc + LAND / 2)
-    assert pcx + xv3 - 0.5 < x_tp - TRUNK / 2, "the tp trunk misses its arm"
+    assert pcx + xv - 0.5 < x_tp - TRUNK / 2, "the tp trunk misses its arm"
     # the trunks run over the bank's cells, clear of the plate risers in the column gaps and of the
     # other side's MIMs
     for xt, sgn in ((x_tp, -1), (x_tn, 1)):

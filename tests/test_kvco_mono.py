@@ -1,15 +1,18 @@
+import subprocess
+import sys
+
 import numpy
 import pytest
 
 from cobandlock import split
 from cobandlock.measure import steepest_slope
 from cobandlock.post import point_name
-from conftest import point_vectors, run_post, swept_waves, tank_waves, write_raw
+from conftest import ROOT, point_vectors, run_post, swept_waves, tank_waves, write_raw
 
 BASE = 6.1e9
 CORE_RUN = 40e-9
 COUNT = 7.8125e6
-KVCO_CONTROLS = [0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9]
+KVCO_CONTROLS = [round(0.3 + 0.05 * k, 2) for k in range(13)]
 
 
 def write_core(path, frequency, code, vctrl, stop=CORE_RUN, rise=3e-9):
@@ -18,24 +21,23 @@ def write_core(path, frequency, code, vctrl, stop=CORE_RUN, rise=3e-9):
 
 
 def write_points(folder, bench, frequencies):
+    folder.mkdir(parents=True, exist_ok=True)
     for (code, vctrl), frequency in frequencies.items():
         write_core(folder / f"{bench}_c{code:02d}_v{vctrl:.2f}.raw", frequency, code, vctrl)
 
 
-def kvco_sweep(steps_mhz, above_counts=6.5, step_counts=12.0):
-    """Code 0 from 0.3 to 0.9 V with the given 0.1 V steps, and code 1 at 0.6 and 0.9 V."""
-    code0 = BASE + 1e6 * numpy.concatenate(([0.0], numpy.cumsum(steps_mhz)))
+def kvco_sweep(steps_mhz, overlap_counts=2.25, first_half=0.5):
+    """Code 0 from 0.3 to 0.9 V with the given 0.1 V steps, each split at its 0.05 V point with
+    first_half of it below, and code 1 at 0.85 V, overlap_counts above code 0 at 0.35 V."""
+    halves = numpy.ravel([[first_half * step, (1 - first_half) * step] for step in steps_mhz])
+    code0 = BASE + 1e6 * numpy.concatenate(([0.0], numpy.cumsum(halves)))
     frequencies = {(0, vctrl): frequency for vctrl, frequency in zip(KVCO_CONTROLS, code0)}
-    frequencies[1, 0.6] = frequencies[0, 0.6] - step_counts * COUNT
-    frequencies[1, 0.9] = frequencies[1, 0.6] + above_counts * COUNT
+    frequencies[1, 0.85] = frequencies[0, 0.35] + overlap_counts * COUNT
     return frequencies
 
 
-def expected_slack(frequencies, lower, half_step):
-    above = (frequencies[lower + 1, 0.9] - frequencies[lower + 1, 0.6]) / COUNT
-    below = (frequencies[lower, 0.6] - frequencies[lower, 0.3]) / COUNT
-    step = (frequencies[lower, 0.6] - frequencies[lower + 1, 0.6]) / COUNT
-    return min(above - half_step - 1, below - step + half_step - 1)
+def expected_split(frequencies, lower):
+    return (frequencies[lower + 1, 0.85] - frequencies[lower, 0.35]) / COUNT - 0.5
 
 
 def point_figures(frequencies):
@@ -43,10 +45,12 @@ def point_figures(frequencies):
 
 
 def split_figures(*lowers):
-    return {split.name(lower, part) for lower in lowers for part in ("slack", "above", "below", "step")}
+    return {split.name(lower, part) for lower in lowers for part in ("split", "low", "high", "overlap")}
 
 
 KVCO_FIGURES = {"kvco_mhz_per_v", "kvco_min_mhz_per_v", "f_min_ghz", "f_max_ghz"}
+# printed beside them from the bench's 0.1 V points, and code 0's range between the check levels
+KVCO_EXTRA = {"kvco_0p1_mhz_per_v", "band_0_range_counts"}
 
 
 # KVCO
@@ -64,21 +68,34 @@ def test_kvco_figures(tmp_path, steps_mhz, steepest, least):
     status, figures, stderr = run_post("cobandlock.kvco_post", tmp_path)
     assert status == 0, stderr
     points = point_figures(frequencies)
-    assert set(figures) == KVCO_FIGURES | split_figures(0) | set(points)
+    assert set(figures) == KVCO_FIGURES | KVCO_EXTRA | split_figures(0) | set(points)
     assert figures["kvco_mhz_per_v"] == pytest.approx(steepest, rel=1e-3)
+    assert figures["kvco_0p1_mhz_per_v"] == pytest.approx(steepest, rel=1e-3)
     assert figures["kvco_min_mhz_per_v"] == pytest.approx(least, abs=0.5)
     code0 = [frequencies[0, vctrl] for vctrl in KVCO_CONTROLS]
     assert figures["f_min_ghz"] == pytest.approx(min(code0) / 1e9, rel=1e-6)
     assert figures["f_max_ghz"] == pytest.approx(max(code0) / 1e9, rel=1e-6)
     for name, value in points.items():
         assert figures[name] == pytest.approx(value, rel=1e-6)
-    half_step = split.HALF_STEPS[6.0e9]
-    assert figures["split_0_1_counts"] == pytest.approx(expected_slack(frequencies, 0, half_step), abs=0.01)
-    assert figures["split_0_1_above_counts"] == pytest.approx(6.5, abs=0.01)
-    assert figures["split_0_1_step_counts"] == pytest.approx(12.0, abs=0.01)
-    below = (frequencies[0, 0.6] - frequencies[0, 0.3]) / COUNT
-    assert figures["split_0_1_below_counts"] == pytest.approx(below, abs=0.01)
-    assert f"h = {half_step}" in stderr
+    assert figures["split_0_1_counts"] == pytest.approx(expected_split(frequencies, 0), abs=0.01)
+    assert figures["split_0_1_counts"] == pytest.approx(1.75, abs=0.01)
+    assert figures["split_0_1_overlap_counts"] == pytest.approx(2.25, abs=0.01)
+    assert figures["split_0_1_low_counts"] == pytest.approx(frequencies[0, 0.35] / COUNT, abs=0.01)
+    assert figures["split_0_1_high_counts"] == pytest.approx(frequencies[1, 0.85] / COUNT, abs=0.01)
+    band = (frequencies[0, 0.85] - frequencies[0, 0.35]) / COUNT
+    assert figures["band_0_range_counts"] == pytest.approx(band, abs=0.01)
+    assert "overlap 2.25, less 0.50 of rounding, split 1.75" in stderr
+
+
+@pytest.mark.parametrize("first_half, fine, coarse", [(0.7, 560, 400), (0.3, 560, 400), (0.5, 400, 400)])
+def test_kvco_fine_and_coarse_steps(tmp_path, first_half, fine, coarse):
+    # The 0.05 V points give the steepest 0.05 V step; the 0.1 V points alone give the coarse figure
+    frequencies = kvco_sweep([25, 30, 40, 35, 30, 25], first_half=first_half)
+    write_points(tmp_path, "kvco", frequencies)
+    status, figures, stderr = run_post("cobandlock.kvco_post", tmp_path)
+    assert status == 0, stderr
+    assert figures["kvco_mhz_per_v"] == pytest.approx(fine, rel=1e-3)
+    assert figures["kvco_0p1_mhz_per_v"] == pytest.approx(coarse, rel=1e-3)
 
 
 def test_point_names():
@@ -96,42 +113,54 @@ def test_steepest_slope_any_order():
 
 
 def test_sweep_is_read_from_the_files(tmp_path):
-    # A code 0 file at 0.65 V joins the KVCO steps; a point of another code is printed and left out of them
+    # A code 0 file at 0.62 V joins the KVCO steps; a point of another code is printed and left out of them
     frequencies = kvco_sweep([25] * 6)
-    frequencies[0, 0.65] = frequencies[0, 0.6] + 20e6
+    frequencies[0, 0.62] = frequencies[0, 0.6] + 8e6
     frequencies[7, 0.45] = 5.9e9
     write_points(tmp_path, "kvco", frequencies)
     status, figures, stderr = run_post("cobandlock.kvco_post", tmp_path)
     assert status == 0, stderr
-    assert figures["f_c00_v0p65_ghz"] == pytest.approx(frequencies[0, 0.65] / 1e9, rel=1e-6)
+    assert figures["f_c00_v0p62_ghz"] == pytest.approx(frequencies[0, 0.62] / 1e9, rel=1e-6)
     assert figures["f_c07_v0p45_ghz"] == pytest.approx(5.9, rel=1e-6)
     assert figures["kvco_mhz_per_v"] == pytest.approx(400, rel=1e-3)
-    assert figures["kvco_min_mhz_per_v"] == pytest.approx(100, rel=1e-3)
+    assert figures["kvco_min_mhz_per_v"] == pytest.approx(150, rel=1e-3)
+    assert figures["kvco_0p1_mhz_per_v"] == pytest.approx(250, rel=1e-3)
     assert figures["f_max_ghz"] == pytest.approx(frequencies[0, 0.9] / 1e9, rel=1e-6)
-    assert "steepest step code 0 at 0.60 V to 0.65 V" in stderr
+    assert "steepest step code 0 at 0.60 V to 0.62 V" in stderr
 
 
 @pytest.mark.parametrize("absent, covered, split_kept", [
-    ((0, 0.9), "0.30, 0.40, 0.50, 0.60, 0.70, 0.80", True),
-    ((0, 0.3), "0.40, 0.50, 0.60, 0.70, 0.80, 0.90", False),
-    ((0, 0.5), "0.30, 0.40, 0.60, 0.70, 0.80, 0.90", True),
+    ([(0, 0.9)], "0.30, 0.35, 0.40, 0.45, 0.50, 0.55, 0.60, 0.65, 0.70, 0.75, 0.80, 0.85", True),
+    ([(0, 0.3)], "0.35, 0.40, 0.45, 0.50, 0.55, 0.60, 0.65, 0.70, 0.75, 0.80, 0.85, 0.90", True),
+    ([(0, 0.3), (0, 0.35)], "0.40, 0.45, 0.50, 0.55, 0.60, 0.65, 0.70, 0.75, 0.80, 0.85, 0.90", False),
+    ([(0, 0.5), (0, 0.55)], "0.30, 0.35, 0.40, 0.45, 0.60, 0.65, 0.70, 0.75, 0.80, 0.85, 0.90", True),
 ])
 def test_kvco_sweep_short_of_its_range(tmp_path, absent, covered, split_kept):
-    # The sweep comes from the files: one missing at an end or in the middle leaves a gap that fails
+    # The sweep comes from the files: one missing at an end, or two in the middle, leave a gap that fails
     frequencies = kvco_sweep([25] * 6)
-    del frequencies[absent]
+    for point in absent:
+        del frequencies[point]
     write_points(tmp_path, "kvco", frequencies)
     status, figures, stderr = run_post("cobandlock.kvco_post", tmp_path)
     assert status == 1
-    assert not KVCO_FIGURES & set(figures)
+    assert not (KVCO_FIGURES | {"kvco_0p1_mhz_per_v"}) & set(figures)
     assert (split_figures(0) <= set(figures)) == split_kept
     assert f"cover {covered} V" in stderr
 
 
+def test_kvco_one_point_out_of_the_middle(tmp_path):
+    # One 0.05 V point out leaves a 0.1 V step, which the sweep allows
+    frequencies = kvco_sweep([25] * 6)
+    del frequencies[0, 0.55]
+    write_points(tmp_path, "kvco", frequencies)
+    status, figures, stderr = run_post("cobandlock.kvco_post", tmp_path)
+    assert status == 0, stderr
+    assert figures["kvco_mhz_per_v"] == pytest.approx(250, rel=1e-3)
+
+
 @pytest.mark.parametrize("absent, left_out", [
-    ((0, 0.6), KVCO_FIGURES | split_figures(0)),
-    ((1, 0.9), split_figures(0)),
-    ((1, 0.6), split_figures(0)),
+    ((0, 0.35), split_figures(0) | {"band_0_range_counts"}),
+    ((1, 0.85), split_figures(0) | {"band_0_range_counts"}),
 ])
 def test_kvco_missing_point(tmp_path, absent, left_out):
     frequencies = kvco_sweep([25] * 6)
@@ -140,7 +169,7 @@ def test_kvco_missing_point(tmp_path, absent, left_out):
     write_points(tmp_path, "kvco", frequencies)
     status, figures, stderr = run_post("cobandlock.kvco_post", tmp_path)
     assert status == 1
-    kept = (KVCO_FIGURES | split_figures(0)) - left_out
+    kept = (KVCO_FIGURES | KVCO_EXTRA | split_figures(0)) - left_out
     assert set(figures) == kept | set(point_figures(frequencies))
     assert f"code {absent[0]} at {absent[1]:.2f} V" in stderr
     assert "split_0_1_counts" in stderr
@@ -186,12 +215,12 @@ def test_kvco_steady_points(tmp_path):
 def test_kvco_drifting_split_point(tmp_path):
     frequencies = kvco_sweep([25] * 6)
     write_points(tmp_path, "kvco", frequencies)
-    drifting_point(tmp_path, frequencies, (1, 0.9), -50e6)
+    drifting_point(tmp_path, frequencies, (1, 0.85), -50e6)
     status, figures, stderr = run_post("cobandlock.kvco_post", tmp_path)
     assert status == 1
     assert KVCO_FIGURES <= set(figures)
     assert not split_figures(0) & set(figures)
-    assert "code 1 at 0.90 V (kvco_c01_v0.90.raw)" in stderr and "not settled" in stderr
+    assert "code 1 at 0.85 V (kvco_c01_v0.85.raw)" in stderr and "not settled" in stderr
 
 
 @pytest.mark.parametrize("stop, rise", [(8e-9, 1e-9), (15e-9, 1e-9)])
@@ -220,12 +249,12 @@ def test_kvco_truncated_file(tmp_path):
 
 def test_kvco_garbled_file(tmp_path):
     write_points(tmp_path, "kvco", kvco_sweep([25] * 6))
-    path = tmp_path / "kvco_c01_v0.60.raw"
+    path = tmp_path / "kvco_c01_v0.85.raw"
     path.write_bytes(path.read_bytes().replace(b"No. Points:", b"No. Pints:", 1))
     status, figures, stderr = run_post("cobandlock.kvco_post", tmp_path)
     assert status != 0
     assert figures == {}
-    assert "kvco_c01_v0.60.raw" in stderr
+    assert "kvco_c01_v0.85.raw" in stderr
 
 
 @pytest.mark.parametrize("name", ["kvco_c0_v0.60.raw", "kvco_c00_v0.6.raw", "kvco_0.60.raw", "kvco_c00_v0.60.raw.raw"])
@@ -279,10 +308,10 @@ def test_kvco_no_files(tmp_path):
 # MONO
 
 def mono_points(f15, f16):
-    """The mono bench's eight points around codes 15 and 16 at 0.6 V, with unequal splits."""
-    return {(15, 0.3): f15 - 9.0 * COUNT, (15, 0.6): f15, (16, 0.6): f16, (16, 0.9): f16 + 4.5 * COUNT,
-            (30, 0.3): 4.95e9, (30, 0.6): 4.95e9 + 7.0 * COUNT, (31, 0.6): 4.95e9 + 3.5 * COUNT,
-            (31, 0.9): 4.95e9 + 6.0 * COUNT}
+    """The mono bench's six points: codes 15 and 16 at 0.6 V, the lower band of each pair at 0.35 V
+    and the upper at 0.85 V, with unequal splits (2.5 and 0.75 counts)."""
+    return {(15, 0.6): f15, (16, 0.6): f16, (15, 0.35): 5.48e9, (16, 0.85): 5.48e9 + 3.0 * COUNT,
+            (30, 0.35): 4.95e9, (31, 0.85): 4.95e9 + 1.25 * COUNT}
 
 
 @pytest.mark.parametrize("f15, f16", [(5.52e9, 5.47e9), (5.47e9, 5.52e9)])
@@ -296,21 +325,35 @@ def test_mono_figures(tmp_path, f15, f16):
     assert figures["step_15_16_mhz"] == pytest.approx((f15 - f16) / 1e6, rel=1e-4)
     assert figures["f15_ghz"] == pytest.approx(f15 / 1e9, rel=1e-6)
     assert figures["f16_ghz"] == pytest.approx(f16 / 1e9, rel=1e-6)
-    for lower, target in ((15, 5.5e9), (30, 5.0e9)):
-        expected = expected_slack(frequencies, lower, split.HALF_STEPS[target])
-        assert figures[f"split_{lower}_{lower + 1}_counts"] == pytest.approx(expected, abs=0.01)
+    for lower, known in ((15, 2.5), (30, 0.75)):
+        assert figures[f"split_{lower}_{lower + 1}_counts"] == pytest.approx(expected_split(frequencies, lower),
+                                                                            abs=0.01)
+        assert figures[f"split_{lower}_{lower + 1}_counts"] == pytest.approx(known, abs=0.01)
 
 
-def test_mono_missing_point(tmp_path):
+def test_mono_missing_carry_point(tmp_path):
+    # The carry lacks code 16 at 0.6 V; the splits need it not
     frequencies = mono_points(5.52e9, 5.47e9)
     del frequencies[16, 0.6]
     write_points(tmp_path, "mono", frequencies)
     status, figures, stderr = run_post("cobandlock.mono_post", tmp_path)
     assert status == 1
     assert "step_15_16_mhz" not in figures and "f16_ghz" not in figures
-    assert not split_figures(15) & set(figures)
-    assert {"f15_ghz"} | split_figures(30) <= set(figures)
+    assert {"f15_ghz"} | split_figures(15, 30) <= set(figures)
     assert "code 16 at 0.60 V" in stderr and "step_15_16_mhz" in stderr
+
+
+@pytest.mark.parametrize("absent, lacking", [((16, 0.85), 15), ((15, 0.35), 15), ((31, 0.85), 30), ((30, 0.35), 30)])
+def test_mono_missing_split_point(tmp_path, absent, lacking):
+    frequencies = mono_points(5.52e9, 5.47e9)
+    del frequencies[absent]
+    write_points(tmp_path, "mono", frequencies)
+    status, figures, stderr = run_post("cobandlock.mono_post", tmp_path)
+    assert status == 1
+    kept = 45 - lacking
+    assert not split_figures(lacking) & set(figures)
+    assert {"step_15_16_mhz"} | split_figures(kept) <= set(figures)
+    assert f"code {absent[0]} at {absent[1]:.2f} V" in stderr and f"split_{lacking}_{lacking + 1}_counts" in stderr
 
 
 def test_mono_not_running(tmp_path):
@@ -324,7 +367,7 @@ def test_mono_not_running(tmp_path):
 
 def test_mono_truncated_file(tmp_path):
     write_points(tmp_path, "mono", mono_points(5.52e9, 5.47e9))
-    path = tmp_path / "mono_c30_v0.30.raw"
+    path = tmp_path / "mono_c30_v0.35.raw"
     path.write_bytes(path.read_bytes()[:-1000])
     status, figures, stderr = run_post("cobandlock.mono_post", tmp_path)
     assert status != 0
@@ -354,56 +397,103 @@ def test_carry_missing_point(tmp_path):
 
 # TUNING SPLIT
 
-def split_points(lower, above, below, step, middle=5.5e9):
-    """Frequencies of the pair's four points from its counts above, below and step."""
-    return {(lower, 0.3): middle - below * COUNT, (lower, 0.6): middle,
-            (lower + 1, 0.6): middle - step * COUNT, (lower + 1, 0.9): middle - (step - above) * COUNT}
+def split_points(lower, low, high):
+    """Frequencies of the pair's two points from band lower's count at 0.35 V and band lower + 1's at 0.85 V."""
+    return {(lower, 0.35): low * COUNT, (lower + 1, 0.85): high * COUNT}
 
 
 def test_count_is_a_reference_window():
     assert split.COUNT_HZ == pytest.approx(7.8125e6, rel=1e-12)
 
 
-@pytest.mark.parametrize("above, below, step, half_step, slack", [
-    # above side short: 3.0 - (3 + 1) = -1.0 against 14.0 - (12.0 - 3 + 1) = 4.0
-    (3.0, 14.0, 12.0, 3, -1.0),
-    # below side short: 6.5 - 4 = 2.5 against 9.0 - 10.0 = -1.0
-    (6.5, 9.0, 12.0, 3, -1.0),
-    # both met, the above side tighter: 7.0 - 5 = 2.0 against 10.5 - (11.0 - 4 + 1) = 2.5
-    (7.0, 10.5, 11.0, 4, 2.0),
-    # both met, the below side tighter: 5.75 - 3 = 2.75 against 4.25 - (3.5 - 2 + 1) = 1.75
-    (5.75, 4.25, 3.5, 2, 1.75),
+def test_check_levels_and_rounding():
+    # Windows 4 x the search's: a quarter count each way a reading, half a count over two readings
+    assert (split.LOW, split.HIGH) == (0.35, 0.85)
+    assert split.ROUNDING == pytest.approx(0.5, abs=1e-12)
+    assert split.PAIRS == [(0, 1), (15, 16), (30, 31)]
+
+
+@pytest.mark.parametrize("low, high, value", [
+    # band 30 down to 601.60 counts at 0.35 V, band 31 up to 603.85 at 0.85 V: 2.25 of overlap, 1.75 of split
+    (601.60, 603.85, 1.75),
+    # just the row's 0.5: one count of overlap
+    (601.60, 602.60, 0.50),
+    # the ranges apart by one count: -1.5
+    (601.60, 600.60, -1.50),
 ])
-def test_split_slack(above, below, step, half_step, slack):
-    least, *parts = split.slack(split_points(15, above, below, step), 15, half_step)
-    assert least == pytest.approx(slack, abs=1e-9)
-    assert parts == pytest.approx([above, below, step], abs=1e-9)
+def test_split_known_answer(low, high, value):
+    result = split.split(split_points(30, low, high), 30)
+    assert result == pytest.approx((value, low, high), abs=1e-9)
 
 
-def test_half_steps_are_the_search_inputs():
-    # One integer per target, within the search's 4-bit half_step input, and one target for every pair
-    assert set(split.HALF_STEPS) == {5.0e9, 5.5e9, 6.0e9}
-    for value in split.HALF_STEPS.values():
-        assert isinstance(value, int) and 0 <= value <= 15
-    assert set(split.TARGETS) == {(0, 1), (15, 16), (30, 31)}
-    assert set(split.TARGETS.values()) <= set(split.HALF_STEPS)
-
-
-@pytest.mark.parametrize("half_step", [1, 2, 5])
-def test_report_takes_the_table(monkeypatch, capsys, half_step):
-    # A changed table entry changes the printed slack and the note
-    monkeypatch.setitem(split.HALF_STEPS, 5.5e9, half_step)
-    frequencies = split_points(15, 6.0, 9.0, 8.0)
+def test_report_prints_the_parts(capsys):
+    frequencies = split_points(15, 700.0, 702.75)
+    frequencies[15, 0.85] = 712.0 * COUNT
     assert split.report("test", frequencies, 15) is None
     printed = capsys.readouterr()
-    figures = dict(line.split(" = ") for line in printed.out.splitlines())
-    expected = min(6.0 - half_step - 1, 9.0 - (8.0 - half_step + 1))
-    assert float(figures["split_15_16_counts"]) == pytest.approx(expected, abs=1e-6)
-    assert f"h = {half_step}" in printed.err
+    figures = {key: float(value) for key, value in (line.split(" = ") for line in printed.out.splitlines())}
+    assert figures == pytest.approx({"split_15_16_counts": 2.25, "split_15_16_low_counts": 700.0,
+                                     "split_15_16_high_counts": 702.75, "split_15_16_overlap_counts": 2.75,
+                                     "band_15_range_counts": 12.0})
+    assert "band 15 700.00 to 712.00, band 16 ? to 702.75 counts" in printed.err
 
 
 def test_report_lacking_a_point():
-    frequencies = split_points(30, 6.0, 9.0, 8.0)
-    frequencies[31, 0.9] = None
+    frequencies = split_points(30, 601.6, 603.85)
+    frequencies[31, 0.85] = None
     failure = split.report("test", frequencies, 30)
-    assert "code 31 at 0.90 V" in failure and "split_30_31_counts" in failure
+    assert "code 31 at 0.85 V" in failure and "split_30_31_counts" in failure
+
+
+@pytest.mark.parametrize("values, key, value", [
+    ({"tt": 1.2, "ss_cold": 0.7, "ff_hot": 2.1}, "ss_cold", 0.7),
+    ({"ff_hot": 2.1, "ss_cold": 0.7, "tt": 1.2}, "ss_cold", 0.7),
+    ({"ss_cold": 0.7, "ff_hot": -0.2}, "ff_hot", -0.2),
+    ({"ff_hot": -0.2, "ss_cold": 0.7}, "ff_hot", -0.2),
+])
+def test_worst_takes_the_least(values, key, value):
+    assert split.worst(values) == (key, value)
+
+
+def test_worst_lacking_fails():
+    with pytest.raises(ValueError, match="ss_hot"):
+        split.worst({"tt": 1.0, "ss_hot": None})
+    with pytest.raises(ValueError):
+        split.worst({})
+
+
+def test_table_over_corners():
+    runs = {"tt": split_points(30, 601.6, 603.85), "ff_hot": split_points(30, 620.0, 621.1)}
+    for frequencies in runs.values():
+        frequencies.update(split_points(0, 780.0, 784.0))
+        frequencies.update(split_points(15, 700.0, 703.0))
+    runs["tt"].update(split_points(0, 780.0, 783.0))
+    lines = split.table(runs)
+    assert "| (30, 31) | ff_hot | 620.00 |  |  | 621.10 | 1.10 | 0.60 |" in lines
+    assert "worst split of (30, 31): 0.60 counts at ff_hot" in lines
+    assert "worst split of (0, 1): 2.50 counts at tt" in lines
+    assert "worst split of (15, 16): 2.50 counts at tt" in lines
+
+
+def test_table_lacking_a_point():
+    runs = {"tt": {**split_points(0, 780.0, 784.0), **split_points(15, 700.0, 703.0), (30, 0.35): 4.7e9}}
+    lines = split.table(runs)
+    assert "(30, 31): no split at tt" in lines
+
+
+def test_split_command(tmp_path):
+    # Two corners' run folders, kvco and mono; a folder with neither bench's files fails
+    for corner, shift in (("tt", 0.0), ("ff_hot", 30e6)):
+        write_points(tmp_path / f"kvco_{corner}", "kvco", {point: f + shift for point, f in kvco_sweep([25] * 6).items()})
+        write_points(tmp_path / f"mono_{corner}", "mono", mono_points(5.52e9 + shift, 5.47e9 + shift))
+    arguments = [f"{corner}={tmp_path}/{bench}_{corner}" for corner in ("tt", "ff_hot") for bench in ("kvco", "mono")]
+    done = subprocess.run([sys.executable, "-m", "cobandlock.split", *arguments], cwd=ROOT, capture_output=True,
+                          text=True, timeout=120)
+    assert done.returncode == 0, done.stderr
+    assert "worst split of (30, 31): 0.75 counts at" in done.stdout
+    assert "worst split of (0, 1): 1.75 counts at" in done.stdout
+    (tmp_path / "empty").mkdir()
+    done = subprocess.run([sys.executable, "-m", "cobandlock.split", f"tt={tmp_path}/empty"], cwd=ROOT,
+                          capture_output=True, text=True, timeout=120)
+    assert done.returncode == 1
+    assert "not CORNER=FOLDER" in done.stderr
