@@ -93,13 +93,11 @@ XDN bn bn vss rppd w=0.5u l=18.5u
 * S/D on vctrl, gate on the tank, bulk at vss; short slices (halo, higher Vth) put
 * the C-V near 0.6 V at ss and keep some tuning below 0.6 V at ff_hot; the long
 * slice spreads the C-V upwards so the steepest KVCO step stays low
-XVP1 vctrl tp vctrl vss sg13_lv_nmos w=66u l=0.13u ng=24
-XVN1 vctrl tn vctrl vss sg13_lv_nmos w=66u l=0.13u ng=24
-XVP2 vctrl tp vctrl vss sg13_lv_nmos w=10u l=0.26u ng=4
-XVN2 vctrl tn vctrl vss sg13_lv_nmos w=10u l=0.26u ng=4
+XVP1 vctrl tp vctrl vss sg13_lv_nmos w=156u l=0.13u ng=52
+XVN1 vctrl tn vctrl vss sg13_lv_nmos w=156u l=0.13u ng=52
 * FIXED CAPACITANCE
 * makes up the top of the tank budget, about 6.3 GHz at code 0 and 0.9 V
-XCF tp tn cap_cmim w=5.0u l=5.0u
+XCF tp tn cap_cmim w=2.0u l=2.0u
 
 * BANK
 * 2^b cells a bit, each its own instance so that mismatch draws apart

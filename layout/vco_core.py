@@ -34,8 +34,8 @@ SIZES = dict(
     tail=dict(w=224, l=0.52, ng=56),     # XMT (core): the tail, drain on cas
     cascode=dict(w=224, l=0.13, ng=56),  # XMC (core): the tail's cascode, from cas to tail
     # XVP<k>, XVN<k> (tuning): the NMOS varactor slices, k = 1, 2, ..., drawn from the pair outwards
-    var=[dict(w=66, l=0.13, ng=24), dict(w=10, l=0.26, ng=4)],
-    cf=5.0,                              # XCF (tuning): fixed MIM, w = l (its room holds up to 11)
+    var=[dict(w=156, l=0.13, ng=52)],
+    cf=2.0,                              # XCF (tuning): fixed MIM, w = l (its room holds up to 11)
     decap=18,                            # XCDB (vbn), XCDC (vcn) (core): decoupling MIMs to vss, w = l
     mim={0: 4.31, 1: 4.43, 2: 4.48, 3: 4.43, 4: 4.40},  # XCP, XCN (bank cells of bit b): MIMs trimmed by bit
     switch=dict(w=6, l=0.13, ng=2),      # XS (bank cells): bank switch
