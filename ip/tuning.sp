@@ -90,13 +90,17 @@ XDN bn bn vss rppd w=0.5u l=18.5u
 + vss
 
 * VARACTORS
-* S/D on vctrl, gate on the tank, bulk at vss; short slices (halo, higher Vth) put
-* the C-V near 0.6 V at ss and keep some tuning below 0.6 V at ff_hot; the long
-* slice spreads the C-V upwards so the steepest KVCO step stays low
+* Inversion-mode NMOS: S/D on vctrl, gate on the tank, bulk at vss. The C-V sits at VDD
+* less a threshold, its midpoint near 0.48 V (ss_cold), 0.63 V (tt) and 0.75 V (ff_hot)
+* at 0.13 um and 0.10 to 0.15 V higher at longer gates, so the shortest gate keeps the
+* most tuning between the band check's 0.35 and 0.85 V at ff_hot, where the splits are
+* least. 156 um puts the steepest 0.05 V step of KVCO at code 0 at 373 MHz/V (ff_hot),
+* under 400, for a worst split of 3.86 counts (bands 30 and 31, ff_hot); 52 fingers of 3 um
 XVP1 vctrl tp vctrl vss sg13_lv_nmos w=156u l=0.13u ng=52
 XVN1 vctrl tn vctrl vss sg13_lv_nmos w=156u l=0.13u ng=52
 * FIXED CAPACITANCE
-* makes up the top of the tank budget, about 6.3 GHz at code 0 and 0.9 V
+* trims the top of the range: code 0 at 0.9 V 6.14 GHz at ff_hot, against 6.05; the
+* varactor's fixed part (the bottom of its C-V is 0.6 of the top) took the rest of its share
 XCF tp tn cap_cmim w=2.0u l=2.0u
 
 * BANK

@@ -33,7 +33,8 @@ SIZES = dict(
     pair=dict(w=75, l=0.13, ng=30),      # XM1, XM2 (core): the cross-coupled pair
     tail=dict(w=224, l=0.52, ng=56),     # XMT (core): the tail, drain on cas
     cascode=dict(w=224, l=0.13, ng=56),  # XMC (core): the tail's cascode, from cas to tail
-    # XVP<k>, XVN<k> (tuning): the NMOS varactor slices, k = 1, 2, ..., drawn from the pair outwards
+    # XVP<k>, XVN<k> (tuning): the NMOS varactor slices, k = 1, 2, ..., drawn from the pair outwards;
+    # fingers up to 3.95 um stay within the pair band's foot
     var=[dict(w=156, l=0.13, ng=52)],
     cf=2.0,                              # XCF (tuning): fixed MIM, w = l (its room holds up to 11)
     decap=18,                            # XCDB (vbn), XCDC (vcn) (core): decoupling MIMs to vss, w = l
