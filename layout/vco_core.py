@@ -669,8 +669,10 @@ def main(out):
     cf = SIZES["cf"]
     assert cf <= ROOM["cf"] and ROOM["cf"] / 2 + 3.6 < x_tn - 4.0 - 1.0, "XCF outgrows its room"
     ycc = ay1 - 0.6 - 1.0 - 0.6 - ROOM["cf"] / 2
-    t.put(pcell("cmim", w=u(cf), l=u(cf)), -cf / 2, ycc - cf / 2)
-    t.box("tm1", x_tp, ycc - STRAP / 2, 0, ycc + STRAP / 2)
+    xcf = pcell("cmim", w=u(cf), l=u(cf))
+    t.put(xcf, -cf / 2, ycc - cf / 2)
+    # the strap runs to the top plate's far edge: a small XCF's plate is under TopMetal1's least width
+    t.box("tm1", x_tp, ycc - STRAP / 2, -cf / 2 + shapes(xcf, "tm1")[0][2], ycc + STRAP / 2)
     t.box("m5", 0, ycc - LAND / 2, cf / 2 + 3.6, ycc + LAND / 2)
     t.stack("m5", "tm1", cf / 2 + 1.8, ycc - LAND / 2, cf / 2 + 3.6, ycc + LAND / 2)
     t.box("tm1", cf / 2 + 1.8, ycc - STRAP / 2, x_tn, ycc + STRAP / 2)
