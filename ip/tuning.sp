@@ -90,24 +90,18 @@ XDN bn bn vss rppd w=0.5u l=18.5u
 + vss
 
 * VARACTORS
-* S/D on vctrl, gate on the tank, bulk at vss; short slices (halo, higher Vth) put
-* the C-V near 0.6 V at ss and keep some tuning below 0.6 V at ff_hot; the long
-* slice spreads the C-V upwards so the steepest KVCO step stays low
-XVP1 vctrl tp vctrl vss sg13_lv_nmos w=66u l=0.13u ng=24
-XVN1 vctrl tn vctrl vss sg13_lv_nmos w=66u l=0.13u ng=24
-XVP2 vctrl tp vctrl vss sg13_lv_nmos w=10u l=0.26u ng=4
-XVN2 vctrl tn vctrl vss sg13_lv_nmos w=10u l=0.26u ng=4
-* PMOS slices, gate on the tank and well, source and drain on vctrl: accumulation
-* under the gate, with a C-V spread over 0.3 to 0.9 V that sits lower than the NMOS
-* slices'; they keep tuning below 0.6 V at ff, where the NMOS slices have moved up to
-* 0.85 to 0.9 V. 10 um is what the 5.0 GHz split needs at ff_hot, and it brings the
-* steepest 0.1 V step at code 0 to 384 MHz/V at ff_hot and 376 at ss_cold (extracted
-* core with this slice added beside it, bias from a current source), close to 400
-XVP3 vctrl tp vctrl vctrl sg13_lv_pmos w=10u l=0.5u ng=4
-XVN3 vctrl tn vctrl vctrl sg13_lv_pmos w=10u l=0.5u ng=4
+* Inversion-mode NMOS: S/D on vctrl, gate on the tank, bulk at vss. The C-V sits at VDD
+* less a threshold, its midpoint near 0.48 V (ss_cold), 0.63 V (tt) and 0.75 V (ff_hot)
+* at 0.13 um and 0.10 to 0.15 V higher at longer gates, so the shortest gate keeps the
+* most tuning between the band check's 0.35 and 0.85 V at ff_hot, where the splits are
+* least. 156 um puts the steepest 0.05 V step of KVCO at code 0 at 373 MHz/V (ff_hot),
+* under 400, for a worst split of 3.86 counts (bands 30 and 31, ff_hot); 52 fingers of 3 um
+XVP1 vctrl tp vctrl vss sg13_lv_nmos w=156u l=0.13u ng=52
+XVN1 vctrl tn vctrl vss sg13_lv_nmos w=156u l=0.13u ng=52
 * FIXED CAPACITANCE
-* makes up the top of the tank budget, about 6.3 GHz at code 0 and 0.9 V
-XCF tp tn cap_cmim w=5.0u l=5.0u
+* trims the top of the range: code 0 at 0.9 V 6.14 GHz at ff_hot, against 6.05; the
+* varactor's fixed part (the bottom of its C-V is 0.6 of the top) took the rest of its share
+XCF tp tn cap_cmim w=2.0u l=2.0u
 
 * BANK
 * 2^b cells a bit, each its own instance so that mismatch draws apart
