@@ -430,6 +430,18 @@ tt (signoff sim of the model bench at d6ff37a, extracted core with the PMOS slic
 of the transistors off its calibration and the reduced one within 0.66%, where the limit is 1.5%. The six runs add
 about 4 minutes a corner to the model bench.
 
+### The search bench's runs
+The locked band_search row names the search bench, and benches share no results, so the search bench builds the
+model at its corner from its own runs. What each run gives it, and what it costs (signoff sim at tt, db58531, on a
+machine shared with other runs): the tank deck, the model's C against code, control and swing (60 to 140 s); three
+tone runs at codes 0, 16 and 31 at 0.6 V, the swing that the describing function averages over (40 s each); three
+driven-tank runs, the correction that takes the model from 1.7% to within 0.5% of the transistors (25 s each); and
+Icarus, 640 searches for five targets with every window rounded both ways (75 s). The model bench's tone runs at
+55 uA (pushing), its noise runs and its check points are left out. The tank deck now takes every other swing: on the
+tt parameters of the model bench (d6ff37a) the band table moves by at most 0.05 count and the control voltage that a
+target needs by 5 mV against the full grid, where dropping the control voltages 0.2 and 1.0 V as well moves it by up
+to 18 mV (the spline's ends), so those stay.
+
 ### Phase noise, an ISF estimate
 ngspice has no periodic noise analysis, so the figure is an estimate from .noise. The noise deck holds the tank at
 VDD +- x/2 as the tank deck does and reads the Norton noise current into it, device by device, near the carrier at
