@@ -9,13 +9,17 @@ VCO core (pair, tail, varactors, fixed MIM and bank) is drawn; the bias, bank dr
 ## Core, tuning and bias
 
 The tank is the lumped 1.5 nH coil (Q = 12 at 5.5 GHz, outside the drawn core), a cross-coupled NMOS pair (75 um,
-0.13 um), varactors of three kinds a side (NMOS 66 um at 0.13 um and 10 um at 0.26 um, PMOS 10 um at 0.5 um), a
-fixed 5.0 um square cap_cmim across the tank and a 5-bit bank of 31 cells, each a square MIM a side (4.31 to 4.48
-um, trimmed by bit) with a 6 um switch slice between the bottom plates (2^b cells a bit). The tail is a low-voltage
-cascode mirrored 14:1 from the bias block's core leg, 1.40 to 2.72 mA from code 0 to 31. In the CI run at commit
-bf26fd3 (extracted core, five corners) code 0 at 0.9 V runs at 6.180 to 6.210 GHz and code 31 at 0.3 V at 4.508 to
-4.748 GHz, the steepest 0.1 V step of KVCO at code 0 is 371 MHz/V (ss_cold), every tuning split keeps at least 0.63
-counts, and the worst device voltage is 1.422 V (ff_cold, code 0, 0.3 V, stress bench).
+0.13 um), NMOS varactors as the specification draws them (sg13_lv_nmos, 156 um at 0.13 um a side, source and drain
+on vctrl, bulk at vss, gate on the tank), a fixed 2.0 um square cap_cmim across the tank and a 5-bit bank of 31
+cells, each a square MIM a side (4.31 to 4.48 um, trimmed by bit) with a 6 um switch slice between the bottom plates
+(2^b cells a bit). The tail is a low-voltage cascode mirrored 14:1 from the bias block's core leg, 1.40 to 2.72 mA
+from code 0 to 31. In the runs at commit 133b74e (`signoff sim` of each bench at each corner, extracted core) code 0
+at 0.9 V runs at 6.143 (ff_hot) to 6.214 GHz in the kvco bench and 6.138 GHz in the wc bench at ff_hot, code 31 at
+0.3 V at 4.742 GHz in the wc bench at ff_cold (4.519 to 4.743 GHz over the corners, scratch deck of the split
+section), the steepest 0.05 V step of KVCO at code 0 is 373 MHz/V (ff_hot), the least split is 3.86 counts (bands 30
+and 31, ff_hot), the 15-to-16 step at 0.6 V is 38.3 to 49.2 MHz, and the worst device voltage is 1.412 V settled
+(ff_cold, code 31, 0.3 V, stress bench) and 1.455 V over the wc bench's whole run, start-up included (ff_cold,
+code 31, 0.3 V).
 
 ### The first cut ran too fast and too large
 With 2.0 to 4.5 mA of tail and a 9.6 um fixed MIM, code 0 ran at 6.57 GHz at 0.6 V and the swing was 1.15 to 1.23 V
@@ -163,96 +167,97 @@ runs at 4.508 (ss_hot) to 4.748 GHz (ff_cold) against 4.95 and code 0 at 0.9 V a
 against 6.05.
 
 ### Tuning split at the three targets
-The band search keeps a bit while count >= target - half_step. With the target between bands c and c + 1, the
-control voltage that the loop needs stays within 0.3 to 0.9 V only if the tuning above 0.6 V in band c + 1 (A) covers
-half_step plus one count of rounding and the tuning below 0.6 V in band c (B) covers S - half_step plus one count,
-where S is the step between the bands at 0.6 V, all in counts of 7.8125 MHz. The split rows print
-min(A - (h + 1), B - (S - h + 1)) at the pairs (0, 1), (15, 16) and (30, 31), each with the half_step h of the
-nearest target, from the kvco and mono benches.
+The band search ends with a band check (architecture.md, revision after the specification stood): after its five
+steps at 0.6 V the loop holds vctrl at 0.35 V and then at 0.85 V, and a window of 4 x the search's 512 cycles is
+counted at each. A target between bands c and c + 1 (band c + 1 the lower) is served when band c reaches down to it
+at 0.35 V and band c + 1 up to it at 0.85 V. The split rows print that overlap, f(c + 1, 0.85 V) - f(c, 0.35 V) in
+counts of 7.8125 MHz, less 0.5 count (each check reading may be one of its own counts, a quarter of the search's,
+off), at the pairs (0, 1) from the kvco bench and (15, 16), (30, 31) from the mono bench; cobandlock/split.py prints
+the parts beside it (band c's count at 0.35 V, band c + 1's at 0.85 V, the overlap, and a band's whole range between
+the check levels where the bench runs both ends), and `python3 -m cobandlock.split CORNER=FOLDER ...` tabulates run
+folders with the worst corner of each pair.
 
-The varactor's C-V moves with VDD and the threshold, because its gate sits at VDD: the midpoint of a 0.13 um NMOS
-slice lies near 0.55 V at ss_cold, 0.70 V at tt and 0.90 V at ff_hot (small-signal C-V, schematic), so the fast
-corners keep little tuning below 0.6 V and the slow corners little above it. The review's runs at dc82993
-(schematic) had B/S 0.42 to 0.89 at ff and A/S 0.57 to 1.19 at ss. The tightest pair is (30, 31), where S is about
-4.5 counts and the tuning in counts is about half of code 0's (it falls as f^3). Three recorded attempts on the tank:
+The rows changed with the varactors. The specification names NMOS varactors only; the PMOS accumulation slices
+that stood beside them (10 um at 0.5 um a side) kept tuning below 0.6 V at ff, where the NMOS C-V has moved up, and
+so served the earlier rows, which held the search at 0.6 V alone against an integer half_step per target
+(min(A - (h + 1), B - (S - h + 1)), with A and B the tuning above and below 0.6 V). With them the least of those
+slacks was 0.63 counts (pair (30, 31), ff_hot, h = 1; CI run at commit bf26fd3, extracted core). Without them the
+NMOS C-V midpoint moves from about 0.55 V (ss_cold) to 0.90 V (ff_hot), and no fixed half_step serves every corner
+(attempt 1 of the earlier record: A = 9.57, B = 4.09, S = 8.60 counts at pair (0, 1), ff_cold), so the search gained
+the check and the rows follow it.
 
-1. The cascoded tail at 14:1 and the NMOS varactor grown from 60 to 66 um into the KVCO room that the steadier swing
-   freed. The kvco bench on the extracted core at ff_cold (before the bias fix above, which does not move the settled
-   tank) gave A = 9.57, B = 4.09 and S = 8.60 counts at pair (0, 1), so 6.0 GHz needs h >= 6 there, while the slow
-   corners' short A asks for a small h. B at code 0 was 3.42 counts at ff_hot and 9.43 at ss_cold in the attempt
-   deck below.
-2. A thick-oxide NMOS slice (sg13_hv_nmos, 10 um at 0.45 um a side) beside the thin ones: its C-V sits about 0.3 V
-   lower (midpoint near 0.32 V at ss_cold, 0.50 V at tt and 0.70 V at ff_hot, small-signal, schematic), so it adds
-   tuning below 0.6 V at the fast corners. Pair (0, 1) then served h = 5 (A = 7.20 counts at ss_cold, B = 5.63 and
-   S = 8.48 at ff_hot), but pair (30, 31) did not: A = 2.76 at ss_cold asks h <= 1 and B = 2.90 with S = 4.36 at
-   ff_hot asks h >= 3.
-3. A PMOS slice (sg13_lv_pmos, 10 um at 0.5 um a side, gate on the tank, source, drain and well on vctrl) in place of
-   the thick-oxide one. Its accumulation C-V is spread over 0.3 to 0.9 V and lies lower than the NMOS slices', and per
-   um it adds about three times the thick-oxide slice's tuning below 0.6 V at ff. Pair (30, 31): A = 3.28, B = 7.04,
-   S = 4.71 counts at ss_cold and A = 7.13, B = 4.98, S = 4.28 at ff_hot, so h = 1 serves both with 1.28 and 0.70
-   counts of slack; pair (0, 1) at ff_hot A = 13.78, B = 9.58, S = 8.21. The steepest 0.1 V step at code 0 rose to
-   376 MHz/V at ss_cold (0.4 to 0.5 V) and 384 MHz/V at ff_hot (0.7 to 0.8 V), under the 400 limit. This slice is
-   in the design, drawn as the outermost slice of each varactor group with its well tie under it.
+The C-V by gate length (scratch deck outside the repository: lone sg13_lv_nmos slices, S/D on vctrl and bulk at
+vss, gate ramped at 0.1 V/ns for the small-signal C at vctrl 0.1 to 1.1 V, then the describing-function average over
+a 0.40 V swing a side about VDD): the midpoint lies near 0.48 V at ss_cold, 0.63 V at tt and 0.75 V at ff_hot for
+0.13 um, and 0.15, 0.12 and 0.10 V higher for 1.0 um, with every length between in order; finger width (0.5 to 5 um)
+moves it by under 0.03 V. C at the bottom of the C-V is 0.61 of its top at 0.13 um (overlap and fringe) and 0.17 at
+1.0 um. Fitted to attempt 1's kvco runs (1/(2 pi f)^2 linear in the varactor's C, within 0.023% of f at all 14 points
+of each corner), a search over lengths and widths for the worst split under a KVCO bound put every micron on the
+shortest length: ff_hot, whose C-V sits highest, holds the least split, and a longer slice puts its tuning above
+0.85 V there and its steeper C-V into KVCO at ss_cold. The fit read the tuning of a wider slice about 8% high
+(attempt 2: 365 MHz/V predicted against 336 at ff_hot), so attempt 3 was sized from attempt 2's runs.
 
-Attempts 2 and 3 were run in a scratch deck outside the repository: benches/blocks/core_tb.sp with the extracted core
-of the layout before the new slice (`signoff extract signoff/vco_core.toml vco_core`) in place of the schematic and
-the slice added beside it in the netlist, the bias from the deck's current sources, 60 ns from the operating point,
-and the frequency over tank periods 130 to 250 (drift between the two halves under 3e-5). Attempt 1's figures come
-from the kvco bench.
+Three recorded attempts, kvco and mono benches on the extracted core at the five corners (`signoff sim` of each
+bench and corner, the drawn core extracted from that attempt's layout); KVCO is the steepest 0.05 V step at code 0
+(the steepest 0.1 V step is 0.5 to 3.4 MHz/V less), f_high is f(0, 0.9 V):
 
-The split rows in the CI run at commit bf26fd3, A, B and S in counts of 7.8125 MHz, from the kvco bench (pair 0, 1)
-and the mono bench (the others), extracted core:
+| attempt | varactor a side, XCF | KVCO (MHz/V) | f_high (GHz) | split (0, 1) | split (15, 16) | split (30, 31) |
+|---|---|---|---|---|---|---|
+| 1, commit ae9bfb5 | NMOS 66 um at 0.13 um and 10 um at 0.26 um (the PMOS slice taken out), 5.0 um | 249 (ss_hot) to 270 (ff_hot) | 6.261 (ss_hot) to 6.279 | 1.70 (ff_hot) to 4.58 | 1.68 (ff_hot) to 3.61 | 0.75 (ff_hot) to 2.45 |
+| 2, ae9bfb5 with these sizes | 144 um at 0.13 um, 4.4 um | 316 (ss_hot) to 336 (ff_hot) | 6.060 (ff_hot) to 6.089 | 6.03 (ff_hot) to 9.34 | 4.76 (ff_hot) to 6.88 | 3.15 (ff_hot) to 4.95 |
+| 3, commit 838bf80 | 156 um at 0.13 um, 2.0 um | 353 (ss_hot) to 373 (ff_hot) | 6.143 (ff_hot) to 6.214 | 7.26 (ff_hot) to 11.08 | 5.76 (ff_hot) to 8.17 | 3.86 (ff_hot) to 5.85 |
 
-| pair, target, h | corner | A | B | S | slack |
-|---|---|---|---|---|---|
-| (0, 1), 6.0 GHz, 3 | tt | 11.87 | 12.27 | 8.67 | 5.60 |
-| | ss_cold | 8.27 | 13.78 | 9.57 | 4.27 |
-| | ss_hot | 9.31 | 13.26 | 9.47 | 5.31 |
-| | ff_cold | 13.25 | 10.14 | 7.76 | 4.38 |
-| | ff_hot | 12.97 | 8.97 | 7.74 | 3.23 |
-| (15, 16), 5.5 GHz, 2 | tt | 8.16 | 8.32 | 5.64 | 3.68 |
-| | ss_cold | 4.72 | 9.55 | 6.22 | 1.72 |
-| | ss_hot | 5.70 | 9.23 | 6.34 | 2.70 |
-| | ff_cold | 9.29 | 7.06 | 4.91 | 3.15 |
-| | ff_hot | 9.21 | 6.29 | 4.96 | 2.33 |
-| (30, 31), 5.0 GHz, 1 | tt | 5.88 | 6.06 | 4.19 | 1.87 |
-| | ss_cold | 3.11 | 6.96 | 4.38 | 1.11 |
-| | ss_hot | 3.86 | 6.60 | 4.35 | 1.86 |
-| | ff_cold | 6.75 | 5.26 | 4.04 | 1.21 |
-| | ff_hot | 6.73 | 4.66 | 4.03 | 0.63 |
+Attempt 1 met the rows with little to spare at ff_hot and left 130 MHz/V of KVCO unused. Attempt 2 put that room
+into tuning but left f_high under the 6.10 GHz aim: the wider slice's fixed part and its wiring lowered the tank by
+0.7% more than the fit gave. Attempt 3 took XCF from 4.4 to 2.0 um and grew the slice by 12 um, for KVCO 12 MHz/V under
+the 385 aim. It is the design.
 
-Before the bank trim (CI run at commit 4201673) pair (30, 31) at ff_hot had B = 4.70 and S = 4.25, a slack of 0.45
-against the 0.5 that the row asks, and the attempt deck had read 0.70 there. Bit 0 then weighed 1.06 of the average
-step a cell, so S at (30, 31) and (0, 1) was about 5% long; the trim took S at (30, 31) at ff_hot to 4.03 and the
-slack to 0.63. The 15-to-16 step, 1.32 steps before the trim, is 0.98 to 1.04 now, which took that pair's slack
-from 0.87 to 1.72 at its worst corner.
+The design at commit 133b74e (attempt 3's sizes; the XCF strap of Layout of the core moved no figure by more than
+0.1 MHz), by pair and corner, from the kvco and mono benches (`signoff sim signoff/cobandlock.toml kvco|mono --corner
+C`, extracted core) and, for the ends that no row needs (band c at 0.85 V, band c + 1 at 0.35 V), a scratch deck
+outside the repository: benches/mono.sp with only those points and code 31 at 0.3 V, run the same way in a scratch
+configuration. Counts of 7.8125 MHz; the table is `python3 -m cobandlock.split` over those run folders:
 
-The targets themselves fall between other bands. The table below places each target between the bands either side
-of it at 0.6 V, from a straight line of 1/f^2 in code through the six measured f(c, 0.6 V) of the same run (within
-0.33% of each), and scales A, B and S of the nearest measured pair to that place as f^3 (a fixed capacitance moves
-the frequency as f^3). These are estimates from the measured pairs, not runs at those codes.
-
-| target, h | corner | bands | scaled from | A | B | S | slack |
+| pair | corner | band c at 0.35 V | band c at 0.85 V | band c+1 at 0.35 V | band c+1 at 0.85 V | overlap | split |
 |---|---|---|---|---|---|---|---|
-| 6.0 GHz, 3 | tt | 1, 2 | (0, 1) x 0.972 | 11.53 | 11.92 | 8.42 | 5.50 |
-|  | ss_cold | 1, 2 | (0, 1) x 0.969 | 8.01 | 13.35 | 9.27 | 4.01 |
-|  | ss_hot | 1, 2 | (0, 1) x 0.969 | 9.02 | 12.84 | 9.17 | 5.02 |
-|  | ff_cold | 1, 2 | (0, 1) x 0.974 | 12.91 | 9.88 | 7.56 | 4.32 |
-|  | ff_hot | 1, 2 | (0, 1) x 0.975 | 12.64 | 8.74 | 7.54 | 3.20 |
-| 5.5 GHz, 2 | tt | 10, 11 | (15, 16) x 1.133 | 9.25 | 9.43 | 6.40 | 4.04 |
-|  | ss_cold | 9, 10 | (15, 16) x 1.181 | 5.58 | 11.28 | 7.35 | 2.58 |
-|  | ss_hot | 9, 10 | (15, 16) x 1.182 | 6.74 | 10.91 | 7.50 | 3.74 |
-|  | ff_cold | 11, 12 | (15, 16) x 1.093 | 10.16 | 7.71 | 5.36 | 3.35 |
-|  | ff_hot | 11, 12 | (15, 16) x 1.093 | 10.07 | 6.87 | 5.42 | 2.46 |
-| 5.0 GHz, 1 | tt | 21, 22 | (15, 16) x 0.859 | 7.01 | 7.15 | 4.85 | 2.30 |
-|  | ss_cold | 19, 20 | (15, 16) x 0.890 | 4.20 | 8.51 | 5.54 | 2.20 |
-|  | ss_hot | 19, 20 | (15, 16) x 0.890 | 5.08 | 8.21 | 5.64 | 2.57 |
-|  | ff_cold | 24, 25 | (30, 31) x 1.126 | 7.60 | 5.92 | 4.55 | 1.36 |
-|  | ff_hot | 23, 24 | (30, 31) x 1.149 | 7.74 | 5.36 | 4.63 | 0.73 |
+| (0, 1) | tt | 770.39 | 790.85 | 762.15 | 781.97 | 11.58 | 11.08 |
+| (0, 1) | ss_cold | 774.42 | 794.66 | 765.22 | 784.79 | 10.37 | 9.87 |
+| (0, 1) | ss_hot | 774.04 | 794.03 | 764.84 | 784.25 | 10.21 | 9.71 |
+| (0, 1) | ff_cold | 767.48 | 784.48 | 760.12 | 776.64 | 9.15 | 8.65 |
+| (0, 1) | ff_hot | 768.38 | 783.96 | 760.95 | 776.14 | 7.76 | 7.26 |
+| (15, 16) | tt | 670.20 | 684.45 | 664.69 | 678.87 | 8.67 | 8.17 |
+| (15, 16) | ss_cold | 663.24 | 676.63 | 657.02 | 670.22 | 6.99 | 6.49 |
+| (15, 16) | ss_hot | 661.89 | 675.61 | 655.60 | 669.11 | 7.22 | 6.72 |
+| (15, 16) | ff_cold | 677.74 | 689.91 | 673.01 | 685.08 | 7.34 | 6.84 |
+| (15, 16) | ff_hot | 677.66 | 688.93 | 672.79 | 683.92 | 6.26 | 5.76 |
+| (30, 31) | tt | 597.91 | 608.56 | 593.85 | 604.26 | 6.35 | 5.85 |
+| (30, 31) | ss_cold | 585.22 | 594.80 | 580.98 | 590.35 | 5.14 | 4.64 |
+| (30, 31) | ss_hot | 583.37 | 593.13 | 579.13 | 588.68 | 5.31 | 4.81 |
+| (30, 31) | ff_cold | 611.20 | 620.41 | 607.29 | 616.30 | 5.10 | 4.60 |
+| (30, 31) | ff_hot | 610.41 | 618.86 | 606.49 | 614.78 | 4.36 | 3.86 |
 
-The integer half_step that keeps 0.5 counts of slack at every corner is 1 to 6 for 6.0 GHz, 1 to 4 for 5.5 GHz and
-1 to 2 for 5.0 GHz by this table, and 3, 2 and 1 serve every measured pair too; cobandlock/split.py and the band
-search's inputs take 3, 2 and 1.
+worst split of (0, 1): 7.26 counts at ff_hot
+worst split of (15, 16): 5.76 counts at ff_hot
+worst split of (30, 31): 3.86 counts at ff_hot
+
+Every band's range between the check levels is wider than the step to its neighbour, and the overlap narrows as
+the C-V moves up: ff_hot is the worst corner of every pair. By corner, from the same runs (KVCO at code 0; f(31, 0.3
+V) from the scratch deck, the bank bench's largest step error over ten mismatch samples at commit c17825a, whose
+core is 133b74e's but for the XCF strap):
+
+| corner | kvco (0.05 V) | kvco (0.1 V) | kvco_min | f(0, 0.9) | f(31, 0.3) | f15 - f16 at 0.6 V | bank_error |
+|---|---|---|---|---|---|---|---|
+| tt | 358.8 | 358.2 | 156.4 | 6.1935 | 4.6361 | 43.73 | 0.073 |
+| ss_cold | 364.4 | 361.1 | 108.3 | 6.2137 | 4.5309 | 48.01 | 0.065 |
+| ss_hot | 353.2 | 351.7 | 146.3 | 6.2106 | 4.5188 | 49.18 | 0.064 |
+| ff_cold | 370.5 | 368.2 | 68.3 | 6.1470 | 4.7426 | 38.27 | 0.083 |
+| ff_hot | 372.6 | 371.7 | 72.4 | 6.1432 | 4.7363 | 39.10 | 0.082 |
+
+The overlap row's share from the kvco runs, (span - step) / span at pair (0, 1) with the span over 0.3 to 0.9 V and
+the step at 0.85 V, is 56.9% (ss_cold, ss_hot) to 62.0% (tt) against the 25% that the model row asks. The overlap
+bench itself (`signoff sim ... overlap --corner C --samples 0`, the model without mismatch, at 133b74e) gives 54.7%
+(ss_cold, bands 17 and 18) to 63.0% (tt); the row's ten mismatch samples a corner were not run here. That bench's
+model puts f(0, 0.9 V) at 6.204 to 6.282 GHz, 0.9 to 1.2% above the kvco bench's transistors.
 
 ### Crossings
 The specification asks each block's shortest bench to run once, outside CI, at the crossings that its ranges allow.
@@ -301,13 +306,17 @@ run time, below) the old divider still did not divide at 7.2 GHz at xssbcs_lo_ho
 
 ### Layout of the core
 layout/vco_core.py draws the core with the kit's PCells through klayout.db (`make layout`, build/gds/vco_core.gds):
-the tail band (XMT under XMC, column by column, with the decoupling MIMs), the pair in one ABBA row with the
-varactor groups on either side (the tn group is the tp group turned 180 degrees about the pair's centre), the bank's
+the tail band (XMT under XMC, column by column, with the decoupling MIMs), the pair in one ABBA row with a varactor
+group on either side (the tn group is the tp group turned 180 degrees about the pair's centre; each group is one
+NMOS slice of 52 fingers of 3 um, drawn from SIZES["var"], a list of slices from the pair outwards), the bank's
 4 by 8 slots with each bit point-symmetric about the array's centre, and the coil landing with XCF between the pads.
 The tank's trunks run on TopMetal2 straight down from the pair's arms across the bank. Substrate ties and guard
-rings surround each group. `signoff run signoff/vco_core.toml` gives zero DRC errors and an LVS match, and `python3
--m cobandlock.rules` (LU.b tie distance and wide-line spacing) finds no violation; its tests draw one violation of
-each kind and it fails them. The planted layout fault (tests/faults/bank_cell_on_bit1.patch) gives a bit-3 cell
+rings surround each group. `signoff run signoff/vco_core.toml` at commit 133b74e gives zero DRC errors, an LVS match
+and the carry row at 38.3 (ff_cold) to 49.2 MHz, and `python3 -m cobandlock.rules` (LU.b tie distance and wide-line
+spacing) finds no violation; its tests draw one violation of each kind and it fails them. With XCF cut to 2.0 um,
+DRC found TopMetal1 under its least width (TM1.a, 1.64 um) where the strap from the tp trunk ended at the MIM's
+centre: the kit's cmim draws a 2.0 um MIM's top plate 1.26 um square, so the half of it past the strap was a narrow
+stub. The strap now runs over the whole top plate. The planted layout fault (tests/faults/bank_cell_on_bit1.patch) gives a bit-3 cell
 beside bit 1's head cell to bit 1 in the bank map, and LVS catches it. doc/vco_core_layout.png is drawn from the GDS
 by cobandlock/layout_plot.py (`make layout-png`).
 
