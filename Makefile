@@ -60,10 +60,10 @@ rules: setup layout
 	$(PYTHON) -m cobandlock.rules build/gds/vco_core.gds vco_core
 
 # the configurations run side by side, the drawn core's (DRC, LVS and its one row, about 17 minutes
-# of work) on one worker and the whole circuit's on the rest, so that no more ngspice runs than cores
-# share the machine and no run nears its time limit; then their logs in turn
+# of work) on one worker and the whole circuit's on every core: the core's worker shares a core for
+# its 17 minutes and leaves the whole circuit every core for the rest of the run; then their logs
 JOBS_CORE := 1
-JOBS_MAIN = $(shell n=$$(( $(JOBS) - $(JOBS_CORE) )); [ $$n -ge 1 ] && echo $$n || echo 1)
+JOBS_MAIN = $(JOBS)
 signoff:
 	@mkdir -p build; status=0; \
 	$(SIGNOFF) run signoff/cobandlock.toml -j $(JOBS_MAIN) > build/cobandlock.signoff.log 2>&1 & main=$$!; \

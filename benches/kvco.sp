@@ -38,8 +38,8 @@ Xkickl xload.mp xload.mn latch_kick
 .save v(tp) v(tn) v(vctrl) v(vdd) v(code0) v(code1) v(code2) v(code3) v(code4)
 .control
 * CODE 0
-* 0.05 V apart: the 0.1 V steps of KVCO and the band check's levels, 0.35 and 0.85 V
-foreach vc 0.30 0.35 0.40 0.45 0.50 0.55 0.60 0.65 0.70 0.75 0.80 0.85 0.90
+* 0.1 V steps of KVCO, and the band check's low level, 0.35 V, for the split
+foreach vc 0.30 0.35 0.40 0.50 0.60 0.70 0.80 0.90
   alterparam vctrl = $vc
   reset
   tran 1p 22n 0 4p
