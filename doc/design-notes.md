@@ -164,7 +164,8 @@ bank grown for the crossings (below), to 5.0 um. The bank cell went from 4.0 to 
 typical; the bit trims above came later) so that the switched capacitance grew by more than the 2% that the
 crossings ask plus what the plate parasitics take. With the trimmed bank (CI run at commit bf26fd3) code 31 at 0.3 V
 runs at 4.508 (ss_hot) to 4.748 GHz (ff_cold) against 4.95 and code 0 at 0.9 V at 6.180 (ff_hot) to 6.210 GHz
-against 6.05.
+against 6.05. With the NMOS-only varactors (Tuning split, below) the varactor's fixed part, about 0.6 of its top
+capacitance at 0.13 um, took most of the fixed MIM's share, and XCF went to 2.0 um.
 
 ### Tuning split at the three targets
 The band search ends with a band check (architecture.md, revision after the specification stood): after its five
@@ -303,6 +304,22 @@ scratch configuration with the two corners) the wc bench divides by 32 at both: 
 (17.6 ns), and div32_tb divides at the five corners and all ten crossings (schematic). The latches' start-up noise is
 not the cause: with trnoise in place of trrandom (which can put nothing into the circuit at some step caps; Sign-off
 run time, below) the old divider still did not divide at 7.2 GHz at xssbcs_lo_hot.
+
+The case is now an own row, divider_hot_low_fast: benches/divider.sp runs the buffer and the divider at their design
+currents, fed with the tank's least swing (0.3 V a side) at 4.2 and 7.2 GHz, their latches started by the seeded
+noise, at ff_hot with the supply at 1.08 V (the row's at), and holds every divided period within 0.05 of 32 input
+periods. With the divider of b41bc31 it reads 0.0055 (signoff sim at 6d3b9b3, schematic); with the second stage at
+its old widths (the planted fault tests/faults/div32_second_stage_narrow.patch) divout gives too few edges and the
+row fails. A first version of the bench started the latches with a kick and took the bias block's legs: it divided
+with the old widths too, so it could not tell the regression. The slow-MOS, fast-passive point stays a run outside
+CI: `make crossings` writes a scratch configuration a crossing and runs wc at the end of the range nearest its limit
+and the divider bench there.
+
+With the NMOS-only varactors (`python3 -m cobandlock.crossings --corner xffwcs_hi_hot --corner xssbcs_lo_cold` at
+03abe20, the tuning of 133b74e, extracted core): f(0, 0.9 V) is 6.078 GHz at xffwcs_hi_hot against 6.05 (start-up
+19.3 ns, vstress 1.335 V), f(31, 0.3 V) 4.814 GHz at xssbcs_lo_cold against 4.95 (start-up 25.7 ns), and the divider
+bench divides at both (largest error 0.0056 and 0.0072 of a period, at the row's 1.08 V). The other eight crossings
+were not run again with the new varactors.
 
 ### Layout of the core
 layout/vco_core.py draws the core with the kit's PCells through klayout.db (`make layout`, build/gds/vco_core.gds):
