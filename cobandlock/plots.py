@@ -24,6 +24,8 @@ from . import measure, model, raw  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+# code 0 on the 0.1 V grid from 0.3 to 0.9 V and at the band check's 0.35 V
+KVCO_POINTS = 8
 
 
 def startup(spec, label, out):
@@ -50,8 +52,8 @@ def kvco(spec, label, out):
     for corner in CORNERS:
         folder = spec / "kvco" / corner
         files = sorted(folder.glob("kvco_c00_v*.raw"))
-        if len(files) != 7:
-            print(f"plots: {folder} has {len(files)} of 7 kvco runs; corner left out", file=sys.stderr)
+        if len(files) != KVCO_POINTS:
+            print(f"plots: {folder} has {len(files)} of {KVCO_POINTS} kvco runs; corner left out", file=sys.stderr)
             continue
         controls, frequencies = [], []
         for path in files:
