@@ -23,10 +23,10 @@ extracted core at the same corner. Phase noise is an estimate from .noise and th
 | en | in | CMOS | high: bias on; low: power-down, every leg off, the reference input open and every bank switch on. For about 100 ns after en rises (77 to 127 ns over the corners, schematic, benches/blocks/bias_tb.sp) the tail's filters are bypassed, so the tank starts within 50 ns whatever fast is |
 | fast | in | CMOS | high: the RC filters on the tail's gate lines are bypassed, so the tail follows code changes within the band search's 256 ns settling. The band search drives it (its fast output, high from start until done); low for the rated phase noise |
 | iref | in | 50 uA into the pin, from a source on VDD | reference current, for example a PMOS mirror output; the pin sits at 0.68 to 0.81 V with en high (ff_cold to ss_hot, schematic, benches/blocks/bias_tb.sp). With en low the pin is open: it rises to the source's ceiling (VDD for a mirror output) and draws leakage only |
-| vctrl | in | 0.3 to 0.9 V | control voltage; frequency rises with vctrl. It must stay at or above 0.3 V whenever en is high: below it the varactors exceed the devices' 1.5 V |
+| vctrl | in | 0.3 to 0.9 V | control voltage; frequency rises with vctrl. It must stay at or above 0.3 V whenever en is high: below it the varactors exceed the devices' 1.5 V. During calibration the loop holds the level that the band search's vctrl_sel asks for (0.6, 0.35 or 0.85 V) |
 | code0 to code4 | in | CMOS | bank code; 0 = every bank capacitor off = highest band |
-| outp, outn | out | CML, about VDD - 0.2 V common mode | tank frequency, rated load 20 fF a side |
-| divout | out | CMOS | tank frequency / 32, 140 to 195 MHz; drives 10 fF and one gate. From about 6 ns after en rises, before the tank has started, it runs free with 4 to 6 ns periods, since the CML stages oscillate without input (wc bench, CI run at b41bc31); the band search's 256 ns settling keeps that out of its counts |
+| outp, outn | out | CML, about VDD - 0.3 V common mode (0.91 V at tt, code 16, wc bench, CI run at 7f2c964) | tank frequency, rated load 20 fF a side |
+| divout | out | CMOS | tank frequency / 32, 141 to 195 MHz over the range and corners (wc bench, CI run at 7f2c964); the divider itself divides 4.2 to 7.2 GHz (131 to 225 MHz out). Drives 10 fF and one gate. From about 6 ns after en rises, before the tank has started, it runs free with 4 to 6 ns periods, since the CML stages oscillate without input (wc bench, CI run at b41bc31); the band search's settling keeps that out of its counts |
 
 The band search (rtl/band_search.sv) runs on clk_ref and counts clk_div, which divout drives:
 
@@ -62,44 +62,63 @@ to well under one check count, 6 to 12 mV. A calibration takes 22.0 us for the s
 code 0, which gets one more window), 57.6 us with the check (62.0 us at code 0) plus 17.5 us for each band step, and
 131.9 us at most (RTL in Icarus, logic bench).
 
-TBD_SEARCH
+The search bench runs the RTL in Icarus on the model's band table at each corner (the model at 0.6 V and at both
+check levels), with the check on, for 5.0, 5.5 and 6.0 GHz and two targets midway between two bands' 0.6 V
+frequencies near 5.25 and 5.75 GHz, with each window's count rounded down and up (128 searches a target). In the CI
+run at 7f2c964 it chose codes 20 to 24 for 5.0 GHz, 10 and 11 for 5.5 GHz and 1 and 2 for 6.0 GHz over the five
+corners, no search ended with error, and every window counted as set. The control voltage that the model needs in
+the chosen band lay at least 193 mV inside 0.3 to 0.9 V for the three targets (ss_cold, 5.5 GHz, code 10) and
+173 mV for the targets between bands (ff_hot, 5.234 GHz, code 17). With the NMOS varactors' wide bands (a band spans
+8 to 21 counts between the check levels, from code 31 at ff_hot to code 0 at tt, runs at 133b74e, and adjacent
+bands' ranges there overlap by 4.36 counts or more in the CI run), the check confirmed the search's band in every
+case; its steps are exercised by the logic bench's cases.
 
 ## Performance
 
-Figures from `signoff run signoff/cobandlock.toml` in the CI run at commit b41bc31 (spec/table.md and each
-bench's log of that run). The transistor rows are the extracted core with the other blocks' schematics; the model
-rows come from the model at each corner, built from that corner's own block runs on the extracted core.
+Figures from `signoff run signoff/cobandlock.toml` in the CI run at commit 7f2c964 (spec/table.md and each bench's
+log of that run). The transistor rows are the extracted core with the other blocks' schematics; the model rows come
+from the model at each corner, built from that corner's own block runs on the extracted core.
 
 | parameter | condition | least | tt | greatest | from |
 |---|---|---|---|---|---|
-| frequency, code 0 at 0.9 V | | 6.174 GHz (ff_hot) | 6.204 GHz | 6.204 GHz | transistors, wc |
-| frequency, code 31 at 0.3 V | | 4.509 GHz (ss_hot) | 4.637 GHz | 4.750 GHz (ff_cold) | transistors, wc |
-| frequency, code 16 at 0.6 V | | | 5.253 GHz | | transistors, wc |
-| KVCO, steepest 0.1 V step, code 0 | 0.3 to 0.9 V | 354.1 MHz/V (ss_hot) | 362.2 MHz/V | 367.1 MHz/V (ss_cold) | transistors, kvco |
-| band step, codes 15 to 16 at 0.6 V | | 38.2 MHz (ff_cold) | 43.8 MHz | 49.2 MHz (ss_hot) | transistors, mono |
-| band overlap under mismatch | 10 samples a corner, least of 31 pairs | 52.6% (ss_cold) | 63.4% | 66.9% (ff_cold) | model |
-| control voltage margin of the band search | 5.0, 5.5, 6.0 GHz, both roundings | 169 mV (ff_cold) | 251 mV | 267 mV (ss_hot) | model and RTL |
-| model against transistors | codes 0, 16, 31 at 0.6 V | 0.21% (ff_hot) | 0.33% | 0.41% (ss_cold) | model, tone runs |
-| phase noise at 1 MHz, worst of codes 0, 16, 31 | fast low, 0.6 V | -109.7 dBc/Hz (ff_hot, code 0) | -111.6 dBc/Hz (code 0) | -112.7 dBc/Hz (ss_cold, code 0) | estimate, ISF from .noise |
-| FoM of the core (PN, f0, core power), code 0 | | 182.6 dB (ff_hot) | 185.0 dB | 186.9 dB (ss_cold) | estimate |
-| FoM of the IP (whole-IP power at code 0, 0.9 V) | | 176.2 dB (ff_hot) | 179.1 dB | 181.3 dB (ss_cold) | estimate, power from wc |
-| start-up, en to 400 mV differential peak | codes 0 and 31, fast high | 14.9 ns (ff_cold, code 31) | 19.3 to 21.4 ns | 31.2 ns (ss_cold, code 31) | transistors, wc |
-| division of the tank frequency | code 0, 0.9 V | 32.000 | 32.000 | 32.000 | transistors, wc |
-| power from vdd, code 16 at 0.6 V | | | 7.34 mW | | transistors, wc |
-| power from vdd, code 0 at 0.9 V and code 31 at 0.3 V | | 5.21 mW (ss_cold, code 0) | 6.70 and 8.03 mW | 9.94 mW (ff_hot, code 31) | transistors, wc |
-| worst device voltage (pair, varactors, switches, buffer inputs) | ff_cold | | | 1.424 V (code 0, 0.3 V) | transistors, stress |
-| bank step error, largest over 31 steps | 10 mismatch samples a corner | 0.058 | | 0.084 of a step (ff_hot) | extracted core, bank |
-| supply current with en low, the reference left on | | 0.30 uA | | 4.15 uA (ff_hot) | whole-circuit schematic, ioff |
+| frequency, code 0 at 0.9 V | | 6.139 GHz (ff_hot) | 6.195 GHz | 6.216 GHz (ss_cold) | transistors, wc |
+| frequency, code 31 at 0.3 V | | 4.519 GHz (ss_hot) | 4.637 GHz | 4.742 GHz (ff_cold) | transistors, wc |
+| frequency, code 16 at 0.6 V | | | 5.245 GHz | | transistors, wc |
+| KVCO, steepest step, code 0 | 0.3 to 0.9 V, 0.1 V steps and 0.3 to 0.35 to 0.4 V | 351.7 MHz/V (ss_hot) | 358.2 MHz/V | 371.7 MHz/V (ff_hot) | transistors, kvco |
+| band step, codes 15 to 16 at 0.6 V | | 38.3 MHz (ff_cold) | 43.7 MHz | 49.2 MHz (ss_hot) | transistors, mono |
+| overlap of adjacent bands between the check levels, less 0.5 count | pairs (0, 1), (15, 16), (30, 31) | 3.86 counts (ff_hot, 30 and 31) | 5.85 counts (30 and 31) | | transistors, kvco and mono |
+| band overlap under mismatch | 10 samples a corner, least of 31 pairs, 0.3 to 0.9 V | 53.7% (ss_cold) | | 63.1% | model |
+| control voltage margin of the band search | 5.0, 5.5, 6.0 GHz, check on, both roundings | 193 mV (ss_cold) | 265 mV | 265 mV (tt) | model and RTL |
+| the same, targets between bands | near 5.25 and 5.75 GHz | 173 mV (ff_hot) | 199 mV | 207 mV (ff_cold) | model and RTL |
+| model against transistors, calibrated points | codes 0, 16, 31 at 0.6 V | 0.28% (ff_hot) | 0.47% | 0.57% (ss_cold) | model, tone runs |
+| model against transistors, points off the calibration | codes 0 and 31 at 0.3 and 0.9 V, code 8 at 0.75 V, code 24 at 0.45 V | 0.41% (ss_hot) | 0.50% | 0.53% (ff_cold) | model, check runs |
+| the overlap bench's reduced model against the same runs | those and the calibrated points | 0.16% (ff_hot) | 0.57% | 0.91% (ss_cold) | model, check runs |
+| phase noise at 1 MHz, worst of codes 0, 16, 31 | fast low, 0.6 V | -110.6 dBc/Hz (ff_hot, code 0) | -111.9 dBc/Hz (code 0) | -112.3 dBc/Hz (ss_cold, code 0) | estimate, ISF from .noise |
+| FoM of the core (PN, f0, core power), code 0 | | 183.4 dB (ff_hot) | 185.3 dB | 186.6 dB (ss_cold) | estimate |
+| FoM of the IP (whole-IP power at code 0, 0.9 V) | | 177.0 dB (ff_hot) | 179.4 dB | 181.0 dB (ss_cold) | estimate, power from wc |
+| start-up, en to 400 mV differential peak | codes 0 and 31, fast high | 14.8 ns (ff_cold, code 31) | 18.8 to 21.5 ns | 31.3 ns (ss_cold, code 31) | transistors, wc |
+| start-up, en to 400 mV differential peak | codes 0 and 31, fast low (the one-shot alone) | 14.7 ns (ff_cold, code 31) | 18.8 to 21.5 ns | 31.3 ns (ss_cold, code 31) | transistors, startup |
+| division of the tank frequency | code 0, 0.9 V | 31.999 | 32.000 | 32.000 | transistors, wc |
+| division at 1.08 V, 100 C, fast passives | 4.2 and 7.2 GHz, 0.3 V a side | | | 0.0055 of a period from 32 (ff_hot at 1.08 V) | schematic, divider |
+| power from vdd, code 16 at 0.6 V | | | 7.36 mW | | transistors, wc |
+| power from vdd, code 0 at 0.9 V and code 31 at 0.3 V | | 5.20 mW (ss_cold, code 0) | 6.71 and 8.04 mW | 9.96 mW (ff_hot, code 31) | transistors, wc |
+| worst device voltage (pair, varactors, switches, buffer inputs) | ff_cold | | | 1.412 V (code 31, 0.3 V) | transistors, stress |
+| bank step error, largest over 31 steps | 10 mismatch samples a corner | 0.058 | | 0.083 of a step (ff_cold) | extracted core, bank |
+| supply current with en low, the reference left on | | 0.30 uA (ff_cold) | 0.47 uA | 4.21 uA (ff_hot) | whole-circuit schematic, ioff |
 
 The estimate takes the noise of every device of the extracted core and of the bias, buffer and divider's first
 stage, the coil's loss, and the bench's reference mirror (a 50 uA PMOS mirror on VDD, as the system feeds the
-pin); the three largest parts at 1 MHz are the tail device, the pair and the bias block (mostly the filter resistor) at tt and ff_hot, each 20 to 35%. It holds with fast low; while fast is high (during the band
-search) the tail filters are bypassed and the noise of the bias and the reference reaches the tail, as in the
-first estimate of the design notes (about -99 dBc/Hz at code 0, tt).
+pin); the three largest parts at 1 MHz at code 0 are the tail device, the pair and the bias block (mostly the filter
+resistor), 20 to 33% each, with the coil's loss third at the slow corners. It holds with fast low; while fast is high
+(during the band search) the tail filters are bypassed and the noise of the bias and the reference reaches the tail,
+as in the first estimate of the design notes (about -99 dBc/Hz at code 0, tt). The estimate is at 0.6 V; the ends of
+the tuning range are not estimated in this revision.
 
 At the crossings outside the five corners (slow or fast MOS with the other passives, 1.08 and 1.32 V, -20 and
-100 C) the range holds and the divider divides, also at 1.08 V and 100 C with fast passives, where it did not until
-its second stage was widened (design notes, Crossings).
+100 C) the range holds and the divider divides. With the NMOS-only varactors the two range points nearest their
+limits were run again: code 0 at 0.9 V runs at 6.078 GHz with fast MOS and slow passives at 1.32 V and 100 C, and
+code 31 at 0.3 V at 4.814 GHz with slow MOS and fast passives at 1.08 V and -20 C (`make crossings`, design notes,
+Crossings).
 
 ## Curves
 
