@@ -27,55 +27,65 @@ VDD = 1.2 V (1.08 to 1.32 V), -20 to 100 C.
 
 ## Results
 
-The figures below are from the final CI run, `make test` from a clean clone at commit b41bc31 (2026-12-26, 35
+The figures below are from the final CI run, `make test` from a clean clone at commit 7f2c964 (2026-12-26, 49
 minutes on 8 cores), which runs `signoff run` on both configurations at the five corners. The VCO core (pair, tail,
 varactors, fixed MIM and bank) is drawn by layout/vco_core.py, and every transistor figure below is of the core
-extracted from that layout, with the bias, bank driver, buffer and divider from their schematics. The rows band_search,
-overlap, pn_1mhz and model_agreement come from the model (cobandlock/model.py), whose parameters each bench takes
-from its own block runs on the same extracted core at the same corner; pn_1mhz is an ISF estimate from .noise.
+extracted from that layout, with the bias, bank driver, buffer and divider from their schematics. The rows
+band_search, band_search_between, search_errors, rounding_misses, overlap, pn_1mhz and the three model rows come
+from the model (cobandlock/model.py), whose parameters each bench takes from its own block runs on the same
+extracted core at the same corner; the search rows run the band search's RTL in Icarus on the model's table.
+pn_1mhz is an ISF estimate from .noise. The rows from vstress on are the project's own.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| band_search | at least 0 mV | 169.21 mV | ff_cold | met on the schematic |
-| f_low | at most 4.95 GHz | 4.7497 GHz | ff_cold code=31 vctrl=0.3 | met on the schematic |
-| f_high | at least 6.05 GHz | 6.1744 GHz | ff_hot code=0 vctrl=0.9 | met on the schematic |
-| kvco | at most 400 MHz/V | 367.13 MHz/V | ss_cold | met on the schematic |
-| overlap | at least 25 % | 52.62 % | ss_cold sample 4 | met on the schematic |
-| mono | at least 0 MHz | 38.166 MHz | ff_cold | met on the schematic |
-| startup_code0 | at most 50 ns | 28.656 ns | ss_cold code=0 vctrl=0.9 | met on the schematic |
-| startup_code31 | at most 50 ns | 31.236 ns | ss_cold code=31 vctrl=0.3 | met on the schematic |
-| pn_1mhz | at most -105 dBc/Hz | -109.74 dBc/Hz | ff_hot | met on the schematic |
-| pn_1mhz_stretch | at most -110 dBc/Hz | -109.74 dBc/Hz | ff_hot | missed on the schematic (stretch) |
-| power | at most 19 mW | 7.3441 mW | tt code=16 vctrl=0.6 | met on the schematic |
-| model_agreement | at most 1.5 % | 0.405 % | ss_cold | met on the schematic |
-| function_tt | at least 5 GHz, at most 6 GHz | 5.2532 GHz | tt code=16 vctrl=0.6 | met on the schematic |
-| function | at least 31.95, at most 32.05 | 32 | ss_hot code=0 vctrl=0.9 | met on the schematic |
+| band_search | at least 0 | 193.49 mV | ss_cold | met on the schematic |
+| f_low | at most 4.95 | 4.7419 GHz | ff_cold code=31 vctrl=0.3 | met on the schematic |
+| f_high | at least 6.05 | 6.139 GHz | ff_hot code=0 vctrl=0.9 | met on the schematic |
+| kvco | at most 400 | 371.73 MHz/V | ff_hot | met on the schematic |
+| overlap | at least 25 | 53.74 % | ss_cold sample 4 | met on the schematic |
+| mono | at least 0 | 38.265 MHz | ff_cold | met on the schematic |
+| startup_code0 | at most 50 | 28.485 ns | ss_cold code=0 vctrl=0.9 | met on the schematic |
+| startup_code31 | at most 50 | 31.317 ns | ss_cold code=31 vctrl=0.3 | met on the schematic |
+| pn_1mhz | at most -105 | -110.57 dBc/Hz | ff_hot | met on the schematic |
+| pn_1mhz_stretch | at most -110 | -110.57 dBc/Hz | ff_hot | met on the schematic (stretch) |
+| power | at most 19 | 7.3572 mW | tt code=16 vctrl=0.6 | met on the schematic |
+| model_agreement | at most 1.5 | 0.57 % | ss_cold | met on the schematic |
+| function_tt | at least 5, at most 6 | 5.2453 GHz | tt code=16 vctrl=0.6 | met on the schematic |
+| function | at least 31.95, at most 32.05 | 31.999 | ss_hot code=0 vctrl=0.9 | met on the schematic |
 | logic_bench | at most 0 | 0 | tt | met |
 | logic_reset | at most 0 | 0 | tt | met |
 | flow_drc | at most 0 | 0 | tt | met |
-| flow_setup | at least 0 ns | 1.7188 ns | tt | met |
-| flow_hold | at least 0 ns | 0.0684 ns | tt | met |
-| vstress | at most 1.5 V | 1.4238 V | ff_cold code=0 vctrl=0.3 | met on the schematic |
-| kvco_min | at least 0 MHz/V | 147.13 MHz/V | ss_cold | met on the schematic |
-| split_0_1 | at least 0.5 counts | 3.2846 counts | ff_hot | met on the schematic |
-| split_15_16 | at least 0.5 counts | 1.7258 counts | ss_cold | met on the schematic |
-| split_30_31 | at least 0.5 counts | 0.66739 counts | ff_hot | met on the schematic |
-| bank_error | at most 0.25 LSB | 0.083568 LSB | ff_hot sample 3 | met on the schematic |
-| bank_step | at least 0 fF | 8.501 fF | ff_hot sample 3 | met on the schematic |
-| ioff | at most 10 uA | 4.146 uA | ff_hot | met on the schematic |
-| iref_rail | at least 0 mV | 0 mV | ss_cold | met on the schematic |
+| flow_setup | at least 0 | 1.5053 ns | tt | met |
+| flow_hold | at least 0 | 0.0784 ns | tt | met |
+| vstress | at most 1.5 | 1.4123 V | ff_cold code=31 vctrl=0.3 | met on the schematic |
+| kvco_min | at least 0 | 68.321 MHz/V | ff_cold | met on the schematic |
+| split_0_1 | at least 0.5 | 7.2625 counts | ff_hot | met on the schematic |
+| split_15_16 | at least 0.5 | 5.7602 counts | ff_hot | met on the schematic |
+| split_30_31 | at least 0.5 | 3.8647 counts | ff_hot | met on the schematic |
+| bank_error | at most 0.25 | 0.082757 LSB | ff_cold sample 7 | met on the schematic |
+| bank_step | at least 0 | 8.514 fF | ff_hot sample 7 | met on the schematic |
+| ioff | at most 10 | 4.2105 uA | ff_hot | met on the schematic |
+| iref_rail | at least 0 | 0 mV | ss_cold | met on the schematic |
+| startup_fast_low_code0 | at most 50 | 28.486 ns | ss_cold code=0 vctrl=0.9 | met on the schematic |
+| startup_fast_low_code31 | at most 50 | 31.316 ns | ss_cold code=31 vctrl=0.3 | met on the schematic |
+| model_held_out | at most 1.5 | 0.531 % | ff_cold | met on the schematic |
+| model_reduced | at most 1.5 | 0.912 % | ss_cold | met on the schematic |
+| search_errors | at most 0 | 0 | tt | met on the schematic |
+| rounding_misses | at most 0 | 0 | tt | met on the schematic |
+| band_search_between | at least 0 | 172.81 mV | ff_hot | met on the schematic |
+| divider_hot_low_fast | at most 0.05 | 0.00547 | ff_hot vdd=1.08 | met on the schematic |
 
 The core's own configuration (`signoff run signoff/vco_core.toml`, same run): DRC clean, LVS match, extraction, the
-15-to-16 step on the extracted core 38.2 MHz at least, the layout fault caught; SIGNOFF PASS. The whole circuit's
-configuration also ends SIGNOFF PASS: every row is met, and its three planted faults are caught. The stretch row for
-phase noise misses by 0.3 dB at ff_hot (-109.7 against -110 dBc/Hz) and gates nothing. signoff's status column
-reads 'met on the schematic' for the transistor and model rows: their runs hold the extracted core, and the run's
-log notes that bank_drv, bias, cml_buffer and div32 were simulated from their netlists, with no layout extracted.
-Only SIGNOFF PASS is signed off.
+15-to-16 step on the extracted core 38.3 MHz at least, the layout fault caught; SIGNOFF PASS. The whole circuit's
+configuration also ends SIGNOFF PASS: all 35 rows are met, and its five planted faults are caught. The stretch row
+for phase noise is met at every corner (-110.57 dBc/Hz at ff_hot) and gates nothing. signoff's status column reads
+'met on the schematic' for the transistor and model rows: their runs hold the extracted core, and the run's log
+notes that bank_drv, bias, cml_buffer and div32 were simulated from their netlists, with no layout extracted. Only
+SIGNOFF PASS is signed off.
 
-signoff/pending, which `make test` prints, is empty. The divider, which did not divide at 1.08 V and 100 C with
-fast passives (a crossing outside the five corners), now divides there with a wider second stage (design notes,
-Crossings).
+signoff/pending, which `make test` prints, is empty. The run took 49 minutes, above the 30 minutes that the
+specification aims at: the whole circuit's configuration spent 2,672 s on about 20,500 cpu-s of simulation (wc
+4,800, model 4,100, kvco 2,600, search 2,200, overlap 2,200, mono 2,100, startup 1,500 cpu-s), and its faults 206 s.
 
 ## Use
 
