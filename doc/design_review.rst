@@ -34,6 +34,7 @@ First review
      - high
      - Short (0.13 um) varactor slices, whose higher threshold moves the C-V
        down, with a long slice to spread it; sized from the C-V at all corners.
+       Superseded by E1: one 0.13 um NMOS slice a side and the band check.
      - Split rows met (design notes); band_search met, 169 mV least margin
        (ff_cold, 5.0 GHz) with every count rounded both ways; overlap met,
        52.6% least (ss_cold), CI run at b41bc31.
@@ -117,7 +118,8 @@ First review
    * - R15
      - divout was stated as 140 to 215 MHz.
      - low
-     - 130 to 225 MHz in the ports table and the datasheet.
+     - The divider divides 4.2 to 7.2 GHz (131 to 225 MHz out); the datasheet
+       gives divout's measured 141 to 195 MHz over the range and corners.
      - datasheet.
 
 Second review
@@ -236,7 +238,7 @@ The fourth review read the netlists, benches, model and documents at commit
 held-out runs, E5 by a two-run deck). The findings E7 to E9 (device limits of
 1.6 V, the cascode tail, phase noise over the tuning range) belong to the
 amplitude-regulation work and are not answered here. The last column names the
-run that answers each case: the CI run at commit TBD_CI, on the extracted core
+run that answers each case: the CI run at commit 7f2c964, on the extracted core
 unless it says otherwise.
 
 .. list-table::
@@ -257,7 +259,12 @@ unless it says otherwise.
      - NMOS varactors only, in the schematic and the layout; the band search
        gains a band check at 0.35 and 0.85 V that steps one band while the
        target lies outside the band there.
-     - TBD_E1
+     - ip/tuning.sp and the layout hold one sg13_lv_nmos slice a side (156 um
+       at 0.13 um); DRC clean and LVS match. band_search 193 mV least
+       margin (ss_cold), band_search_between 173 mV (ff_hot), no search
+       error and no rounding miss over 640 searches a corner; the split
+       rows 3.86 counts least (bands 30 and 31, ff_hot); kvco 371.7 MHz/V;
+       overlap 53.7%; logic bench cases for each step of the check.
    * - E2
      - model_agreement is judged where the model is calibrated (codes 0, 16
        and 31 at 0.6 V); the ends of the control range and the overlap bench's
@@ -265,7 +272,8 @@ unless it says otherwise.
      - medium
      - The model bench runs the tank at six points off the calibration; own
        rows hold the full model and the overlap bench's model there.
-     - TBD_E2
+     - model_held_out 0.53% at most (ff_cold), model_reduced 0.91% at most
+       (ss_cold), against 1.5%; model_agreement 0.57%.
    * - E3
      - Start-up within 50 ns holds only with fast high, and nothing in the IP
        drives fast: a re-enable after a finished search starts in tens of
@@ -274,7 +282,9 @@ unless it says otherwise.
      - A one-shot of rppd and MIM in the bias block bypasses the tail filters
        for about 100 ns after en rises, whatever fast is; the band search
        drives fast from start until done.
-     - TBD_E3
+     - startup_fast_low_code0 and _code31: 31.3 ns at most (ss_cold, code
+       31), against 50 ns; one-shot 77 to 127 ns over the corners
+       (bias_tb, schematic); logic bench checks fast at every state.
    * - E4
      - The divider failed at 1.08 V and 100 C with fast passives, was mended,
        and the case was not kept as a row.
@@ -283,24 +293,30 @@ unless it says otherwise.
        planted fault (the second stage at its old widths) that it must catch;
        the slow-MOS, fast-passive range point stays a recorded run outside CI
        (make crossings).
-     - TBD_E4
+     - divider_hot_low_fast 0.0055 of a period; the planted fault is caught.
+       The range points nearest their limits at the crossings, 6.078 and
+       4.814 GHz (make crossings at 03abe20, design notes).
    * - E5
      - The start-up noise was trnoise, which the run's seed does not fix: two
        runs of one deck gave 0.44 and 0.09 mV peaks.
      - medium
      - Seeded samples from a committed generator, as a PWL for the first
        40 ns of a run.
-     - TBD_E5
+     - Two start-up runs of one seed gave 19.39075 ns both times (tt, code
+       31); tests/test_startup.py checks the density, the generator's file
+       and that one seed repeats.
    * - E6
      - The search bench printed rounding misses and search errors but gated
        neither.
      - medium
      - Own rows, each at most 0.
-     - TBD_E6
+     - search_errors 0 and rounding_misses 0 at every corner.
    * - E10
      - The search and overlap benches rebuild the model's block runs, and CI
        took 35 to 39 minutes against an aim of 30.
      - low
      - The search bench keeps the runs that its table needs and takes every
        other swing of the tank grid; each bench's time is measured.
-     - TBD_E10
+     - CI took 49 minutes at 7f2c964 (35 before), above the aim: the new
+       rows add the startup bench, the model's six check runs and the
+       divider bench; per-bench times in the README. Still open.
