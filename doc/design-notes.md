@@ -554,6 +554,27 @@ corner (447 s; about 1,350 s), mono 520 s (540 s; about 1,700 s), model 439 s (4
 needs, 140 ns at code 0 rising to 175 ns at code 31 (b41bc31), which saves about a tenth of its time, and the CI
 run at b41bc31 took 35 minutes (2,122 s).
 
+### The run time with the band check, the one-shot and the model's check points
+The CI run at 7f2c964 took 49 minutes on 8 cores (2,927 s: pytest, layout and rule script about 90 s, the whole
+circuit's configuration 2,672 s for its rows and 206 s for its five faults, the drawn core's configuration alongside
+on one worker), against 35 minutes at b41bc31 and the aim of about 38. Its runs took, in cpu-s over the five corners
+on a fully loaded machine (from the run folders' file times): wc 4,800 (11 runs, 436 s on average), model 4,100
+(823 s a corner), kvco 2,600, search 2,200, overlap 2,200 (50 samples, 44 s each), mono 2,100, startup 1,500 (10
+runs), and ioff, stress, bank, flow, divider and logic about 1,000 together; about 20,500 cpu-s in all, which the
+configuration ran at 7.7 cores on average. What grew:
+
+- The startup rows (1,500 cpu-s) and the model bench's six check runs (about 1,200 cpu-s) are new.
+- The varactor is one slice of 52 fingers a side where there were 32 fingers of NMOS and PMOS, so the extracted
+  core holds 338 MOS devices against 298, and every step of every bench on it costs about 13% more.
+- The start-up noise puts a breakpoint every 20 ps for the first 40 ns of wc and startup runs.
+- The runs share the machine at 8 ngspice processes and more, and each takes 20 to 40% longer than alone (an
+  overlap sample 44 s against 27 s, a tone run 55 s against 40 s).
+
+Cuts not made in this revision, each to be measured: the startup bench ending its run once the swing reaches
+400 mV (about half of its 1,500 cpu-s), tone and check runs of 8 ns instead of 10 ns if the settled-frequency test
+still passes (about 800 cpu-s), the start-up noise stopped at 25 ns (about 240 cpu-s), and the tank's cascode leaving
+the core with the plain tail that the specification draws (56 devices fewer).
+
 ### The start-up noise that put nothing in
 The first wc trial with 4 ps steps started 4 ns late (23.4 ns at tt, code 16, where the CI run at cf4cb63 read
 19.7 ns), and the tank's noise before start-up was a tenth of what 2 ps steps give. Cause: with a 4 ps cap,
