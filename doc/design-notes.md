@@ -572,7 +572,7 @@ configuration ran at 7.7 cores on average. What grew:
 
 Cuts not made in this revision, each to be measured: the startup bench ending its run once the swing reaches
 400 mV (about half of its 1,500 cpu-s), tone and check runs of 8 ns instead of 10 ns if the settled-frequency test
-still passes (about 800 cpu-s), the start-up noise stopped at 25 ns (about 240 cpu-s), and the tank's cascode leaving
+still passes (about 800 cpu-s), the start-up noise stopped at 25 ns (about 240 cpu-s), and the tail's cascode leaving
 the core with the plain tail that the specification draws (56 devices fewer).
 
 ### The start-up noise that put nothing in
