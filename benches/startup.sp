@@ -35,10 +35,14 @@ Xlatch2 xdut.xdiv.x2.mp xdut.xdiv.x2.mn latch_noise_second
 * RUN
 * 55 ns: the row's 50 ns after en rises at 1 ns, and 4 ns to see a late start; the
 * one-shot's pulse (77 ns at its shortest, ff_cold) outlasts the run. Steps as in the wc
-* bench.
+* bench. The run stops once tp is 0.25 V above VDD, a differential peak near 0.5 V, a few
+* periods after the 400 mV that the post reads: nothing after it is measured.
 .tran 1p 55n 0 4p
+.csparam vdd={vdd}
 
 .control
+let started = vdd + 0.25
+stop when v(xdut.tp) > $&started
 run
 let tp = v(xdut.tp)
 let tn = v(xdut.tn)

@@ -39,7 +39,7 @@ while point <= $#codes
   alterparam code = $codes[$&point]
   alterparam vctrl = $controls[$&point]
   reset
-  tran 1p 10n 0 2p
+  tran 1p 8n 0 2p
   set rawfile = "check_c{$codes[$&point]}_v{$controls[$&point]}.raw"
   write $rawfile v(tp) v(tn) i(VTAP)
   let point = point + 1

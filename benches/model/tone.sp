@@ -28,9 +28,11 @@ Xkickl xload.mp xload.mn latch_kick
 * RUNS
 * Each run starts from its own operating point with en high, so the bias and the bank's
 * plates have settled; after the kick the swing is full within 4 ns (extracted core, tt,
-* code 0) and the post reads the last 5 ns, after checking that frequency and swing have
+* code 0) and the post reads the last 3 ns, after checking that frequency and swing have
 * stopped moving. These are the frequencies that the model is judged against: trapezoidal
-* steps of at most 2 ps put the tank 0.05% low at 6.1 GHz (against 0.5 ps steps).
+* steps of at most 2 ps put the tank 0.05% low at 6.1 GHz (against 0.5 ps steps). Read over
+* 3 ns, the 60 tone and check runs of the CI run at 7f2c964 give their 5 ns figures within
+* 4e-6 in frequency and 3e-5 in swing.
 .save v(tp) v(tn) i(VTAP)
 .control
 set references = ( 5e-05 5.5e-05 )
@@ -39,7 +41,7 @@ foreach code 0 16 31
   foreach reference $references
     alterparam iref_sys = $reference
     reset
-    tran 1p 10n 0 2p
+    tran 1p 8n 0 2p
     set rawfile = "tone_c{$code}_i{$reference}.raw"
     write $rawfile v(tp) v(tn) i(VTAP)
   end

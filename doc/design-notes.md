@@ -410,7 +410,7 @@ extracted core, with the bias, bank driver, buffer and the divider's first stage
   (x from 0 to 1.2 V) and the control from 0.2 to 1.0 V, the tail running at the code's current. The describing
   function (2/pi) * integral over 0..pi of C(A cos t) sin^2 t dt averages every nonlinear capacitance of the core over
   the swing (varactors, pair, switches, buffer inputs).
-- tone.sp: 10 ns transients from the operating point, the tank started by a kick (Sign-off run time, below), at
+- tone.sp: 8 ns transients (10 ns until the CI run at 7f2c964) from the operating point, the tank started by a kick (Sign-off run time, below), at
   codes 0, 16 and 31 at 0.6 V, at the system's 50 uA and at 55 uA (15 ns from noise until 25624f5). They give the swing A (differential peak) and the tail current; the two reference currents give the pushing
   df/dI. The frequencies of the 50 uA runs are the transistor figures that the model is held to, and they feed
   nothing else.
