@@ -115,10 +115,9 @@ as in the first estimate of the design notes (about -99 dBc/Hz at code 0, tt). T
 the tuning range are not estimated in this revision.
 
 At the crossings outside the five corners (slow or fast MOS with the other passives, 1.08 and 1.32 V, -20 and
-100 C) the range holds and the divider divides. With the NMOS-only varactors the two range points nearest their
-limits were run again: code 0 at 0.9 V runs at 6.078 GHz with fast MOS and slow passives at 1.32 V and 100 C, and
-code 31 at 0.3 V at 4.814 GHz with slow MOS and fast passives at 1.08 V and -20 C (`make crossings`, design notes,
-Crossings).
+100 C, and slow MOS at 1.32 V, fast MOS at 1.08 V) the range holds and the divider divides: code 31 at 0.3 V runs at
+4.814 GHz at most and code 0 at 0.9 V at 6.078 GHz at least (fast MOS, slow passives, 1.32 V, 100 C), from `make
+crossings` with the NMOS-only varactors (design notes, Crossings).
 
 ## Curves
 

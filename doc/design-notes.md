@@ -315,11 +315,28 @@ with the old widths too, so it could not tell the regression. The slow-MOS, fast
 CI: `make crossings` writes a scratch configuration a crossing and runs wc at the end of the range nearest its limit
 and the divider bench there.
 
-With the NMOS-only varactors (`python3 -m cobandlock.crossings --corner xffwcs_hi_hot --corner xssbcs_lo_cold` at
-03abe20, the tuning of 133b74e, extracted core): f(0, 0.9 V) is 6.078 GHz at xffwcs_hi_hot against 6.05 (start-up
-19.3 ns, vstress 1.335 V), f(31, 0.3 V) 4.814 GHz at xssbcs_lo_cold against 4.95 (start-up 25.7 ns), and the divider
-bench divides at both (largest error 0.0056 and 0.0072 of a period, at the row's 1.08 V). The other eight crossings
-were not run again with the new varactors.
+With the NMOS-only varactors all ten crossings ran again (`make crossings`, that is `python3 -m
+cobandlock.crossings`, at 03abe20 for xffwcs_hi_hot and xssbcs_lo_cold and at cef7827 for the others, both with the
+tuning of 133b74e, extracted core): wc at the end of the range nearest its limit there, and the divider bench (which
+runs at 1.08 V, the divider row's supply, at every crossing).
+
+| corner | wc point | f (GHz) | start-up (ns) | vstress over the run (V) | divider bench, largest error |
+|---|---|---|---|---|---|
+| xssbcs_lo_cold | code 31, 0.3 V | 4.814 | 25.7 | 1.127 | 0.0072 |
+| xssbcs_lo_hot | code 31, 0.3 V | 4.803 | 25.5 | 1.113 | 0.0064 |
+| xssbcs_hi_cold | code 31, 0.3 V | 4.794 | 17.7 | 1.442 | 0.0072 |
+| xssbcs_hi_hot | code 31, 0.3 V | 4.787 | 19.0 | 1.411 | 0.0064 |
+| xss_cold_hi | code 31, 0.3 V | 4.521 | 20.9 | 1.373 | 0.0113 |
+| xffwcs_lo_cold | code 0, 0.9 V | 6.152 | 21.6 | 1.111 | 0.0054 |
+| xffwcs_lo_hot | code 0, 0.9 V | 6.144 | 20.9 | 1.114 | 0.0056 |
+| xffwcs_hi_cold | code 0, 0.9 V | 6.087 | 20.2 | 1.341 | 0.0054 |
+| xffwcs_hi_hot | code 0, 0.9 V | 6.078 | 19.3 | 1.335 | 0.0056 |
+| xff_hot_lo | code 0, 0.9 V | 6.207 | 19.3 | 1.104 | 0.0055 |
+
+The range holds at every crossing (f(31, 0.3 V) at most 4.814 GHz against 4.95, f(0, 0.9 V) at least 6.078 GHz
+against 6.05), every wc run divides by 32 and starts within 26 ns, the device voltages stay under 1.5 V, and the
+divider bench divides everywhere within 0.012 of a period. f(0, 0.9 V) at fast MOS with slow passives is the
+tightest point, 28 MHz over its limit at 1.32 V and 100 C.
 
 ### Layout of the core
 layout/vco_core.py draws the core with the kit's PCells through klayout.db (`make layout`, build/gds/vco_core.gds):
