@@ -460,7 +460,7 @@ module band_search_tb;
     end
     if (!ended || window != check_windows || path != trace || band != code || path_error !== error) begin
       more = ended ? "" : " and more";
-      fail($sformatf("%s: check '%s' in %0d windows ended at code %0d error %b; its counts lead to '%s'%s, code %0d error %b",
+      fail($sformatf("%s: check '%s' in %0d windows ended at code %0d error %b; its counts point to '%s'%s, code %0d error %b",
                      label, trace, check_windows, code, error, path, more, band, path_error));
       downs = -1;
       ups = -1;
