@@ -403,7 +403,10 @@ signoff/cobandlock.toml under another name, so that two runs had folders of thei
 | ff_hot | 17.14 | 16.13 |
 
 These match the start-up with fast high in the wc bench (14.9 to 31.2 ns in the CI run at b41bc31): the one-shot
-does what fast did. The shortest pulse (77 ns, ff_cold) is 4.4 times that corner's slowest start-up (17.4 ns) and
+does what fast did. With the NMOS-only varactors the CI run at 7f2c964 read 14.67 (ff_cold, code 31) to 31.32 ns
+(ss_cold, code 31) with fast low, within 0.1 ns of the wc bench's start-up with fast high at every point. The bench
+now runs 55 ns and stops a few periods after the swing passes 400 mV (tp 0.25 V above VDD), which halves its run time
+and leaves the figure as it was (14.67036 ns at ff_cold, code 31, in both). The shortest pulse (77 ns, ff_cold) is 4.4 times that corner's slowest start-up (17.4 ns) and
 2.5 times the slowest start-up anywhere (31.0 ns, ss_cold); the longest (127 ns, ss_cold) ends 129 ns before the
 search's first window would open if the search started with en. The same bench with the bias of 50ce298 (scratch configuration, tt, code 31, with that
 commit's trnoise) ends its 60 ns with the tank at 0.40 mV peak: the post prints no t_swing_ns and exits non-zero,
@@ -470,8 +473,10 @@ points that the calibration does not use: codes 0 and 31 at 0.3 and 0.9 V, code 
 Two own rows hold the model there: model_held_out (the full model) and model_reduced (the overlap bench's model,
 built the same way from the same tank run cut to its grid, against those points and the three calibrated ones). At
 tt (signoff sim of the model bench at d6ff37a, extracted core with the PMOS slices) the full model lies within 0.37%
-of the transistors off its calibration and the reduced one within 0.66%, where the limit is 1.5%. The six runs add
-about 4 minutes a corner to the model bench.
+of the transistors off its calibration and the reduced one within 0.66%, where the limit is 1.5%. With the NMOS-only
+varactors, in the CI run at 7f2c964, the full model lies within 0.41 (ss_hot) to 0.53% (ff_cold) of the transistors
+off its calibration and the reduced one within 0.16 (ff_hot) to 0.91% (ss_cold); the reduced model's largest error
+is f(0, 0.9 V), which it puts high. The six runs add about 4 minutes a corner to the model bench.
 
 ### The search bench's runs
 The locked band_search row names the search bench, and benches share no results, so the search bench builds the
