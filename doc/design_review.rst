@@ -302,9 +302,10 @@ unless it says otherwise.
      - medium
      - Seeded samples from a committed generator, as a PWL for the first
        40 ns of a run.
-     - Two start-up runs of one seed gave 19.39075 ns both times (tt, code
-       31); tests/test_startup.py checks the density, the generator's file
-       and that one seed repeats.
+     - The CI runs at 7f2c964 and cef7827 gave every wc and startup figure
+       to the last digit (t_swing_ns, fvco_ghz, div_ratio, power_mw at the
+       five corners); tests/test_startup.py checks the density, the
+       generator's file and that one seed repeats.
    * - E6
      - The search bench printed rounding misses and search errors but gated
        neither.
@@ -317,6 +318,8 @@ unless it says otherwise.
      - low
      - The search bench keeps the runs that its table needs and takes every
        other swing of the tank grid; each bench's time is measured.
-     - CI took 49 minutes at 7f2c964 (35 before), above the aim: the new
-       rows add the startup bench, the model's six check runs and the
-       divider bench; per-bench times in the README. Still open.
+     - CI took 49 minutes at 7f2c964 and at cef7827 (35 before), above the
+       aim: the new rows add the startup bench, the model's six check runs
+       and the divider bench, and the larger varactor 40 devices; the two
+       cuts made at cef7827 saved 33 s. Still open (design notes, Sign-off
+       run time).

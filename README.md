@@ -27,7 +27,7 @@ VDD = 1.2 V (1.08 to 1.32 V), -20 to 100 C.
 
 ## Results
 
-The figures below are from the final CI run, `make test` from a clean clone at commit 7f2c964 (2026-12-26, 49
+The figures below are from the final CI run, `make test` from a clean clone at commit cef7827 (2026-12-26, 49
 minutes on 8 cores), which runs `signoff run` on both configurations at the five corners. The VCO core (pair, tail,
 varactors, fixed MIM and bank) is drawn by layout/vco_core.py, and every transistor figure below is of the core
 extracted from that layout, with the bias, bank driver, buffer and divider from their schematics. The rows
@@ -38,7 +38,7 @@ pn_1mhz is an ISF estimate from .noise. The rows from vstress on are the project
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| band_search | at least 0 | 193.49 mV | ss_cold | met on the schematic |
+| band_search | at least 0 | 193.46 mV | ss_cold | met on the schematic |
 | f_low | at most 4.95 | 4.7419 GHz | ff_cold code=31 vctrl=0.3 | met on the schematic |
 | f_high | at least 6.05 | 6.139 GHz | ff_hot code=0 vctrl=0.9 | met on the schematic |
 | kvco | at most 400 | 371.73 MHz/V | ff_hot | met on the schematic |
@@ -49,7 +49,7 @@ pn_1mhz is an ISF estimate from .noise. The rows from vstress on are the project
 | pn_1mhz | at most -105 | -110.57 dBc/Hz | ff_hot | met on the schematic |
 | pn_1mhz_stretch | at most -110 | -110.57 dBc/Hz | ff_hot | met on the schematic (stretch) |
 | power | at most 19 | 7.3572 mW | tt code=16 vctrl=0.6 | met on the schematic |
-| model_agreement | at most 1.5 | 0.57 % | ss_cold | met on the schematic |
+| model_agreement | at most 1.5 | 0.569 % | ss_cold | met on the schematic |
 | function_tt | at least 5, at most 6 | 5.2453 GHz | tt code=16 vctrl=0.6 | met on the schematic |
 | function | at least 31.95, at most 32.05 | 31.999 | ss_hot code=0 vctrl=0.9 | met on the schematic |
 | logic_bench | at most 0 | 0 | tt | met |
@@ -69,10 +69,10 @@ pn_1mhz is an ISF estimate from .noise. The rows from vstress on are the project
 | startup_fast_low_code0 | at most 50 | 28.486 ns | ss_cold code=0 vctrl=0.9 | met on the schematic |
 | startup_fast_low_code31 | at most 50 | 31.316 ns | ss_cold code=31 vctrl=0.3 | met on the schematic |
 | model_held_out | at most 1.5 | 0.531 % | ff_cold | met on the schematic |
-| model_reduced | at most 1.5 | 0.912 % | ss_cold | met on the schematic |
+| model_reduced | at most 1.5 | 0.913 % | ss_cold | met on the schematic |
 | search_errors | at most 0 | 0 | tt | met on the schematic |
 | rounding_misses | at most 0 | 0 | tt | met on the schematic |
-| band_search_between | at least 0 | 172.81 mV | ff_hot | met on the schematic |
+| band_search_between | at least 0 | 172.79 mV | ff_hot | met on the schematic |
 | divider_hot_low_fast | at most 0.05 | 0.00547 | ff_hot vdd=1.08 | met on the schematic |
 
 The core's own configuration (`signoff run signoff/vco_core.toml`, same run): DRC clean, LVS match, extraction, the
@@ -81,11 +81,13 @@ configuration also ends SIGNOFF PASS: all 35 rows are met, and its five planted 
 for phase noise is met at every corner (-110.57 dBc/Hz at ff_hot) and gates nothing. signoff's status column reads
 'met on the schematic' for the transistor and model rows: their runs hold the extracted core, and the run's log
 notes that bank_drv, bias, cml_buffer and div32 were simulated from their netlists, with no layout extracted. Only
-SIGNOFF PASS is signed off.
+SIGNOFF PASS is signed off. The CI run before it, at 7f2c964 (10 ns tone runs, a startup bench that ran its whole
+55 ns), gave the same figures to four digits, and every wc and startup figure to the last digit.
 
-signoff/pending, which `make test` prints, is empty. The run took 49 minutes, above the 30 minutes that the
-specification aims at: the whole circuit's configuration spent 2,672 s on about 20,500 cpu-s of simulation (wc
-4,800, model 4,100, kvco 2,600, search 2,200, overlap 2,200, mono 2,100, startup 1,500 cpu-s), and its faults 206 s.
+signoff/pending holds no row; it lists three departures that the amplitude-regulation work answers. The run took
+49 minutes (2,920 s), above the 30 minutes that the specification aims at: the whole circuit's configuration spent
+2,639 s on about 20,000 cpu-s of simulation (wc 4,800, model 4,100, kvco 2,600, search 2,200, overlap 2,200, mono
+2,100 cpu-s in the run at 7f2c964), and its faults 228 s (design notes, Sign-off run time).
 
 ## Use
 

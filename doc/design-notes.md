@@ -592,7 +592,13 @@ configuration ran at 7.7 cores on average. What grew:
 - The runs share the machine at 8 ngspice processes and more, and each takes 20 to 40% longer than alone (an
   overlap sample 44 s against 27 s, a tone run 55 s against 40 s).
 
-Cuts not made in this revision, each to be measured: the startup bench ending its run once the swing reaches
+Two cuts went into the CI run at cef7827: the startup bench stops a few periods after the swing passes 400 mV, and
+the tone and check runs last 8 ns. That run took 2,920 s (the configuration's rows 2,639 s, its faults 228 s), 7 s
+less than at 7f2c964 in all: the configuration's time is set by its longest runs, the model bench's 820 to 940 s a
+corner, which start last, more than by the sum. Its figures are those of 7f2c964 to four digits, and every wc and
+startup figure to the last digit.
+
+Cuts not made in this revision, each to be measured (the model bench first, since it sets the end of the run): the startup bench ending its run once the swing reaches
 400 mV (about half of its 1,500 cpu-s), tone and check runs of 8 ns instead of 10 ns if the settled-frequency test
 still passes (about 800 cpu-s), the start-up noise stopped at 25 ns (about 240 cpu-s), and the tail's cascode leaving
 the core with the plain tail that the specification draws (56 devices fewer).
