@@ -594,8 +594,10 @@ configuration ran at 7.7 cores on average. What grew:
 
 Two cuts went into the CI run at cef7827: the startup bench stops a few periods after the swing passes 400 mV, and
 the tone and check runs last 8 ns. That run took 2,920 s (the configuration's rows 2,639 s, its faults 228 s), 7 s
-less than at 7f2c964 in all: the configuration's time is set by its longest runs, the model bench's 820 to 940 s a
-corner, which start last, more than by the sum. Its figures are those of 7f2c964 to four digits, and every wc and
+less than at 7f2c964 in all: the configuration's time is set less by the sum than by its longest runs. The run
+folders' times show the benches started in the order of the rows that name them (search, wc, kvco, overlap, mono,
+then model), so the model bench, 12 to 13 minutes a corner, started about 31 minutes in and ended the run at 44
+minutes, while the startup runs had finished at 41. Its figures are those of 7f2c964 to four digits, and every wc and
 startup figure to the last digit.
 
 Cuts not made in this revision, each to be measured (the model bench first, since it sets the end of the run): the startup bench ending its run once the swing reaches
