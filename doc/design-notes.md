@@ -618,9 +618,9 @@ deck with one seed gave 0.44 mV and 0.09 mV peaks (design review, E5). The cause
 than the step cap: on a lone LC (1.5 nH, 0.558 pF, 622 Ohm, 200 ns, scratch runs at 50ce298) trrandom held 10 ps gave
 2.8e-9 V rms at a 4 ps cap but 1.86e-4 V at 1, 2, 3 and 5 ps caps, and held 20 ps it gave 1.81e-4 V at 2, 3, 4 and 5
 ps caps but 3.1e-9 V at an 8 ps cap: it fails where the hold is 2.5 steps, and 1 ps caps are not needed. The start-up
-sources (benches/excitation.sp) are now trrandom held 20 ps, five steps of the benches' 4 ps cap, with sigma set for
+sources (then in benches/excitation.sp) became trrandom held 20 ps, five steps of the benches' 4 ps cap, with sigma set for
 the same densities (1.74, 1.66 and 0.98 uA for 11, 10.5 and 6.2 pA/rtHz; the hold's sinc^2 is 0.96 at 5.5 GHz).
-tests/test_startup.py puts the tank's source across that LC at the startup and wc benches' cap and checks the rms
+tests/test_startup.py put the tank's source across that LC at the startup and wc benches' cap and checks the rms
 against 11 pA/rtHz (1.78e-4 V read, 1.84e-4 V expected), and that seed 1 repeats exactly and seed 2 differs. In the
 start-up bench itself (tt, code 31) the tank's differential noise before en, 0.2 to 1 ns, is 0.047 mV rms with
 trrandom and 0.053 mV with trnoise (the runs below). Two runs of the start-up bench at tt, code 31, 0.3 V
