@@ -620,8 +620,8 @@ than the step cap: on a lone LC (1.5 nH, 0.558 pF, 622 Ohm, 200 ns, scratch runs
 ps caps but 3.1e-9 V at an 8 ps cap: it fails where the hold is 2.5 steps, and 1 ps caps are not needed. The start-up
 sources (then in benches/excitation.sp) became trrandom held 20 ps, five steps of the benches' 4 ps cap, with sigma set for
 the same densities (1.74, 1.66 and 0.98 uA for 11, 10.5 and 6.2 pA/rtHz; the hold's sinc^2 is 0.96 at 5.5 GHz).
-tests/test_startup.py put the tank's source across that LC at the startup and wc benches' cap and checks the rms
-against 11 pA/rtHz (1.78e-4 V read, 1.84e-4 V expected), and that seed 1 repeats exactly and seed 2 differs. In the
+tests/test_startup.py put the tank's source across that LC at the startup and wc benches' cap and checked the rms
+against 11 pA/rtHz (1.78e-4 V read, 1.84e-4 V expected), and that seed 1 repeated exactly and seed 2 differed (the test now does the same on the PWL below). In the
 start-up bench itself (tt, code 31) the tank's differential noise before en, 0.2 to 1 ns, is 0.047 mV rms with
 trrandom and 0.053 mV with trnoise (the runs below). Two runs of the start-up bench at tt, code 31, 0.3 V
 (`signoff sim signoff/cobandlock.toml startup --corner tt --at code=31 --at vctrl=0.3`, twice, at dad1c71, the same
