@@ -9,11 +9,11 @@ export PIP_DISABLE_PIP_VERSION_CHECK = 1
 .PHONY: all help setup wc test pytest rules signoff pending layout layout-png blocks crossings logic band-table flow plots clean
 
 # MAIN JOB
-# the whole circuit at typical, code 16 at 0.6 V
+# the whole circuit at typical, code 16 at 0.6 V, and its figures; a demonstration, not the sign-off
 all: wc
 
 help:
-	@echo "make wc          the whole circuit at typical, code 16, 0.6 V (the main job)"
+	@echo "make, make wc    the whole circuit at typical, code 16, 0.6 V, and its figures (the main job, about 10 minutes)"
 	@echo "make test        pytest, the layout and its rule check, every sign-off configuration, the open rows"
 	@echo "make setup       the Python packages of pyproject.toml"
 	@echo "make pytest      the measurement and model tests"
@@ -29,8 +29,13 @@ help:
 	@echo "make flow        the stock OpenROAD flow on the band search"
 	@echo "make plots       the datasheet's plots from the last signoff run (LABEL names it)"
 
-wc: setup layout
-	$(SIGNOFF) sim signoff/cobandlock.toml wc --corner tt --at code=16 --at vctrl=0.6
+# signoff sim's status also judges f_low and f_high, rows of other codes: main_job reads the run instead
+wc:
+	@$(PYTHON) -m cobandlock.main_job plan
+	@$(MAKE) --no-print-directory setup layout
+	@rm -rf build/signoff/cobandlock.sim.wc
+	@$(SIGNOFF) sim signoff/cobandlock.toml wc --corner tt --at code=16 --at vctrl=0.6 > build/main_job.log 2>&1 || true
+	@$(PYTHON) -m cobandlock.main_job build/signoff/cobandlock.sim.wc
 
 # SET-UP
 setup: build/.setup

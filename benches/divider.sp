@@ -1,4 +1,4 @@
-divider: the buffer and the divide-by-32 at their design currents, fed with the tank's least swing at the range ends
+divider: the buffer and the divide-by-32 on the bias block, fed with the tank's least swing at the range ends
 .include ../ip/cml_div2.sp
 .include ../ip/cml2cmos.sp
 .include ../ip/tspc_div2.sp
@@ -9,32 +9,35 @@ divider: the buffer and the divide-by-32 at their design currents, fed with the 
 .options rshunt=1e12
 .csparam vdd={vdd}
 
-* SUPPLY AND BIAS REFERENCES
-* 100 uA into each block's diode, the bias block's leg current, from a source with 100 kOhm
-* and 50 fF across it: the legs' own spread with the corner is left out, so that the stages
-* run at their design current
-VDD vdd 0 {vdd}
-IR1 vdd vbn_buf 100u
-RR1 vdd vbn_buf 100k
-CR1 vdd vbn_buf 50f
-XD1 vbn_buf vbn_buf 0 0 sg13_lv_nmos w=5u l=0.26u
-IR2 vdd vbn_div1 100u
-RR2 vdd vbn_div1 100k
-CR2 vdd vbn_div1 50f
-XD2 vbn_div1 vbn_div1 0 0 sg13_lv_nmos w=5u l=0.26u
-IR3 vdd vbn_div2 100u
-RR3 vdd vbn_div2 100k
-CR3 vdd vbn_div2 50f
-XD3 vbn_div2 vbn_div2 0 0 sg13_lv_nmos w=5u l=0.26u
-IR4 vdd vbn_c2c 100u
-RR4 vdd vbn_c2c 100k
-CR4 vdd vbn_c2c 50f
-XD4 vbn_c2c vbn_c2c 0 0 sg13_lv_nmos w=5u l=0.26u
+* SUPPLY, ENABLE, REFERENCE, CONTROL AND CODE
+* en high from the start and fast low, as after calibration, so that the operating point
+* holds the bias settled; code 16, mid-band (the code moves the core leg alone); vctrl
+* drives no pin here
+.param code=16 vctrl=0.6
+.param en0=1 fast0=0
+.include fixture.sp
+
+* BIAS AND BANK DRIVER
+* the buffer and divider legs carry the reference's spread and their own with the
+* corner; sw0 to sw4 drive no bank here, the code being static
+Xdrv en code0 code1 code2 code3 code4 sw0 sw1 sw2 sw3 sw4 swb0 swb1 swb2 swb3 swb4 vdd 0 bank_drv
+Xbias iref en fast swb0 swb1 swb2 swb3 swb4 vbn_core vcn_core vbn_buf vbn_div1 vbn_div2 vbn_c2c vdd 0 bias
+
+* CORE TAIL AS THE BIAS LINES' LOAD
+* copies of the core's tail, its cascode and its decoupling (ip/core.sp), under a copy of the
+* pair that holds the cascode's drain where the core holds it
+XPAIR vdd vdd ctail 0 sg13_lv_nmos w=150u l=0.13u ng=60  ; both halves, gates and drains at the tank's centre tap
+XTC ctail vcn_core ccas 0 sg13_lv_nmos w=224u l=0.13u ng=56
+XT ccas vbn_core 0 0 sg13_lv_nmos w=224u l=0.52u ng=56
+XCDB vbn_core 0 cap_cmim w=18u l=18u
+XCDC vcn_core 0 cap_cmim w=18u l=18u
 
 * TANK, THROUGH 100 OHM A SIDE
-* the tank's least swing, 0.30 V a side about VDD
-VTP sourcep 0 sin({vdd} 0.3 7.2e9 0 0 0)
-VTN sourcen 0 sin({vdd} 0.3 7.2e9 0 0 180)
+* the tank's least swing a side about VDD
+.param swing_min=0.3
+.csparam swing_min={swing_min}
+VTP sourcep 0 sin({vdd} {swing_min} 7.2e9 0 0 0)
+VTN sourcen 0 sin({vdd} {swing_min} 7.2e9 0 0 180)
 RTP sourcep tp 100
 RTN sourcen tn 100
 
@@ -63,8 +66,8 @@ foreach mhz 4200 7200
   let fin = $mhz*1e6
   let tstop = 12*32/fin + 4n
   let tmax = 1/(40*fin)
-  alter @vtp[sin] = [ $&vdd 0.3 $&fin 0 0 0 ]
-  alter @vtn[sin] = [ $&vdd 0.3 $&fin 0 0 180 ]
+  alter @vtp[sin] = [ $&vdd $&swing_min $&fin 0 0 0 ]
+  alter @vtn[sin] = [ $&vdd $&swing_min $&fin 0 0 180 ]
   tran $&tmax $&tstop 0 $&tmax
   let edges = vector(9)*0 - 1
   let k = 0

@@ -7,9 +7,11 @@ whole circuit: enable, start-up from noise, and the divided output at one code a
 .options rshunt=1e12
 
 * SUPPLY, ENABLE, REFERENCE, CONTROL AND CODE
+* en rises at 1 ns with fast low, as on a re-enable after a finished search: the bias block's
+* one-shot alone bypasses the tail filters for the first 77 to 127 ns, so start-up runs as it
+* does with fast high at the search's start, and the window after it sees the filters opened
 .param en0=0
-* start-up: fast is high from enable until the band search is done
-.param fast0=1
+.param fast0=0
 .include fixture.sp
 
 * THE IP

@@ -82,8 +82,10 @@ CONTROLS = (0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0)
 SWINGS = tuple(round(0.1 * step, 1) for step in range(13))
 
 
-def tank(folder, controls=CONTROLS, swings=SWINGS):
-    log = spice.run(BENCHES / "tank.sp", folder, "tank", lists={"controls": controls, "swings": swings}, minutes=20)
+def tank(folder, controls=CONTROLS, swings=SWINGS, temperature=None):
+    """The coil, the bank and the held tank; temperature (C) away from the corner's own, as spice.run."""
+    log = spice.run(BENCHES / "tank.sp", folder, "tank", lists={"controls": controls, "swings": swings}, minutes=20,
+                    temperature=temperature)
     return parse_tank(log, controls, swings)
 
 
@@ -129,9 +131,10 @@ def tone_file(folder, code, reference):
     raise CharacterisationFailed(f"{folder}: no tone run at code {code} and {reference * 1e6:g} uA")
 
 
-def tones(folder, references=REFERENCES):
+def tones(folder, references=REFERENCES, temperature=None):
     """The running tank at codes 0, 16 and 31, 0.6 V, at each reference current listed (A)."""
-    spice.run(BENCHES / "tone.sp", folder, "tone", lists={"references": references}, minutes=30)
+    spice.run(BENCHES / "tone.sp", folder, "tone", lists={"references": references}, minutes=30,
+              temperature=temperature)
     return {(code, reference): read_tone(tone_file(folder, code, reference))
             for code in TONE_CODES for reference in references}
 
@@ -299,18 +302,18 @@ def read_drive(path, amplitude, frequency, settle=3e-9):
     return capacitance, conductance
 
 
-def drive(folder, code, amplitude, frequency):
+def drive(folder, code, amplitude, frequency, temperature=None):
     """Large-signal C and G of the core at the code and 0.6 V, driven at the swing and frequency given."""
     run = Path(folder) / f"drive_c{code}"
     spice.run(BENCHES / "drive.sp", run, "drive", lists={"drive": [code, f"{amplitude:.5f}", f"{frequency:.6e}"]},
-              minutes=10)
+              minutes=10, temperature=temperature)
     return read_drive(run / "drive.raw", amplitude, frequency)
 
 
-def drives(folder, model, codes=TONE_CODES):
+def drives(folder, model, codes=TONE_CODES, temperature=None):
     """The drive part of the parameters: the core driven at each code's swing and quasi-static frequency."""
     points = {code: (model.amplitude(code), model.frequency(code, 0.6)) for code in codes}
-    measured = {code: drive(folder, code, *points[code]) for code in codes}
+    measured = {code: drive(folder, code, *points[code], temperature=temperature) for code in codes}
     return {"codes": list(codes), "capacitance_f": [measured[code][0] for code in codes],
             "conductance_s": [measured[code][1] for code in codes],
             "amplitude_v": [points[code][0] for code in codes], "frequencies_hz": [points[code][1] for code in codes]}

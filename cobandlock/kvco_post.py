@@ -11,7 +11,7 @@ BENCH = "kvco"
 
 # KVCO SWEEP
 # code 0 over 0.3 to 0.9 V, at the control voltages of the files found, no step over 0.1 V; every
-# file joins the steps, so the bench's 0.35 V point splits the first step in two
+# file joins the steps, so the bench's point at the low check level splits a step in two
 CODE = 0
 FIRST, LAST, STEP = 0.3, 0.9, 0.1
 FIGURES = ["kvco_mhz_per_v", "kvco_min_mhz_per_v", "f_min_ghz", "f_max_ghz"]

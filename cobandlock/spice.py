@@ -14,12 +14,14 @@ class SimulationFailed(Exception):
     """ngspice stopped, reported an error, or left out what the deck prints."""
 
 
-def compose(deck, header, netlist, lists=None):
+def compose(deck, header, netlist, lists=None, temperature=None):
     """A committed deck with the corner's models and the cells put in after its title line.
 
     The deck's own includes are relative to its folder; they become whole paths, so the run
     can sit in any folder. lists replaces the values of the deck's own 'set NAME = ( ... )'
-    lines, each of which must be there.
+    lines, each of which must be there. temperature (C), when given, follows the header as a
+    '.temp' line: the last '.temp' of a deck wins, so the run keeps the corner's process,
+    supply and passives at that temperature.
     """
     deck = Path(deck)
     text = deck.read_text()
@@ -32,13 +34,17 @@ def compose(deck, header, netlist, lists=None):
         body, count = line.subn(lambda match: match[1] + " " + " ".join(value if isinstance(value, str) else f"{value:g}" for value in values) + " " + match[2], body)
         if count != 1:
             raise SimulationFailed(f"{deck}: {count} lines 'set {name} = ( ... )', one expected")
-    return f"{title}\n.include {header}\n.include {netlist}\n{body}"
+    if temperature is not None and re.search(r"^\s*\.temp\b", body, re.I | re.M):
+        raise SimulationFailed(f"{deck}: sets its own .temp, which would override the run's temperature")
+    moved = "" if temperature is None else f".temp {float(temperature):g}\n"
+    return f"{title}\n.include {header}\n.include {netlist}\n{moved}{body}"
 
 
-def run(deck, folder, name, header=None, netlist=None, minutes=20, lists=None):
+def run(deck, folder, name, header=None, netlist=None, minutes=20, lists=None, temperature=None):
     """Run a deck in folder through ngspice on one thread and return its log.
 
-    header and netlist default to signoff's $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
+    header and netlist default to signoff's $SIGNOFF_HEADER and $SIGNOFF_NETLIST; temperature
+    (C) runs it away from the corner's own (compose).
     """
     header = header or os.environ.get("SIGNOFF_HEADER")
     netlist = netlist or os.environ.get("SIGNOFF_NETLIST")
@@ -47,7 +53,7 @@ def run(deck, folder, name, header=None, netlist=None, minutes=20, lists=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     composed = folder / f"{name}.sp"
-    composed.write_text(compose(deck, header, netlist, lists))
+    composed.write_text(compose(deck, header, netlist, lists, temperature))
     log = folder / f"{name}.log"
     try:
         result = subprocess.run(["ngspice", "-b", composed.name], cwd=folder, capture_output=True, text=True,

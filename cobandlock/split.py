@@ -9,6 +9,7 @@ overlap in counts less the rounding of the two check windows.
 import sys
 from pathlib import Path
 
+from cobandlock import band_table
 from cobandlock.measure import NotMeasured
 from cobandlock.post import describe, figure, lacking, note, sweep, tank_frequency
 
@@ -20,7 +21,7 @@ DIVISION = 32
 COUNT_HZ = REFERENCE_HZ * DIVISION / WINDOW_CYCLES
 
 # CHECK LEVELS
-LOW, HIGH = 0.35, 0.85
+LOW, HIGH = band_table.LOW_VCTRL, band_table.HIGH_VCTRL
 
 # ROUNDING
 # The check windows count 4 x the search's window, so a reading may be one of its own counts, a
@@ -99,8 +100,8 @@ def table(runs):
     """Lines of a table over {corner: {(code, vctrl): Hz}}: per pair and corner, the ends of each
     band's range between the check levels that the runs hold, the overlap and the split, then
     the worst corner of each pair."""
-    lines = ["| pair | corner | band c at 0.35 V | band c at 0.85 V | band c+1 at 0.35 V | band c+1 at 0.85 V "
-             "| overlap | split |", "|---|---|---|---|---|---|---|---|"]
+    lines = [f"| pair | corner | band c at {LOW:.2f} V | band c at {HIGH:.2f} V | band c+1 at {LOW:.2f} V "
+             f"| band c+1 at {HIGH:.2f} V | overlap | split |", "|---|---|---|---|---|---|---|---|"]
     worst_lines = []
     for lower, upper in PAIRS:
         values = {}

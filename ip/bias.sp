@@ -41,7 +41,7 @@ XRCORE pcore vbn_diode vss rppd w=1u l=2u
 * the core diode is 1/14 of the tail, under a 1/14 copy of the tail's cascode, so
 * that both drains sit at vcn less one cascode Vgs
 XCCORE vbn_diode vcn_diode ncore vss sg13_lv_nmos w=16u l=0.13u ng=4
-XDCORE ncore vbn_diode vss vss sg13_lv_nmos w=16u l=0.52u ng=4
+XDCORE ncore vbn_ref vss vss sg13_lv_nmos w=16u l=0.52u ng=4
 
 * TAIL FILTERS
 * The 14:1 mirror carries the core leg's noise, and the reference's, into the tail, and the
@@ -53,8 +53,10 @@ XDCORE ncore vbn_diode vss vss sg13_lv_nmos w=16u l=0.52u ng=4
 * current is weaker. A transmission gate shorts each resistor while fast is high (from
 * enable until the band search is done) and for a fixed time after en rises (below), so
 * both lines follow enable and code changes as fast as before, whatever fast is; the PMOS
-* carries it at ss_cold, where the lines sit too near VDD for the NMOS alone. The tail
-* current gains no DC error: the gates draw no current.
+* carries it at ss_cold, where the lines sit too near VDD for the NMOS alone. No device
+* with a drain-source voltage sits on vbn_core or vcn_core (a power-down pull there leaked
+* through the resistor and set the tail 5% low at ff_hot); the bypass stays closed while en
+* is low, so power-down reaches both lines through it from the diode side.
 XRF vbn_diode vbn_core vss rhigh w=0.5u l=2200u  ; 4700 squares of rhigh, 6.5 MOhm typical
 XCF1 vbn_core vss cap_cmim w=29u l=29u  ; 2 x 1.26 pF: 2.5 pF more charge keeps start-up near 31 ns (ss_cold)
 XCF2 vbn_core vss cap_cmim w=29u l=29u
@@ -66,9 +68,27 @@ XCG2 vcn_core vss cap_cmim w=29u l=29u
 XGN vcn_diode byp vcn_core vss sg13_lv_nmos w=10u l=0.13u ng=2
 XGP vcn_diode bypb vcn_core vdd sg13_lv_pmos w=20u l=0.13u ng=4
 
+* GATE-LEAK REPLICA
+* The tail's gate draws 0.2 nA (tt) to 0.5 nA (ff) by tunnelling, which drops up to 3 mV
+* across XRF once the bypass opens: the tail ran 2.6% under its bypassed current at ff_cold,
+* code 31. The diode's gate (vbn_ref) sits behind a copy of the filter with its own bypass
+* and carries the same leakage, so both gates drop alike and the mirror keeps its ratio in
+* both bypass states. At zero drain voltage a finger draws 2.1 to 2.3 times the leakage of a
+* tail finger in saturation, so 24 dummy fingers stand for the tail's other 52. XCX keeps
+* the diode's loop one-pole (vbn_ref follows vbn_diode above 10 kHz) and gives the replica
+* about the tail side's time constant, so the two drops also grow alike after fast falls.
+XRD vbn_diode vbn_ref vss rhigh w=0.5u l=2200u  ; as XRF
+XCX1 vbn_diode vbn_ref cap_cmim w=29u l=29u  ; 3 x 1.26 pF: the tail side's 2.5 pF, 0.5 pF and gate
+XCX2 vbn_diode vbn_ref cap_cmim w=29u l=29u
+XCX3 vbn_diode vbn_ref cap_cmim w=29u l=29u
+XDN vbn_diode byp vbn_ref vss sg13_lv_nmos w=10u l=0.13u ng=2  ; as XFN and XFP, for their junctions
+XDP vbn_diode bypb vbn_ref vdd sg13_lv_pmos w=20u l=0.13u ng=4
+XLK vss vbn_ref vss vss sg13_lv_nmos w=96u l=0.52u ng=24  ; dummy: gate leakage only
+
 * ENABLE ONE-SHOT
-* The gates above close while byp = fast OR pulse is high, pulse from en rising until osd,
-* charged through XOSR into XOSC, crosses XOSI's threshold (about 0.45 VDD): 0.6 RC. Start-up
+* The gates above close while byp = fast OR osq is high. osq is high while en is low and
+* from en rising until osd, charged through XOSR into XOSC, crosses XOSI's threshold (about
+* 0.45 VDD): 0.6 RC. Start-up
 * takes at most about 32 ns and the band search waits 256 ns before its first window, so
 * RC = 130 kOhm x 1.26 pF puts the pulse near 100 ns: over twice the slowest start-up
 * where it is shortest, half the wait where it is longest; rppd (+-10%) rather than rhigh
@@ -83,12 +103,10 @@ XOSN osd enb vss vss sg13_lv_nmos w=2u l=0.13u
 * long devices: osd ramps slowly, so the crossing current stays small
 XOSIP osq osd vdd vdd sg13_lv_pmos w=1u l=0.5u
 XOSIN osq osd vss vss sg13_lv_nmos w=0.5u l=0.5u
-* pulseb = NAND(en, osq)
-XOSAP pulseb en vdd vdd sg13_lv_pmos w=1u l=0.13u
+* pulseb = NOT osq
 XOSBP pulseb osq vdd vdd sg13_lv_pmos w=1u l=0.13u
-XOSAN pulseb en osm vss sg13_lv_nmos w=1u l=0.13u
-XOSBN osm osq vss vss sg13_lv_nmos w=1u l=0.13u
-* byp = NAND(fastb, pulseb) = fast OR pulse, into 20 um of NMOS gates
+XOSBN pulseb osq vss vss sg13_lv_nmos w=0.5u l=0.13u
+* byp = NAND(fastb, pulseb) = fast OR osq, into 20 um of NMOS gates
 XFI fastb fast vdd vdd sg13_lv_pmos w=1u l=0.13u
 XFJ fastb fast vss vss sg13_lv_nmos w=0.5u l=0.13u
 XBYAP byp fastb vdd vdd sg13_lv_pmos w=2u l=0.13u
@@ -125,12 +143,11 @@ XDC vbn_c2c vbn_c2c vss vss sg13_lv_nmos w=5u l=0.26u
 
 * POWER-DOWN
 * en low: reference input open, mirror and cascode gates to ground, PMOS gate
-* to VDD, every line to ground
+* to VDD, every line to ground; vbn_core and vcn_core follow their diodes through the
+* closed bypass
 XOFF0 vbr enb vss vss sg13_lv_nmos w=1u l=0.13u
 XOFF1 vbp en vdd vdd sg13_lv_pmos w=1u l=0.13u
-XOFF2 vbn_core enb vss vss sg13_lv_nmos w=1u l=0.13u
 XOFF8 vbn_diode enb vss vss sg13_lv_nmos w=1u l=0.13u
-XOFF7 vcn_core enb vss vss sg13_lv_nmos w=1u l=0.13u
 XOFF9 vcn_diode enb vss vss sg13_lv_nmos w=1u l=0.13u
 XOFF3 vbn_buf enb vss vss sg13_lv_nmos w=1u l=0.13u
 XOFF4 vbn_div1 enb vss vss sg13_lv_nmos w=1u l=0.13u
@@ -141,6 +158,7 @@ XOFF6 vbn_c2c enb vss vss sg13_lv_nmos w=1u l=0.13u
 * vbn lines run across the IP to their blocks
 XCW1 vbn_core vss cparasitic c=15f
 XCW7 vcn_core vss cparasitic c=15f
+XCW14 vbn_ref vss cparasitic c=5f
 XCW2 vbn_buf vss cparasitic c=15f
 XCW3 vbn_div1 vss cparasitic c=20f
 XCW4 vbn_div2 vss cparasitic c=20f

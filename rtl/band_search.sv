@@ -21,8 +21,8 @@ module band_search (
   // The loop drives vctrl itself or holds it at one of its levels; the levels are the loop's.
   localparam logic [1:0] VCTRL_LOOP  = 2'd0;  // loop closed
   localparam logic [1:0] VCTRL_MID   = 2'd1;  // 0.6 V, the search
-  localparam logic [1:0] VCTRL_LOW   = 2'd2;  // 0.35 V, low check level
-  localparam logic [1:0] VCTRL_HIGH  = 2'd3;  // 0.85 V, high check level
+  localparam logic [1:0] VCTRL_LOW   = 2'd2;  // 0.35 V, low check level (band_table.LOW_VCTRL)
+  localparam logic [1:0] VCTRL_HIGH  = 2'd3;  // 0.85 V, high check level (band_table.HIGH_VCTRL)
 
   // TIMING
   localparam int SETTLE_CYCLES       = 32;    // bank switch and rppd settling, 256 ns

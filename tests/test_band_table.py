@@ -71,3 +71,24 @@ def test_garbled_input_fails(garble):
 def test_one_list_alone_is_refused():
     with pytest.raises(TypeError):
         band_table.table_text(SEARCH, "the search level alone")
+
+
+# ROOM AT THE ENDS OF THE TUNING
+
+def test_room_levels_known_answer():
+    # 2 + 6 + 2 MHz over 50 MHz/V above 0.3 V, 2 + 10 + 2 MHz over 70 MHz/V below 0.9 V
+    assert band_table.room_levels(rise_low=6, slope_low=50, fall_high=10, slope_high=70, bypass=2,
+                                  rounding=2) == (0.5, 0.7)
+
+
+def test_room_levels_round_inwards_onto_the_grid():
+    low, high = band_table.room_levels(rise_low=6.5, slope_low=50, fall_high=10.5, slope_high=70, bypass=2,
+                                       rounding=2)
+    assert (low, high) == (0.51, 0.69)
+    assert band_table.room_levels(rise_low=6.5, slope_low=50, fall_high=10.5, slope_high=70, bypass=2, rounding=2,
+                                  grid=0.05) == (0.55, 0.65)
+
+
+def test_room_levels_of_the_measured_drift():
+    assert band_table.CHECK_COUNT_MHZ == pytest.approx(1.953125, rel=1e-12)
+    assert band_table.room_levels() == (0.48, 0.66)

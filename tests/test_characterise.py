@@ -147,3 +147,47 @@ def test_roles_follow_the_terminals(tmp_path):
         ".ends vco_core", ""]))
     roles = characterise.device_roles(netlist)
     assert roles == {"x1": "pair", "x2": "varactors", "x3": "tail", "x4": "bank switches", "x5": "bank resistors"}
+
+
+# A RUN AWAY FROM THE CORNER'S TEMPERATURE
+
+def temperature_deck(folder):
+    """A header at 27 C, no cells, and a deck that prints the current of a resistor with a tc."""
+    (folder / "header.sp").write_text("* corner\n.temp 27\n.param vdd=1.2\n")
+    (folder / "cells.sp").write_text("* no cells\n")
+    deck = folder / "deck.sp"
+    deck.write_text("resistor with a temperature coefficient\nV1 a 0 1\nR1 a 0 1k tc1=0.01\n"
+                    ".control\nop\nlet current = -i(V1)\necho \"current $&current\"\n.endc\n.end\n")
+    return deck
+
+
+def test_a_run_at_another_temperature_takes_it(tmp_path):
+    from cobandlock import spice
+
+    deck = temperature_deck(tmp_path)
+    currents = {}
+    for temperature in (None, 100, -20):
+        log = spice.run(deck, tmp_path / f"run_{temperature}", "deck", header=tmp_path / "header.sp",
+                        netlist=tmp_path / "cells.sp", minutes=1, temperature=temperature)
+        currents[temperature] = float(log.split("current ", 1)[1].split()[0])
+    # 1 kOhm at 27 C, (1 + 0.01 x 73) kOhm at 100 C, (1 - 0.01 x 47) kOhm at -20 C
+    assert currents[None] == pytest.approx(1e-3, rel=1e-5)
+    assert currents[100] == pytest.approx(1 / 1.73e3, rel=1e-5)
+    assert currents[-20] == pytest.approx(1 / 0.53e3, rel=1e-5)
+
+
+def test_a_deck_with_its_own_temperature_is_refused(tmp_path):
+    from cobandlock import spice
+
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.temp 50\nR1 a 0 1k\n.end\n")
+    assert ".temp 100\n" not in spice.compose(deck, "h.sp", "c.sp")
+    with pytest.raises(spice.SimulationFailed, match="own .temp"):
+        spice.compose(deck, "h.sp", "c.sp", temperature=100)
+
+
+def test_the_temperature_follows_the_header_and_cells(tmp_path):
+    from cobandlock import spice
+
+    text = spice.compose(temperature_deck(tmp_path), "h.sp", "c.sp", temperature=-20)
+    assert text.split("\n")[1:4] == [".include h.sp", ".include c.sp", ".temp -20"]

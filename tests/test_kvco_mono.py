@@ -1,10 +1,11 @@
+import re
 import subprocess
 import sys
 
 import numpy
 import pytest
 
-from cobandlock import split
+from cobandlock import band_table, split
 from cobandlock.measure import steepest_slope
 from cobandlock.post import point_name
 from conftest import ROOT, point_vectors, run_post, swept_waves, tank_waves, write_raw
@@ -408,7 +409,7 @@ def test_count_is_a_reference_window():
 
 def test_check_levels_and_rounding():
     # Windows 4 x the search's: a quarter count each way a reading, half a count over two readings
-    assert (split.LOW, split.HIGH) == (0.35, 0.85)
+    assert (split.LOW, split.HIGH) == (band_table.LOW_VCTRL, band_table.HIGH_VCTRL)
     assert split.ROUNDING == pytest.approx(0.5, abs=1e-12)
     assert split.PAIRS == [(0, 1), (15, 16), (30, 31)]
 
@@ -497,3 +498,43 @@ def test_split_command(tmp_path):
                           capture_output=True, text=True, timeout=120)
     assert done.returncode == 1
     assert "not CORNER=FOLDER" in done.stderr
+
+
+# THE DECKS' CHECK LEVELS
+
+def control_block(deck):
+    return (ROOT / "benches" / deck).read_text().split(".control", 1)[1]
+
+
+def loop_after(block, opening):
+    """The lines of the foreach loop that opens with the line given, up to its 'end'."""
+    lines = block.split("\n")
+    start = [index for index, line in enumerate(lines) if line.strip() == opening]
+    assert len(start) == 1, f"one line '{opening}' expected"
+    body = []
+    for line in lines[start[0] + 1:]:
+        if line.strip() == "end":
+            return body
+        body.append(line.strip())
+    raise AssertionError(f"no end after '{opening}'")
+
+
+def levels_of(lines):
+    """Control voltages that a loop's lines set or write into their file names."""
+    held = {float(line.split("=")[1]) for line in lines if line.startswith("alterparam vctrl")}
+    named = {float(value) for line in lines for value in re.findall(r"_v(\d\.\d{2})\.raw", line)}
+    return held, named
+
+
+def test_kvco_deck_holds_the_check_levels():
+    block = control_block("kvco.sp")
+    code0 = re.search(r"^foreach vc ([\d. ]+)$", block, re.M)
+    assert code0 and f"{band_table.LOW_VCTRL:.2f}" in code0[1].split()
+    code1 = block.split("alterparam code = 1", 1)[1]
+    assert re.search(r"^foreach vc ([\d. ]+)$", code1, re.M)[1].split() == [f"{band_table.HIGH_VCTRL:.2f}"]
+
+
+@pytest.mark.parametrize("opening, level", [("foreach code 15 30", "LOW_VCTRL"), ("foreach code 16 31", "HIGH_VCTRL")])
+def test_mono_deck_holds_the_check_levels(opening, level):
+    held, named = levels_of(loop_after(control_block("mono.sp"), opening))
+    assert held == named == {getattr(band_table, level)}

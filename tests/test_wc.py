@@ -29,9 +29,9 @@ def locked_edges(drift, count=24):
     return numpy.array([TANK_DELAY + (10 + 32 * k) / TANK + drift(k) for k in range(count)])
 
 
-def wc_waves(tank_periods=512, swing=SWING, spike=None, stop=STOP, edges=None):
+def wc_waves(tank_periods=512, swing=SWING, spike=None, stop=STOP, edges=None, start=ENABLE):
     """The wc bench's vectors; divout holds tank_periods tank periods in 16 of its own, or rises at edges."""
-    time, tp, tn = tank_waves(TANK, stop, step=2e-12, swing=swing, start=ENABLE, delay=TANK_DELAY,
+    time, tp, tn = tank_waves(TANK, stop, step=2e-12, swing=swing, start=start, delay=TANK_DELAY,
                               rise=RISE, supply=SUPPLY)
     after = numpy.clip(time - ENABLE, 0, None)
     divout_period = tank_periods / 16 / TANK
@@ -74,8 +74,8 @@ def swing_instant():
 
 @pytest.fixture
 def wc(tmp_path):
-    def make(**options):
-        write_raw(tmp_path / "wc.raw", wc_waves(**options))
+    def make(waves=None, **options):
+        write_raw(tmp_path / "wc.raw", waves if waves is not None else wc_waves(**options))
         return run_post("cobandlock.wc_post", tmp_path)
     return make
 
@@ -160,6 +160,24 @@ def test_wc_never_starts(wc):
     assert status == 0, stderr
     assert set(figures) == {"vstress_v"}
     assert "did not start" in stderr
+
+
+def test_wc_late_start(wc):
+    # the same growth 20 ns later reads 20 ns longer
+    status, early, stderr = wc()
+    assert status == 0, stderr
+    status, late, stderr = wc(start=ENABLE + 20e-9)
+    assert status == 0, stderr
+    assert late["t_swing_ns"] - early["t_swing_ns"] == pytest.approx(20, abs=0.1)
+
+
+def test_wc_no_enable(wc):
+    waves = wc_waves()
+    waves["en"] = numpy.zeros_like(waves["time"])
+    status, figures, stderr = wc(waves)
+    assert status == 0, stderr
+    assert set(figures) == {"vstress_v"}
+    assert "en never rises" in stderr
 
 
 def test_wc_from_ngspice(ngspice_raw):

@@ -8,80 +8,7 @@ import numpy
 import pytest
 
 from cobandlock import start_noise
-from conftest import ROOT, run_post, tank_waves, write_raw
-
-# SYNTHETIC START-UP
-TANK = 5.5e9
-SUPPLY = 1.2
-ENABLE = 1.025e-9            # en crosses VDD/2 midway through its 50 ps ramp
-RISE = 3e-9
-SWING = 0.7
-STOP = 60e-9
-
-
-def startup_waves(swing=SWING, start=ENABLE):
-    time, tp, tn = tank_waves(TANK, STOP, step=2e-12, swing=swing, start=start, rise=RISE, supply=SUPPLY)
-    return {"time": time, "tp": tp, "tn": tn,
-            "en": SUPPLY * numpy.clip((time - 1e-9) / 50e-12, 0, 1),
-            "vdd": numpy.full_like(time, SUPPLY)}
-
-
-@pytest.fixture
-def startup(tmp_path):
-    def make(waves=None, **options):
-        write_raw(tmp_path / "startup.raw", waves if waves is not None else startup_waves(**options))
-        return run_post("cobandlock.startup_post", tmp_path)
-    return make
-
-
-def test_startup_figure(startup):
-    status, figures, stderr = startup()
-    assert status == 0, stderr
-    assert set(figures) == {"t_swing_ns"}
-    # envelope reaches 0.4 V, then at most half a tank period to a peak of the sine
-    reach = ENABLE + RISE * math.log(SWING / (SWING - 0.4))
-    assert (reach - ENABLE) * 1e9 - 0.01 <= figures["t_swing_ns"] <= (reach + 0.5 / TANK - ENABLE) * 1e9
-
-
-def test_startup_late_start(startup):
-    # the same growth 20 ns later reads 20 ns longer
-    status, early, stderr = startup()
-    status, late, stderr = startup(start=ENABLE + 20e-9)
-    assert status == 0, stderr
-    assert late["t_swing_ns"] - early["t_swing_ns"] == pytest.approx(20, abs=0.1)
-
-
-def test_startup_never_starts(startup):
-    status, figures, stderr = startup(swing=0.3)
-    assert status != 0
-    assert figures == {}
-    assert "did not start" in stderr
-    assert "not measured: t_swing_ns" in stderr
-
-
-def test_startup_no_enable(startup):
-    waves = startup_waves()
-    waves["en"] = numpy.zeros_like(waves["time"])
-    status, figures, stderr = startup(waves)
-    assert status != 0
-    assert figures == {}
-    assert "en never rises" in stderr
-
-
-def test_startup_missing_vector(tmp_path, startup):
-    waves = startup_waves()
-    del waves["en"]
-    status, figures, stderr = startup(waves)
-    assert status != 0
-    assert figures == {}
-    assert "en" in stderr
-
-
-def test_startup_missing_raw(tmp_path):
-    status, figures, stderr = run_post("cobandlock.startup_post", tmp_path)
-    assert status != 0
-    assert figures == {}
-
+from conftest import ROOT
 
 # START-UP NOISE
 # The tank's source of benches/start_noise.sp across a lone parallel RLC, at the step cap of the
@@ -91,7 +18,7 @@ def test_startup_missing_raw(tmp_path):
 DENSITY = 11e-12             # A/rtHz, from .noise of the core at code 16
 L_TANK, C_TANK, R_TANK = 1.5e-9, 0.558e-12, 622.0     # 5.51 GHz, Q = 12
 NOISE_STOP = 200e-9
-START_BENCHES = ["benches/startup.sp", "benches/wc.sp"]
+START_BENCHES = ["benches/wc.sp"]
 TRAN = re.compile(r"^\.tran\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", re.MULTILINE | re.IGNORECASE)
 
 
@@ -142,7 +69,7 @@ def test_startup_noise_density(tmp_path, bench):
 
 
 def test_startup_noise_repeats(tmp_path):
-    cap = step_cap("benches/startup.sp")
+    cap = step_cap("benches/wc.sp")
     first, second, other = noise_rms(tmp_path, cap, 1), noise_rms(tmp_path, cap, 1), noise_rms(tmp_path, cap, 2)
     assert first == second
     assert other != first

@@ -20,8 +20,8 @@ extracted core at the same corner. Phase noise is an estimate from .noise and th
 | pin | direction | level | use |
 |---|---|---|---|
 | vdd, vss | supply | 1.2 V +-10% | one domain; the tank's centre tap is vdd |
-| en | in | CMOS | high: bias on; low: power-down, every leg off, the reference input open and every bank switch on. For about 100 ns after en rises (77 to 127 ns over the corners, schematic, benches/blocks/bias_tb.sp) the tail's filters are bypassed, so the tank starts within 50 ns whatever fast is |
-| fast | in | CMOS | high: the RC filters on the tail's gate lines are bypassed, so the tail follows code changes within the band search's 256 ns settling. The band search drives it (its fast output, high from start until done); low for the rated phase noise |
+| en | in | CMOS | high: bias on; low: power-down, every leg off, the reference input open and every bank switch on, the tail's filters bypassed. For about 100 ns after en rises (77 to 127 ns over the corners, schematic, benches/blocks/bias_tb.sp) the filters stay bypassed, so the tank starts within 50 ns whatever fast is |
+| fast | in | CMOS | high: the RC filters on the tail's gate lines are bypassed, so the tail follows code changes within the band search's 256 ns settling. The band search drives it (its fast output, high from start until done); low for the rated phase noise. The tail current is the same in both states within 0.2% once the filters have settled (tens of microseconds), so the tank that the search counted is the one that the loop runs |
 | iref | in | 50 uA into the pin, from a source on VDD | reference current, for example a PMOS mirror output; the pin sits at 0.68 to 0.81 V with en high (ff_cold to ss_hot, schematic, benches/blocks/bias_tb.sp). With en low the pin is open: it rises to the source's ceiling (VDD for a mirror output) and draws leakage only |
 | vctrl | in | 0.3 to 0.9 V | control voltage; frequency rises with vctrl. It must stay at or above 0.3 V whenever en is high: below it the varactors exceed the devices' 1.5 V. During calibration the loop holds the level that the band search's vctrl_sel asks for (0.6, 0.35 or 0.85 V) |
 | code0 to code4 | in | CMOS | bank code; 0 = every bank capacitor off = highest band |

@@ -318,7 +318,8 @@ and the divider bench there.
 With the NMOS-only varactors all ten crossings ran again (`make crossings`, that is `python3 -m
 cobandlock.crossings`, at 03abe20 for xffwcs_hi_hot and xssbcs_lo_cold and at cef7827 for the others, both with the
 tuning of 133b74e, extracted core): wc at the end of the range nearest its limit there, and the divider bench (which
-runs at 1.08 V, the divider row's supply, at every crossing).
+runs at 1.08 V, the divider row's supply, at every crossing; at that time on bench current sources, since replaced by
+the bias block, Design failures under Output buffer and divide-by-32).
 
 | corner | wc point | f (GHz) | start-up (ns) | vstress over the run (V) | divider bench, largest error |
 |---|---|---|---|---|---|
@@ -417,6 +418,65 @@ dad1c71): 0.468 (tt), 0.662 (ss_cold), 0.889 (ss_hot), 0.301 (ff_cold) and 4.209
 pin taking at most 0.112 uA; at ff_hot the old block gave 4.146 uA on the same bench (scratch configuration with
 the bias of 50ce298).
 
+### The search counted a tank that the loop did not run
+The band search counts every window with fast high, the tail filters bypassed, and the loop then runs the tank with
+fast low. The power-down pulls on the filtered lines (XOFF2 on vbn_core, XOFF7 on vcn_core) leaked through 6.5 and
+3.3 MOhm once the bypass opened, so the tail ran 5% low at ff_hot and the tank 4 to 5 MHz high after done (design
+review, F1). We took both pulls out. byp is now fast OR osq, and osq is high while en is low as well as through the
+one-shot, so the bypass stays closed in power-down and the pulls on vbn_diode and vcn_diode reach both lines through
+it. No device with a drain-source voltage sits on vbn_core or vcn_core.
+
+The bypass bench (benches/bypass.sp) measures what is left: the extracted core with the bias block and the bank
+driver, the coil at its DC resistance so that the pair sits at its balanced point and cannot oscillate, and the tail
+current through the centre tap after 2 us with fast high and after 200 us with fast low (over six of the filters'
+time constants). The own row tail_bypass_step holds the two within 0.5% at codes 0 and 31 at every corner. An
+operating point of the same deck with fast low agreed with the transient to four digits (2.94072 against 2.940716
+mA at ff_hot, code 31), so a scratch .op served the variants below.
+
+With the pulls gone the tail still differed by up to 2.6% between the states. The tail device's gate draws 0.2 to
+0.5 nA by tunnelling (0.495 nA at ff_cold, code 31, through a 0 V source in the schematic's gate line), which drops
+2.8 mV across XRF; at 100 C the PMOS bypass device's junctions leak into vbn_core the other way (1.7 mV at ff_hot,
+code 31, from the same deck without XFP). The attempts, as the tail with fast low against fast high (bypass bench,
+`signoff sim signoff/cobandlock.toml bypass` on the working tree of 2026-12-26, extracted core, attempt 2 by .op):
+
+| corner, code | 1: pulls removed | 2: XRF a sixth (1.1 MOhm) | 3: leakage replica (kept) |
+|---|---|---|---|
+| tt, 0 / 31 | -0.83 / -1.33% | -0.15 / -0.24% | -0.04 / -0.11% |
+| ss_cold, 0 / 31 | -0.52 / -0.70% | -0.09 / -0.13% | -0.13 / -0.17% |
+| ss_hot, 0 / 31 | +1.18 / +0.34% | +0.22 / +0.09% | +0.05 / +0.03% |
+| ff_cold, 0 / 31 | -1.61 / -2.56% | -0.28 / -0.46% | -0.06 / -0.15% |
+| ff_hot, 0 / 31 | +0.22 / -1.59% | +0.06 / -0.24% | +0.12 / +0.00% |
+
+Attempt 2 meets the row, but at a fixed capacitor the resistor's noise on the tail gate at 1 MHz goes as 1/R, six
+times the power, and the filter resistor was already a fifth to a third of the phase noise at 1 MHz (Phase noise, an
+ISF estimate). Holding that noise would take 2.5 times the filter capacitor, which the core leg charges at start-up
+(the first 2.5 pF added 16 ns at ss_hot, code 31). We did not take it.
+
+Attempt 3 gives the diode the same drop. Its gate (vbn_ref) sits behind a copy of XRF with a copy of the bypass,
+and carries a dummy of gate area beside its own, so that both gates draw the tail's leakage through equal resistors
+and the mirror keeps its ratio in both states. At zero drain voltage a finger leaks 2.1 to 2.3 times what a tail
+finger leaks in saturation (one 4 um finger, gate at 0.44 V, drain at 0.25 or 0 V, .op at each corner: 2.73 against
+5.75 pA at tt, 0.48 against 0.89 at ss_cold, 0.95 against 2.05 at ss_hot, 8.16 against 17.37 at ff_cold, 18.6
+against 42.6 pA at ff_hot), so 24 dummy fingers stand for the tail's 52 beyond the diode's 4, within 15% at every
+corner. The copies of XFN and XFP match the junction leakage. XCX (3.8 pF across the copy of XRF) keeps the diode's
+loop one-pole above 10 kHz and gives the replica about the tail side's time constant. The fast-high currents are
+unchanged to five digits, and the supply current with en low is 4.213 uA at ff_hot (ioff bench), as before.
+
+What remains when fast falls is the transmission gates' charge: 2 us after the one-shot ends the tail sits -0.46%
+(ff_hot, code 0) to +0.84% (ss_cold, code 0) from its bypassed value, and this decays with the filters' 23 to 30 us.
+
+### One bench for start-up
+For the first 77 to 127 ns after en the one-shot closes the bypass whatever fast is, so start-up with fast high and
+with fast low is one circuit state: the CI run at 7f2c964 read 28.485 ns (wc bench, fast high) against 28.486 ns
+(startup bench, fast low) at ss_cold, code 0. The wc bench now runs with fast low, as on a re-enable after a finished
+search, and carries the locked start-up rows and the fast-low rows, so the startup bench (about 750 cpu-s) is gone.
+Its window then sees the one-shot end, and the bypass open, inside it. Nothing that the window reads moved (wc bench,
+`signoff sim` on the working tree of 2026-12-26 with fast low against fast high, extracted core, the bias with the
+pulls removed and without the replica): at ss_cold, code 0, 0.9 V, where the pulse ends 127 ns after en near the
+window's end, 6.2158 GHz, 31.999 and 5.2026 mW both ways and the start-up 28.408 against 28.409 ns; at ff_cold, code
+31, 0.3 V, where it ends at 77 ns mid-window, 4.7418 against 4.7419 GHz, a ratio of 32 both ways and 9.6954 against
+9.6870 mW.
+
 ## Model, phase noise and the band search on the model
 
 ### How the model is built
@@ -489,6 +549,42 @@ Icarus, 640 searches for five targets with every window rounded both ways (75 s)
 tt parameters of the model bench (d6ff37a) the band table moves by at most 0.05 count and the control voltage that a
 target needs by 5 mV against the full grid, where dropping the control voltages 0.2 and 1.0 V as well moves it by up
 to 18 mV (the spline's ends), so those stay.
+
+The band_search_drift row asks the search bench for the other end of -20 to 100 C at the corner's process, supply
+and passives: spice.run puts a `.temp` line after the header and cells, and the last `.temp` of a deck wins (in a
+scratch run at tt an rhigh resistor read 65.1 kOhm at 27 C, 54.9 kOhm at 100 C and 72.4 kOhm at -20 C). The other
+temperature's model needs its own tank, tone and driven-tank runs. With its tank run alone and the home swing and
+correction, the control voltage that an edge target needs moved by up to 399 mV at ss_cold, 648 mV at ff_cold and
+168 mV at tt, since the correction itself changes by 30 to 45% over temperature (code 0: 18.8 to 12.7 fF at ss).
+The runs add 312 cpu-s at ss_cold, 393 at ff_cold and 983 at tt, which judges against both ends; the bench took
+14:39, 18:40 and 26:22 on a shared machine (signoff sim on the working tree of 2026-12-26).
+
+### The check levels and temperature drift
+After calibration the loop must hold its target from -20 to 100 C without a new search. The check keeps band c for
+targets from f(c, low level) less one check count to f(c, high level) plus one, and band_search_drift judges those
+edge targets on the other temperature's model. The tank's frequency falls with temperature at every corner, by
+12.7 to 14.2 MHz at code 31 at the ends of the tuning (check runs at codes 0 and 31, 0.3 and 0.9 V, -20 against
+100 C, extracted core: ff 8.47 MHz at 0.3 V and 14.18 MHz at 0.9 V, ss 12.65 and 13.29 MHz; the model gives 7.19,
+13.83, 12.28 and 13.19 MHz), and the tuning is flat at the top at ss and at the bottom at ff. The attempts:
+
+1. 0.35 and 0.85 V, the levels of the band check as it landed: least margin -81.6 mV at tt (calibrated at 100 C,
+   used at -20 C, code 31, low edge), -728.0 mV at ss_cold (-20 C to 100 C, code 31, high edge) and -195.1 mV at
+   ff_cold (100 C to -20 C, code 31, low edge). A margin beyond a rail is extrapolated with the end's slope, so
+   -728 mV is 13 to 15 MHz short.
+2. Levels from the room that each end needs, cobandlock/band_table.py room_levels: the check's rounding, the
+   drift and a 2.5 MHz bypass step over the calibrated tuning's slope between the rail and the level put the low
+   level at 0.51 V or more (ff, code 31, 11.65 MHz at 56 MHz/V) and the high level at 0.64 V or less (ss, code 31,
+   17.64 MHz at 67.9 MHz/V). Between them the splits at ff_hot are -4.19, -2.57 and -2.35 counts (mono deck at
+   those levels, extracted core), and -3.39 to -1.88 at ff_cold. With the bypass step that tail_bypass_step now
+   bounds (0.5 MHz) the levels are 0.48 and 0.66 V, still without overlap.
+3. Both levels scanned on a 0.01 V grid on the models, keeping every band pair's split at 0.5 count or more: the
+   best drift figure is -308 mV.
+
+No fixed pair of levels holds the drift and the split rows together, so the levels stay at 0.35 and 0.85 V and
+band_search_drift stays open (signoff/pending). The ideal check that knew the temperature at calibration would keep
+3.3 counts of overlap at ss on the models, so the tank has the range; a check in volts has not. The model's drift
+at code 0 is 6 to 8 MHz larger than the check runs', and at ff at 0.3 V of the other sign (transistors +3.20 MHz,
+model -2.54 MHz); at code 31, which decides the figure, it agrees within 1.3 MHz.
 
 ### Phase noise, an ISF estimate
 ngspice has no periodic noise analysis, so the figure is an estimate from .noise. The noise deck holds the tank at
@@ -650,6 +746,15 @@ committed file is the generator's and that one seed repeats. The start-up bench 
 31.31 ns in 161 s (signoff sim at the commit that brought the PWL, machine shared with other runs). The divider
 bench's latches start from the same sources.
 
+## The main job
+`make` ran `signoff sim ... wc --corner tt --at code=16 --at vctrl=0.6` and took its exit status as the result, but
+`signoff sim` judges every row that reads the wc bench, f_low and f_high too, which apply at code 31 at 0.3 V and
+code 0 at 0.9 V. A new user got `Error 1` after about ten silent minutes although the circuit had started and
+divided by 32. cobandlock/main_job.py now says beforehand what runs and for how long, reads the figures that the wc
+bench printed in the run's post.log, and fails only when there are no figures, ngspice reports an error or the
+circuit does not divide by 32. In a fresh clone with an empty HOME `make` took 605 s and ended with status 0 (the
+working tree of 2026-12-26, wc bench with fast high); the sign-off stays `make test`.
+
 ## Output buffer and divide-by-32
 
 The buffer is an NMOS differential pair with rppd loads, DC-coupled to the tank. Its gates sit at VDD and swing 0.30 to
@@ -756,6 +861,18 @@ voltage reaches VDD plus the tank swing (1.77 V at ff_cold), which the three fig
 - **The buffer drew 2.1 mA at the fast corners.** With 19 tail fingers the tail's drain sits well above the bias
   diode's, so the tail carried 5 % more than its ratio. We cut it to 18 fingers and raised the loads from 300 to
   340 Ohm to keep the swing.
+
+- **The divider row ran on bench current sources.** benches/divider.sp fed 100 uA into a diode for each of the
+  buffer and divider tails, so the row did not run on the bias block that its description named, and a regression
+  of a bias leg at 1.08 V and 100 C would have passed (design review, F3). The bench now runs the buffer and divider
+  on the bias block itself, fed from the system's 50 uA through the PMOS mirror of benches/fixture.sp, enabled from
+  the operating point with fast low as after calibration, code 16 through the bank driver, and its core outputs
+  loaded by copies of the core's tail, cascode and decoupling under a copy of the pair held at VDD. The tank's least
+  swing is a parameter (swing_min, 0.3 V a side). Each buffer and divider leg carries 99.96 uA at ff_hot, 96.6 uA at
+  tt and 93.5 uA at ss_cold (all at 1.08 V, .op of each run's deck). The row reads 0.0056 at ff_hot 1.08 V (0.0055
+  with the bench sources), 0.0115 at tt 1.08 V, 0.0074 at tt 1.2 V and 0.0138 at ss_cold 1.08 V (signoff sim on the
+  working tree of 2026-12-26, schematic). With the planted fault the second stage still divides at 4.2 GHz but not
+  at 7.2 GHz, and the row fails.
 
 ### Known shortfalls
 
