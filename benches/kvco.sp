@@ -1,4 +1,4 @@
-KVCO at code 0 from 0.3 to 0.9 V, and code 1 at 0.85 V for the split of bands 0 and 1
+KVCO at code 0 from 0.3 to 0.9 V, and code 1 at 0.9 V for the split of bands 0 and 1
 .include ../ip/coil.sp
 .include ../ip/cml_div2.sp
 .include excitation.sp
@@ -38,8 +38,8 @@ Xkickl xload.mp xload.mn latch_kick
 .save v(tp) v(tn) v(vctrl) v(vdd) v(code0) v(code1) v(code2) v(code3) v(code4)
 .control
 * CODE 0
-* 0.1 V steps of KVCO, and the band check's low level, 0.35 V, for the split
-foreach vc 0.30 0.35 0.40 0.50 0.60 0.70 0.80 0.90
+* 0.1 V steps of KVCO; 0.30 V is the band check's low level, for the split
+foreach vc 0.30 0.40 0.50 0.60 0.70 0.80 0.90
   alterparam vctrl = $vc
   reset
   tran 1p 22n 0 4p
@@ -49,7 +49,7 @@ end
 
 * CODE 1, AT THE HIGH CHECK LEVEL
 alterparam code = 1
-foreach vc 0.85
+foreach vc 0.90
   alterparam vctrl = $vc
   reset
   tran 1p 22n 0 4p

@@ -1,4 +1,4 @@
-monotonic bank and tuning split: codes 15 and 16 at 0.6 V, the lower band of each pair at 0.35 V, the upper at 0.85 V
+monotonic bank and tuning split: codes 15 and 16 at 0.6 V, the lower band of each pair at 0.30 V, the upper at 0.90 V
 .include ../ip/coil.sp
 .include ../ip/cml_div2.sp
 .include excitation.sp
@@ -43,23 +43,23 @@ foreach code 15 16
   write $rawfile v(tp) v(tn) v(vctrl) v(vdd) v(code0) v(code1) v(code2) v(code3) v(code4)
 end
 
-* LOWER BAND OF EACH PAIR AT THE LOW CHECK LEVEL, 0.35 V
+* LOWER BAND OF EACH PAIR AT THE LOW CHECK LEVEL, 0.30 V
 foreach code 15 30
   alterparam code = $code
-  alterparam vctrl = 0.35
+  alterparam vctrl = 0.30
   reset
   tran 1p 28n 0 4p
-  set rawfile = "mono_c{$code}_v0.35.raw"
+  set rawfile = "mono_c{$code}_v0.30.raw"
   write $rawfile v(tp) v(tn) v(vctrl) v(vdd) v(code0) v(code1) v(code2) v(code3) v(code4)
 end
 
-* UPPER BAND OF EACH PAIR AT THE HIGH CHECK LEVEL, 0.85 V
+* UPPER BAND OF EACH PAIR AT THE HIGH CHECK LEVEL, 0.90 V
 foreach code 16 31
   alterparam code = $code
-  alterparam vctrl = 0.85
+  alterparam vctrl = 0.90
   reset
   tran 1p 28n 0 4p
-  set rawfile = "mono_c{$code}_v0.85.raw"
+  set rawfile = "mono_c{$code}_v0.90.raw"
   write $rawfile v(tp) v(tn) v(vctrl) v(vdd) v(code0) v(code1) v(code2) v(code3) v(code4)
 end
 .endc

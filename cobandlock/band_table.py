@@ -9,44 +9,36 @@ DIVIDE = 32
 # vctrl_sel of the band search and the control voltage that the loop holds for it; the kvco and
 # mono decks hold the check levels too (tests/test_kvco_mono.py keeps them equal)
 SEARCH_VCTRL = 0.6
-LOW_VCTRL = 0.35
-HIGH_VCTRL = 0.85
+LOW_VCTRL = 0.3
+HIGH_VCTRL = 0.9
 LEVELS = ((1, "search", SEARCH_VCTRL), (2, "low", LOW_VCTRL), (3, "high", HIGH_VCTRL))
 
-# ROOM AT THE ENDS OF THE TUNING
-# The check keeps band c for targets from f(c, low level) less one check count up to f(c, high
-# level) plus one (band_search.sv: a step while the low level's count is above 4 x target, or
-# the high level's below it). The loop must then hold such a target within 0.3 to 0.9 V after
-# the die has moved to the other end of -20 to 100 C, and with the tail filters back in, where
-# the check counted with them bypassed (a step of either sign). So the low level lies above 0.3 V
-# by the check's rounding, the rise of the tank at 0.3 V from calibration to use and the bypass
-# step, over the calibrated tuning's slope from 0.3 V to the level; the high level below 0.9 V by
-# the rounding, the fall at 0.9 V and the step. Drift and slope are those of the code and corner
-# that ask the most, from the search bench's models (signoff sim on the working tree of
-# 2026-12-26): the low end at ff calibrated at 100 C and used at -20 C, code 31; the high end at
-# ss calibrated at -20 C and used at 100 C, code 31.
-TUNING_LOW, TUNING_HIGH = 0.3, 0.9
+# ROOM IN FREQUENCY
+# The check holds the ends of the loop's range, 0.3 and 0.9 V, and keeps band c for a target T
+# only while its count at the low level is at most 4T - M_LOW and at the high level at least
+# 4T + M_HIGH (band_search.sv). A kept target then lies at least M_LOW - 1 check counts above
+# f(c, 0.3 V) and M_HIGH - 1 below f(c, 0.9 V), one count going to the window's rounding. The
+# rest must hold the tank's drift from calibration to use over -20 to 100 C and the bypass step
+# (the check counts with the tail filters bypassed, the loop runs with them in). Drift is the
+# larger of the search bench's models and the check runs on transistors over the codes (signoff
+# sim on the working tree of 2026-12-26): the low end hot to cold, ss, code 31 (12.65 MHz in
+# the check runs, 12.28 in the model; ff 8.47 and 7.19); the high end cold to hot, ff, code 0 in
+# the model (15.59 MHz; code 31 14.18 in the check runs, 13.83 in the model; ss 13.29). The
+# loop's settling onto a level leaves it short of the level, which only narrows the kept range.
 CHECK_COUNT_MHZ = 125 * DIVIDE / 2048
-BYPASS_STEP_MHZ = 0.5  # fast high to low: tail_bypass_step's 0.5% at the pushing (0.48 MHz, code 0, ss_cold)
-RISE_AT_LOW_MHZ = 7.19
-SLOPE_LOW_MHZ_PER_V = 56.0  # 0.3 to 0.51 V
-FALL_AT_HIGH_MHZ = 13.19
-SLOPE_HIGH_MHZ_PER_V = 67.9  # 0.64 to 0.9 V
-LEVEL_GRID_V = 0.01
+ROUNDING_COUNTS = 1
+BYPASS_STEP_MHZ = 0.5  # tail_bypass_step's 0.5% at the pushing, either sign
+DRIFT_LOW_MHZ = 12.65
+DRIFT_HIGH_MHZ = 15.59
 
 
-def room_levels(rise_low=RISE_AT_LOW_MHZ, slope_low=SLOPE_LOW_MHZ_PER_V, fall_high=FALL_AT_HIGH_MHZ,
-                slope_high=SLOPE_HIGH_MHZ_PER_V, bypass=BYPASS_STEP_MHZ, rounding=CHECK_COUNT_MHZ,
-                grid=LEVEL_GRID_V):
-    """(least low level, most high level) in V, on the grid, that leave the room above.
+def margin_counts(drift_mhz, bypass=BYPASS_STEP_MHZ, rounding=ROUNDING_COUNTS, count=CHECK_COUNT_MHZ):
+    """Check counts of room at one end: rounding, drift and bypass step, rounded up."""
+    return math.ceil(rounding + (drift_mhz + bypass) / count - 1e-9)
 
-    With the figures above they are 0.48 and 0.66 V. Between 0.51 and 0.64 V bands 30 and 31 no
-    longer overlap at ff_hot (split -2.35 counts, transistors), so LOW_VCTRL and HIGH_VCTRL stay at
-    0.35 and 0.85 V, where band_search_drift fails, until the tank's drift or the check changes.
-    """
-    low = TUNING_LOW + (rounding + rise_low + bypass) / slope_low
-    high = TUNING_HIGH - (rounding + fall_high + bypass) / slope_high
-    return round(math.ceil(low / grid - 1e-9) * grid, 6), round(math.floor(high / grid + 1e-9) * grid, 6)
+
+M_LOW = margin_counts(DRIFT_LOW_MHZ)    # 8: 1 + 6.73
+M_HIGH = margin_counts(DRIFT_HIGH_MHZ)  # 10: 1 + 8.24
 
 
 class TableError(ValueError):

@@ -11,11 +11,11 @@ BENCH = "kvco"
 
 # KVCO SWEEP
 # code 0 over 0.3 to 0.9 V, at the control voltages of the files found, no step over 0.1 V; every
-# file joins the steps, so the bench's point at the low check level splits a step in two
+# file joins the steps, so a point off the 0.1 V grid splits a step in two
 CODE = 0
 FIRST, LAST, STEP = 0.3, 0.9, 0.1
 FIGURES = ["kvco_mhz_per_v", "kvco_min_mhz_per_v", "f_min_ghz", "f_max_ghz"]
-# and the steepest step over the 0.1 V points alone, as earlier runs read it
+# and the steepest step over the 0.1 V points alone, when the files hold points off that grid
 COARSE = "kvco_0p1_mhz_per_v"
 
 # TUNING SPLIT

@@ -24,8 +24,8 @@ from . import measure, model, raw  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
-# code 0 on the 0.1 V grid from 0.3 to 0.9 V and at the band check's 0.35 V
-KVCO_POINTS = 8
+# code 0 on the 0.1 V grid from 0.3 to 0.9 V, whose ends are the band check's levels
+KVCO_POINTS = 7
 
 
 def startup(spec, label, out):

@@ -61,10 +61,11 @@ def model_at_corner(folder, temperature=None):
 
 # DRIFT
 # After calibration the loop holds its target while the die moves over the corners' -20 to 100 C
-# without a new search. The band check keeps band c for targets down to f(c, low level) less one
-# check count (a step while the low level's count is above 4 x target) and up to f(c, high level)
-# plus one (a step while the high level's is below); at the other temperature that target must
-# still lie within 0.3 to 0.9 V in band c. The other temperature's model takes its own tank, tone
+# without a new search. The band check keeps band c for targets down to f(c, low level) plus
+# M_LOW - 1 check counts (a step while the low level's count is above 4 x target - M_LOW, one
+# count going to rounding) and up to f(c, high level) less M_HIGH - 1 (a step while the high
+# level's is below 4 x target + M_HIGH); at the other temperature that target must still lie
+# within 0.3 to 0.9 V in band c. The other temperature's model takes its own tank, tone
 # and driven-tank runs: the home swing and driven-tank correction with its tank alone put the
 # control voltage 70 to 650 mV off at codes 0 to 31 (tt, ss_cold and ff_cold; design notes, The
 # search bench's runs).
@@ -84,11 +85,12 @@ def drift_temperatures(home):
 
 def edge_targets(tank):
     """{(code, edge): Hz} of the targets at the band check's edges: the least that the check keeps in
-    each band, f(c, low level) less one check count, and the most, f(c, high level) plus one."""
+    each band, f(c, low level) plus M_LOW - 1 check counts, and the most, f(c, high level) less
+    M_HIGH - 1."""
     targets = {}
     for code in range(CODES):
-        targets[code, "low"] = tank.frequency(code, band_table.LOW_VCTRL) - CHECK_COUNT_HZ
-        targets[code, "high"] = tank.frequency(code, band_table.HIGH_VCTRL) + CHECK_COUNT_HZ
+        targets[code, "low"] = tank.frequency(code, band_table.LOW_VCTRL) + (band_table.M_LOW - 1) * CHECK_COUNT_HZ
+        targets[code, "high"] = tank.frequency(code, band_table.HIGH_VCTRL) - (band_table.M_HIGH - 1) * CHECK_COUNT_HZ
     return targets
 
 

@@ -1,10 +1,11 @@
-"""Tuning split of adjacent bands at the band check's levels.
+"""Tuning split of adjacent bands at the band check's levels and margins.
 
 After its five-step search at 0.6 V the band search holds the control voltage at a low and a
-high check level and counts a window at each. A target between bands c and c + 1 (band c + 1
-the lower in frequency) is served when the two bands' ranges between the check levels overlap:
-band c reaches down to f(c, LOW), band c + 1 up to f(c + 1, HIGH). The split of the pair is that
-overlap in counts less the rounding of the two check windows.
+high check level and counts a window at each. It keeps band c for targets from M_LOW check
+counts above f(c, LOW) to M_HIGH below f(c, HIGH). A target between bands c and c + 1 (band
+c + 1 the lower in frequency) is served when the two bands' kept ranges overlap: band c keeps
+down to f(c, LOW) + M_LOW check counts, band c + 1 up to f(c + 1, HIGH) - M_HIGH. The split of
+the pair is that overlap in search counts less the rounding of the two check windows.
 """
 import sys
 from pathlib import Path
@@ -20,7 +21,7 @@ WINDOW_CYCLES = 512
 DIVISION = 32
 COUNT_HZ = REFERENCE_HZ * DIVISION / WINDOW_CYCLES
 
-# CHECK LEVELS
+# CHECK LEVELS AND MARGINS
 LOW, HIGH = band_table.LOW_VCTRL, band_table.HIGH_VCTRL
 
 # ROUNDING
@@ -28,6 +29,8 @@ LOW, HIGH = band_table.LOW_VCTRL, band_table.HIGH_VCTRL
 # quarter of the search's, off: half a count over the two readings that the overlap takes.
 CHECK_WINDOWS = 4
 ROUNDING = 2 / CHECK_WINDOWS
+MARGIN_LOW = band_table.M_LOW / CHECK_WINDOWS    # in search counts
+MARGIN_HIGH = band_table.M_HIGH / CHECK_WINDOWS
 
 # PAIRS
 PAIRS = [(0, 1), (15, 16), (30, 31)]
@@ -35,7 +38,7 @@ PAIRS = [(0, 1), (15, 16), (30, 31)]
 
 def name(lower, part="split"):
     """Figure name of a pair's split, or of its part: low (band lower at LOW), high (band
-    lower + 1 at HIGH) or overlap, all in counts."""
+    lower + 1 at HIGH) or overlap (of the kept ranges), all in counts."""
     if part == "split":
         return f"split_{lower}_{lower + 1}_counts"
     return f"split_{lower}_{lower + 1}_{part}_counts"
@@ -49,13 +52,18 @@ def points(lower):
 def split(frequencies, lower):
     """(split, low, high) in counts for the pair (lower, lower + 1).
 
-    low is band lower's count at the low check level, the bottom of its range, and high band
-    lower + 1's count at the high check level, the top of its range; their overlap is
-    high - low, and the split is the overlap less ROUNDING.
+    low is band lower's count at the low check level, and high band lower + 1's count at the
+    high check level; the kept ranges overlap by high - MARGIN_HIGH - (low + MARGIN_LOW), and
+    the split is that overlap less ROUNDING.
     """
     low = frequencies[lower, LOW] / COUNT_HZ
     high = frequencies[lower + 1, HIGH] / COUNT_HZ
-    return high - low - ROUNDING, low, high
+    return overlap(low, high) - ROUNDING, low, high
+
+
+def overlap(low, high):
+    """Overlap in counts of the kept ranges from the two counts at the levels."""
+    return high - MARGIN_HIGH - (low + MARGIN_LOW)
 
 
 def band_range(frequencies, code):
@@ -73,7 +81,7 @@ def report(program, frequencies, lower):
     figure(name(lower), value)
     figure(name(lower, "low"), low)
     figure(name(lower, "high"), high)
-    figure(name(lower, "overlap"), high - low)
+    figure(name(lower, "overlap"), overlap(low, high))
     ranges = []
     for code in (lower, lower + 1):
         ends = band_range(frequencies, code)
@@ -82,7 +90,8 @@ def report(program, frequencies, lower):
         shown = " to ".join("?" if end is None else f"{end:.2f}" for end in ends)
         ranges.append(f"band {code} {shown}")
     note(program, f"bands {lower} and {lower + 1} between {LOW:.2f} and {HIGH:.2f} V: {', '.join(ranges)} counts; "
-                  f"overlap {high - low:.2f}, less {ROUNDING:.2f} of rounding, split {value:.2f}")
+                  f"kept ranges (margins {MARGIN_LOW:.2f} and {MARGIN_HIGH:.2f}) overlap {overlap(low, high):.2f}, "
+                  f"less {ROUNDING:.2f} of rounding, split {value:.2f}")
     return None
 
 
@@ -101,7 +110,7 @@ def table(runs):
     band's range between the check levels that the runs hold, the overlap and the split, then
     the worst corner of each pair."""
     lines = [f"| pair | corner | band c at {LOW:.2f} V | band c at {HIGH:.2f} V | band c+1 at {LOW:.2f} V "
-             f"| band c+1 at {HIGH:.2f} V | overlap | split |", "|---|---|---|---|---|---|---|---|"]
+             f"| band c+1 at {HIGH:.2f} V | kept overlap | split |", "|---|---|---|---|---|---|---|---|"]
     worst_lines = []
     for lower, upper in PAIRS:
         values = {}
@@ -113,7 +122,7 @@ def table(runs):
             values[corner] = value
             ends = [end for code in (lower, upper) for end in band_range(frequencies, code)]
             cells = ["" if end is None else f"{end:.2f}" for end in ends]
-            lines.append(f"| ({lower}, {upper}) | {corner} | {' | '.join(cells)} | {high - low:.2f} | {value:.2f} |")
+            lines.append(f"| ({lower}, {upper}) | {corner} | {' | '.join(cells)} | {overlap(low, high):.2f} | {value:.2f} |")
         try:
             corner, value = worst(values)
             worst_lines.append(f"worst split of ({lower}, {upper}): {value:.2f} counts at {corner}")

@@ -21,8 +21,14 @@ module band_search (
   // The loop drives vctrl itself or holds it at one of its levels; the levels are the loop's.
   localparam logic [1:0] VCTRL_LOOP  = 2'd0;  // loop closed
   localparam logic [1:0] VCTRL_MID   = 2'd1;  // 0.6 V, the search
-  localparam logic [1:0] VCTRL_LOW   = 2'd2;  // 0.35 V, low check level (band_table.LOW_VCTRL)
-  localparam logic [1:0] VCTRL_HIGH  = 2'd3;  // 0.85 V, high check level (band_table.HIGH_VCTRL)
+  localparam logic [1:0] VCTRL_LOW   = 2'd2;  // 0.30 V, low end of the loop's range (band_table.LOW_VCTRL)
+  localparam logic [1:0] VCTRL_HIGH  = 2'd3;  // 0.90 V, high end of the loop's range (band_table.HIGH_VCTRL)
+
+  // CHECK MARGINS
+  // Room in check counts between a kept target and the band's ends, for the tank's drift over
+  // -20 to 100 C after calibration (band_table.M_LOW, M_HIGH).
+  localparam logic [11:0] M_LOW  = 12'd8;   // 12.65 MHz drift hot to cold, bypass, rounding
+  localparam logic [11:0] M_HIGH = 12'd10;  // 15.59 MHz drift cold to hot, bypass, rounding
 
   // TIMING
   localparam int SETTLE_CYCLES       = 32;    // bank switch and rppd settling, 256 ns
@@ -105,6 +111,8 @@ module band_search (
   logic [10:0] count_plus_step;
   logic [10:0] target_wide;
   logic [11:0] target_check;     // 4 x target, the target as a check count
+  logic [12:0] low_limit;        // 4 x target - M_LOW, may be negative
+  logic [12:0] high_limit;       // 4 x target + M_HIGH, up to 4102
   logic        keep;
   logic        above_every_band;
   logic        below_every_band;
@@ -121,9 +129,13 @@ module band_search (
   assign above_every_band = count_plus_step + 11'd1 < target_wide;
   assign below_every_band = {1'b0, measured_search} > target_wide + {7'd0, half_step} + 11'd1;
 
+  // The limits are one bit wider than a check count: the low one goes below zero under
+  // target 2, where every count lies above it, and the high one passes 4095.
   assign target_check = {target, 2'b00};
-  assign band_above   = measured > target_check;
-  assign band_below   = measured < target_check;
+  assign low_limit    = {1'b0, target_check} - {1'b0, M_LOW};
+  assign high_limit   = {1'b0, target_check} + {1'b0, M_HIGH};
+  assign band_above   = low_limit[12] || ({1'b0, measured} > low_limit);
+  assign band_below   = {1'b0, measured} < high_limit;
 
   // SEARCH AND CHECK
   state_t     state;
@@ -286,7 +298,7 @@ module band_search (
 
               CHECK_LOW: begin
                 if (band_above && !step_refused) begin
-                  // target under the band at the low level: next lower band
+                  // target under the band's kept range at the low level: next lower band
                   code         <= code + 5'd1;
                   steps        <= steps + 3'd1;
                   stepped_down <= 1'b1;
@@ -308,7 +320,7 @@ module band_search (
 
               CHECK_HIGH: begin
                 if (band_below && !step_refused) begin
-                  // target over the band at the high level: next higher band
+                  // target over the band's kept range at the high level: next higher band
                   code  <= code - 5'd1;
                   steps <= steps + 3'd1;
                   state <= SETTLE;

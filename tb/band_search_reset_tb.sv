@@ -155,9 +155,10 @@ module band_search_reset_tb;
     end
 
     // a whole search with the check at both levels: the constant clk_div (718 counts) is under
-    // the target, so the search ends at code 0 and the check at its high level
+    // the target by more than the low margin (8 check counts), so the search ends at code 0 and
+    // the check at its high level
     band_check = 1'b1;
-    target     = 10'd720;
+    target     = 10'd722;
     half_step  = 4'd0;
     start      = 1'b1;
     run_cycles(3, "start, band_check");

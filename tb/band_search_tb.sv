@@ -14,6 +14,8 @@ module band_search_tb;
   localparam int  SETTLE_CYCLES   = 32;
   localparam int  CHECK_SETTLE_CYCLES = 128;
   localparam int  STEP_LIMIT      = 4;
+  localparam int  M_LOW           = 8;         // check counts kept under 4 x target at the low level
+  localparam int  M_HIGH          = 10;        // and over it at the high level (band_table.py)
   localparam int  SEARCH_CYCLES   = 5000;      // 40 us; a search takes about 2800
   // six search windows of 549 cycles, 96 more for the first level settle, and six check windows
   // of 2182 (128 + 2048, collect and decide): 16482, margin about 100
@@ -320,7 +322,8 @@ module band_search_tb;
 
   // THE CHECK FROM THE TABLE
   // One path of the check from the search's code: a check window whose count could round either
-  // side of 4 x target takes the mask's bit (1: step). The count is floor or ceil of the table's.
+  // side of its limit (4 x target - M_LOW low, + M_HIGH high) takes the mask's bit (1: step). The
+  // count is floor or ceil of the table's.
   function automatic bit could_round(input real exact, input int limit, input bit over, input bit choice);
     if (over) return ($floor(exact) > limit) ? 1'b1 : ($ceil(exact) > limit) ? choice : 1'b0;
     return ($ceil(exact) < limit) ? 1'b1 : ($floor(exact) < limit) ? choice : 1'b0;
@@ -343,7 +346,7 @@ module band_search_tb;
     while (!level_done) begin
       path = {path, $sformatf(" L%0d", band)};
       tank = bank_stuck ? start_code : band;
-      step = could_round(check_count(tank, 2), 4 * wanted, 1'b1, mask[window]);
+      step = could_round(check_count(tank, 2), 4 * wanted - M_LOW, 1'b1, mask[window]);
       window++;
       if (!step) level_done = 1'b1;
       else if (steps == STEP_LIMIT || band == 31) begin
@@ -359,7 +362,7 @@ module band_search_tb;
     while (!ended) begin
       path = {path, $sformatf(" H%0d", band)};
       tank = bank_stuck ? start_code : band;
-      step = could_round(check_count(tank, 3), 4 * wanted, 1'b0, mask[window]);
+      step = could_round(check_count(tank, 3), 4 * wanted + M_HIGH, 1'b0, mask[window]);
       window++;
       if (!step) ended = 1'b1;
       else if (steps == STEP_LIMIT || band == 0 || downs > 0) begin
@@ -432,7 +435,7 @@ module band_search_tb;
         fail($sformatf("%s: check window %0d counted %0d, set for %0d", label, window, counted, meant_count[window]));
       window++;
       if (level == 2) begin
-        if (counted > 4 * wanted) begin
+        if (counted > 4 * wanted - M_LOW) begin
           if (steps == STEP_LIMIT || band == 31) begin
             ended = 1'b1;
             path_error = 1'b1;
@@ -446,7 +449,7 @@ module band_search_tb;
         end
       end else begin
         ended = 1'b1;
-        if (counted < 4 * wanted) begin
+        if (counted < 4 * wanted + M_HIGH) begin
           if (steps == STEP_LIMIT || band == 0 || downs > 0) begin
             path_error = 1'b1;
           end else begin
@@ -540,21 +543,27 @@ module band_search_tb;
                      label, wanted, downs, ups, error, want_downs, want_ups, want_error));
   endtask
 
-  // A check count equal to 4 x target takes no step: the low level's count rounded down onto it,
-  // the high level's rounded up onto it. The search sees that level, so that it lands there.
-  task automatic equal_case(input string label, input int level);
-    int  band, candidate, wanted, half, sure_code, could_code, downs, ups;
+  // A check count on a margin's edge takes no step, one past it steps: the low level's count
+  // rounded down onto 4 x target - M_LOW or beyond + 1, the high level's rounded up onto
+  // 4 x target + M_HIGH or beyond - 1. The search sees that level, so that it lands there.
+  task automatic edge_case(input string label, input int level, input int beyond);
+    int  band, candidate, limit, wanted, half, tried, sure_code, could_code, downs, ups;
     real exact;
     wanted = -1;
     if (level == 2) set_levels(2, 2, 3);
     else            set_levels(3, 2, 3);
-    half = (level == 2) ? 0 : 1;
     for (band = 1; band < 31 && wanted < 0; band++) begin
       exact = check_count(band, level);
       candidate = (level == 2) ? $rtoi($floor(exact)) : $rtoi($ceil(exact));
-      if (candidate % 4 == 0) begin
-        search_codes(candidate / 4, half, sure_code, could_code);
-        if (sure_code == band && could_code == band) wanted = candidate / 4;
+      limit = (level == 2) ? candidate + M_LOW - beyond : candidate - M_HIGH + beyond;
+      if (limit % 4 == 0) begin
+        for (tried = 0; tried < 8 && wanted < 0; tried++) begin
+          search_codes(limit / 4, tried, sure_code, could_code);
+          if (sure_code == band && could_code == band) begin
+            wanted = limit / 4;
+            half = tried;
+          end
+        end
       end
     end
     if (wanted < 0) begin
@@ -563,8 +572,10 @@ module band_search_tb;
       round_check = (level == 2) ? -1 : 1;
       checked_search(label, wanted, half, 1'b0, downs, ups);
       round_check = 0;
-      if (check_windows < level - 1 || check_counts[level - 2] != 4 * wanted || downs != 0 || ups != 0
-          || error !== 1'b0)
+      limit = (level == 2) ? 4 * wanted - M_LOW + beyond : 4 * wanted + M_HIGH - beyond;
+      if (check_windows < level - 1 || check_counts[level - 2] != limit
+          || (level == 2 && downs != beyond) || (level == 3 && (downs != 0 || ups != beyond))
+          || (beyond == 0 && error !== 1'b0))
         fail($sformatf("%s: target %0d, check%s, %0d steps down, %0d up, error %b",
                        label, wanted, trace, downs, ups, error));
     end
@@ -791,9 +802,11 @@ module band_search_tb;
     step_case("one step up onto code 0", -1, 1'b0, 0, 1, 1'b0, 0);
     set_levels(1, 2, 3);
 
-    // a check count equal to 4 x target
-    equal_case("low-level count equal to 4 x target: no step", 2);
-    equal_case("high-level count equal to 4 x target: no step", 3);
+    // a check count on a margin's edge, and one past it
+    edge_case("low-level count at 4 x target - M_LOW: no step", 2, 0);
+    edge_case("low-level count at 4 x target - M_LOW + 1: one step down", 2, 1);
+    edge_case("high-level count at 4 x target + M_HIGH: no step", 3, 0);
+    edge_case("high-level count at 4 x target + M_HIGH - 1: one step up", 3, 1);
 
     // clk_div stopped in a check window, at each level
     stopped_in_check("clk_div stopped in a low-level check window", 2);

@@ -1,5 +1,6 @@
 import math
 import re
+from pathlib import Path
 
 import pytest
 
@@ -49,8 +50,8 @@ def test_level_frequencies_asks_the_model_at_the_three_levels():
 
     search, low, high = band_table.level_frequencies(Tank())
     assert search[3] == pytest.approx(5e9 + 3e6 + 0.6e9)
-    assert low[3] == pytest.approx(5e9 + 3e6 + 0.35e9)
-    assert high[3] == pytest.approx(5e9 + 3e6 + 0.85e9)
+    assert low[3] == pytest.approx(5e9 + 3e6 + 0.3e9)
+    assert high[3] == pytest.approx(5e9 + 3e6 + 0.9e9)
 
 
 @pytest.mark.parametrize("garble", [
@@ -73,22 +74,29 @@ def test_one_list_alone_is_refused():
         band_table.table_text(SEARCH, "the search level alone")
 
 
-# ROOM AT THE ENDS OF THE TUNING
+# ROOM IN FREQUENCY
 
-def test_room_levels_known_answer():
-    # 2 + 6 + 2 MHz over 50 MHz/V above 0.3 V, 2 + 10 + 2 MHz over 70 MHz/V below 0.9 V
-    assert band_table.room_levels(rise_low=6, slope_low=50, fall_high=10, slope_high=70, bypass=2,
-                                  rounding=2) == (0.5, 0.7)
-
-
-def test_room_levels_round_inwards_onto_the_grid():
-    low, high = band_table.room_levels(rise_low=6.5, slope_low=50, fall_high=10.5, slope_high=70, bypass=2,
-                                       rounding=2)
-    assert (low, high) == (0.51, 0.69)
-    assert band_table.room_levels(rise_low=6.5, slope_low=50, fall_high=10.5, slope_high=70, bypass=2, rounding=2,
-                                  grid=0.05) == (0.55, 0.65)
+def test_margin_known_answer():
+    # one count of rounding and 6 + 2 MHz over 2 MHz a count: 5 counts
+    assert band_table.margin_counts(6, bypass=2, rounding=1, count=2) == 5
 
 
-def test_room_levels_of_the_measured_drift():
+def test_margin_rounds_up_to_whole_counts():
+    assert band_table.margin_counts(6.1, bypass=2, rounding=1, count=2) == 6
+    assert band_table.margin_counts(5.9, bypass=2, rounding=1, count=2) == 5
+
+
+def test_margins_of_the_measured_drift():
     assert band_table.CHECK_COUNT_MHZ == pytest.approx(1.953125, rel=1e-12)
-    assert band_table.room_levels() == (0.48, 0.66)
+    assert (band_table.LOW_VCTRL, band_table.HIGH_VCTRL) == (0.3, 0.9)
+    # 1 + (12.65 + 0.5) / 1.953 = 7.73 and 1 + (15.59 + 0.5) / 1.953 = 9.24
+    assert (band_table.M_LOW, band_table.M_HIGH) == (8, 10)
+
+
+def test_rtl_holds_the_margins():
+    text = (Path(__file__).resolve().parent.parent / "rtl" / "band_search.sv").read_text()
+    assert f"localparam logic [11:0] M_LOW  = 12'd{band_table.M_LOW};" in text
+    assert f"localparam logic [11:0] M_HIGH = 12'd{band_table.M_HIGH};" in text
+    bench = (Path(__file__).resolve().parent.parent / "tb" / "band_search_tb.sv").read_text()
+    assert re.search(rf"localparam int\s+M_LOW\s+= {band_table.M_LOW};", bench)
+    assert re.search(rf"localparam int\s+M_HIGH\s+= {band_table.M_HIGH};", bench)

@@ -14,6 +14,9 @@ BASE = 6.1e9
 CORE_RUN = 40e-9
 COUNT = 7.8125e6
 KVCO_CONTROLS = [round(0.3 + 0.05 * k, 2) for k in range(13)]
+LOW, HIGH = band_table.LOW_VCTRL, band_table.HIGH_VCTRL
+# the check's margins in search counts, between the counts at the levels and the kept ranges
+MARGINS = (band_table.M_LOW + band_table.M_HIGH) / 4
 
 
 def write_core(path, frequency, code, vctrl, stop=CORE_RUN, rise=3e-9):
@@ -29,16 +32,17 @@ def write_points(folder, bench, frequencies):
 
 def kvco_sweep(steps_mhz, overlap_counts=2.25, first_half=0.5):
     """Code 0 from 0.3 to 0.9 V with the given 0.1 V steps, each split at its 0.05 V point with
-    first_half of it below, and code 1 at 0.85 V, overlap_counts above code 0 at 0.35 V."""
+    first_half of it below, and code 1 at the high level, its kept range overlap_counts over code
+    0's at the low level."""
     halves = numpy.ravel([[first_half * step, (1 - first_half) * step] for step in steps_mhz])
     code0 = BASE + 1e6 * numpy.concatenate(([0.0], numpy.cumsum(halves)))
     frequencies = {(0, vctrl): frequency for vctrl, frequency in zip(KVCO_CONTROLS, code0)}
-    frequencies[1, 0.85] = frequencies[0, 0.35] + overlap_counts * COUNT
+    frequencies[1, HIGH] = frequencies[0, LOW] + (overlap_counts + MARGINS) * COUNT
     return frequencies
 
 
 def expected_split(frequencies, lower):
-    return (frequencies[lower + 1, 0.85] - frequencies[lower, 0.35]) / COUNT - 0.5
+    return (frequencies[lower + 1, HIGH] - frequencies[lower, LOW]) / COUNT - MARGINS - 0.5
 
 
 def point_figures(frequencies):
@@ -81,9 +85,9 @@ def test_kvco_figures(tmp_path, steps_mhz, steepest, least):
     assert figures["split_0_1_counts"] == pytest.approx(expected_split(frequencies, 0), abs=0.01)
     assert figures["split_0_1_counts"] == pytest.approx(1.75, abs=0.01)
     assert figures["split_0_1_overlap_counts"] == pytest.approx(2.25, abs=0.01)
-    assert figures["split_0_1_low_counts"] == pytest.approx(frequencies[0, 0.35] / COUNT, abs=0.01)
-    assert figures["split_0_1_high_counts"] == pytest.approx(frequencies[1, 0.85] / COUNT, abs=0.01)
-    band = (frequencies[0, 0.85] - frequencies[0, 0.35]) / COUNT
+    assert figures["split_0_1_low_counts"] == pytest.approx(frequencies[0, LOW] / COUNT, abs=0.01)
+    assert figures["split_0_1_high_counts"] == pytest.approx(frequencies[1, HIGH] / COUNT, abs=0.01)
+    band = (frequencies[0, HIGH] - frequencies[0, LOW]) / COUNT
     assert figures["band_0_range_counts"] == pytest.approx(band, abs=0.01)
     assert "overlap 2.25, less 0.50 of rounding, split 1.75" in stderr
 
@@ -132,7 +136,7 @@ def test_sweep_is_read_from_the_files(tmp_path):
 
 @pytest.mark.parametrize("absent, covered, split_kept", [
     ([(0, 0.9)], "0.30, 0.35, 0.40, 0.45, 0.50, 0.55, 0.60, 0.65, 0.70, 0.75, 0.80, 0.85", True),
-    ([(0, 0.3)], "0.35, 0.40, 0.45, 0.50, 0.55, 0.60, 0.65, 0.70, 0.75, 0.80, 0.85, 0.90", True),
+    ([(0, 0.3)], "0.35, 0.40, 0.45, 0.50, 0.55, 0.60, 0.65, 0.70, 0.75, 0.80, 0.85, 0.90", False),
     ([(0, 0.3), (0, 0.35)], "0.40, 0.45, 0.50, 0.55, 0.60, 0.65, 0.70, 0.75, 0.80, 0.85, 0.90", False),
     ([(0, 0.5), (0, 0.55)], "0.30, 0.35, 0.40, 0.45, 0.60, 0.65, 0.70, 0.75, 0.80, 0.85, 0.90", True),
 ])
@@ -160,8 +164,8 @@ def test_kvco_one_point_out_of_the_middle(tmp_path):
 
 
 @pytest.mark.parametrize("absent, left_out", [
-    ((0, 0.35), split_figures(0) | {"band_0_range_counts"}),
-    ((1, 0.85), split_figures(0) | {"band_0_range_counts"}),
+    ((0, LOW), split_figures(0) | KVCO_FIGURES | KVCO_EXTRA),
+    ((1, HIGH), split_figures(0) | {"band_0_range_counts"}),
 ])
 def test_kvco_missing_point(tmp_path, absent, left_out):
     frequencies = kvco_sweep([25] * 6)
@@ -216,12 +220,12 @@ def test_kvco_steady_points(tmp_path):
 def test_kvco_drifting_split_point(tmp_path):
     frequencies = kvco_sweep([25] * 6)
     write_points(tmp_path, "kvco", frequencies)
-    drifting_point(tmp_path, frequencies, (1, 0.85), -50e6)
+    drifting_point(tmp_path, frequencies, (1, HIGH), -50e6)
     status, figures, stderr = run_post("cobandlock.kvco_post", tmp_path)
     assert status == 1
     assert KVCO_FIGURES <= set(figures)
     assert not split_figures(0) & set(figures)
-    assert "code 1 at 0.85 V (kvco_c01_v0.85.raw)" in stderr and "not settled" in stderr
+    assert "code 1 at 0.90 V (kvco_c01_v0.90.raw)" in stderr and "not settled" in stderr
 
 
 @pytest.mark.parametrize("stop, rise", [(8e-9, 1e-9), (15e-9, 1e-9)])
@@ -250,12 +254,12 @@ def test_kvco_truncated_file(tmp_path):
 
 def test_kvco_garbled_file(tmp_path):
     write_points(tmp_path, "kvco", kvco_sweep([25] * 6))
-    path = tmp_path / "kvco_c01_v0.85.raw"
+    path = tmp_path / "kvco_c01_v0.90.raw"
     path.write_bytes(path.read_bytes().replace(b"No. Points:", b"No. Pints:", 1))
     status, figures, stderr = run_post("cobandlock.kvco_post", tmp_path)
     assert status != 0
     assert figures == {}
-    assert "kvco_c01_v0.85.raw" in stderr
+    assert "kvco_c01_v0.90.raw" in stderr
 
 
 @pytest.mark.parametrize("name", ["kvco_c0_v0.60.raw", "kvco_c00_v0.6.raw", "kvco_0.60.raw", "kvco_c00_v0.60.raw.raw"])
@@ -309,10 +313,10 @@ def test_kvco_no_files(tmp_path):
 # MONO
 
 def mono_points(f15, f16):
-    """The mono bench's six points: codes 15 and 16 at 0.6 V, the lower band of each pair at 0.35 V
-    and the upper at 0.85 V, with unequal splits (2.5 and 0.75 counts)."""
-    return {(15, 0.6): f15, (16, 0.6): f16, (15, 0.35): 5.48e9, (16, 0.85): 5.48e9 + 3.0 * COUNT,
-            (30, 0.35): 4.95e9, (31, 0.85): 4.95e9 + 1.25 * COUNT}
+    """The mono bench's six points: codes 15 and 16 at 0.6 V, the lower band of each pair at the low
+    level and the upper at the high level, with unequal splits (2.5 and 0.75 counts)."""
+    return {(15, 0.6): f15, (16, 0.6): f16, (15, LOW): 5.48e9, (16, HIGH): 5.48e9 + (3.0 + MARGINS) * COUNT,
+            (30, LOW): 4.95e9, (31, HIGH): 4.95e9 + (1.25 + MARGINS) * COUNT}
 
 
 @pytest.mark.parametrize("f15, f16", [(5.52e9, 5.47e9), (5.47e9, 5.52e9)])
@@ -344,7 +348,7 @@ def test_mono_missing_carry_point(tmp_path):
     assert "code 16 at 0.60 V" in stderr and "step_15_16_mhz" in stderr
 
 
-@pytest.mark.parametrize("absent, lacking", [((16, 0.85), 15), ((15, 0.35), 15), ((31, 0.85), 30), ((30, 0.35), 30)])
+@pytest.mark.parametrize("absent, lacking", [((16, HIGH), 15), ((15, LOW), 15), ((31, HIGH), 30), ((30, LOW), 30)])
 def test_mono_missing_split_point(tmp_path, absent, lacking):
     frequencies = mono_points(5.52e9, 5.47e9)
     del frequencies[absent]
@@ -368,7 +372,7 @@ def test_mono_not_running(tmp_path):
 
 def test_mono_truncated_file(tmp_path):
     write_points(tmp_path, "mono", mono_points(5.52e9, 5.47e9))
-    path = tmp_path / "mono_c30_v0.35.raw"
+    path = tmp_path / "mono_c30_v0.30.raw"
     path.write_bytes(path.read_bytes()[:-1000])
     status, figures, stderr = run_post("cobandlock.mono_post", tmp_path)
     assert status != 0
@@ -399,8 +403,9 @@ def test_carry_missing_point(tmp_path):
 # TUNING SPLIT
 
 def split_points(lower, low, high):
-    """Frequencies of the pair's two points from band lower's count at 0.35 V and band lower + 1's at 0.85 V."""
-    return {(lower, 0.35): low * COUNT, (lower + 1, 0.85): high * COUNT}
+    """Frequencies of the pair's two points from band lower's count at the low level and band lower + 1's
+    at the high level."""
+    return {(lower, LOW): low * COUNT, (lower + 1, HIGH): high * COUNT}
 
 
 def test_count_is_a_reference_window():
@@ -411,16 +416,22 @@ def test_check_levels_and_rounding():
     # Windows 4 x the search's: a quarter count each way a reading, half a count over two readings
     assert (split.LOW, split.HIGH) == (band_table.LOW_VCTRL, band_table.HIGH_VCTRL)
     assert split.ROUNDING == pytest.approx(0.5, abs=1e-12)
+    # margins of 8 and 10 check counts: 2 and 2.5 search counts
+    assert (split.MARGIN_LOW, split.MARGIN_HIGH) == (band_table.M_LOW / 4, band_table.M_HIGH / 4)
+    assert MARGINS == pytest.approx(4.5, abs=1e-12)
     assert split.PAIRS == [(0, 1), (15, 16), (30, 31)]
 
 
 @pytest.mark.parametrize("low, high, value", [
-    # band 30 down to 601.60 counts at 0.35 V, band 31 up to 603.85 at 0.85 V: 2.25 of overlap, 1.75 of split
-    (601.60, 603.85, 1.75),
-    # just the row's 0.5: one count of overlap
-    (601.60, 602.60, 0.50),
-    # the ranges apart by one count: -1.5
-    (601.60, 600.60, -1.50),
+    # band 30 at 601.60 counts at the low level, kept from 603.60; band 31 at 610.35 at the high
+    # level, kept up to 607.85: 4.25 of overlap, 3.75 of split
+    (601.60, 610.35, 3.75),
+    # just the row's 0.5: one count of kept overlap
+    (601.60, 607.10, 0.50),
+    # the kept ranges apart by one count: -1.5
+    (601.60, 605.10, -1.50),
+    # the counts at the levels overlap by 2.25 and the kept ranges not: -2.75
+    (601.60, 603.85, -2.75),
 ])
 def test_split_known_answer(low, high, value):
     result = split.split(split_points(30, low, high), 30)
@@ -428,22 +439,23 @@ def test_split_known_answer(low, high, value):
 
 
 def test_report_prints_the_parts(capsys):
-    frequencies = split_points(15, 700.0, 702.75)
-    frequencies[15, 0.85] = 712.0 * COUNT
+    frequencies = split_points(15, 700.0, 707.25)
+    frequencies[15, HIGH] = 712.0 * COUNT
     assert split.report("test", frequencies, 15) is None
     printed = capsys.readouterr()
     figures = {key: float(value) for key, value in (line.split(" = ") for line in printed.out.splitlines())}
     assert figures == pytest.approx({"split_15_16_counts": 2.25, "split_15_16_low_counts": 700.0,
-                                     "split_15_16_high_counts": 702.75, "split_15_16_overlap_counts": 2.75,
+                                     "split_15_16_high_counts": 707.25, "split_15_16_overlap_counts": 2.75,
                                      "band_15_range_counts": 12.0})
-    assert "band 15 700.00 to 712.00, band 16 ? to 702.75 counts" in printed.err
+    assert "band 15 700.00 to 712.00, band 16 ? to 707.25 counts" in printed.err
+    assert "kept ranges (margins 2.00 and 2.50) overlap 2.75, less 0.50 of rounding, split 2.25" in printed.err
 
 
 def test_report_lacking_a_point():
-    frequencies = split_points(30, 601.6, 603.85)
-    frequencies[31, 0.85] = None
+    frequencies = split_points(30, 601.6, 608.35)
+    frequencies[31, HIGH] = None
     failure = split.report("test", frequencies, 30)
-    assert "code 31 at 0.85 V" in failure and "split_30_31_counts" in failure
+    assert "code 31 at 0.90 V" in failure and "split_30_31_counts" in failure
 
 
 @pytest.mark.parametrize("values, key, value", [
@@ -464,20 +476,20 @@ def test_worst_lacking_fails():
 
 
 def test_table_over_corners():
-    runs = {"tt": split_points(30, 601.6, 603.85), "ff_hot": split_points(30, 620.0, 621.1)}
+    runs = {"tt": split_points(30, 601.6, 608.35), "ff_hot": split_points(30, 620.0, 625.6)}
     for frequencies in runs.values():
-        frequencies.update(split_points(0, 780.0, 784.0))
-        frequencies.update(split_points(15, 700.0, 703.0))
-    runs["tt"].update(split_points(0, 780.0, 783.0))
+        frequencies.update(split_points(0, 780.0, 788.5))
+        frequencies.update(split_points(15, 700.0, 707.5))
+    runs["tt"].update(split_points(0, 780.0, 787.5))
     lines = split.table(runs)
-    assert "| (30, 31) | ff_hot | 620.00 |  |  | 621.10 | 1.10 | 0.60 |" in lines
+    assert "| (30, 31) | ff_hot | 620.00 |  |  | 625.60 | 1.10 | 0.60 |" in lines
     assert "worst split of (30, 31): 0.60 counts at ff_hot" in lines
     assert "worst split of (0, 1): 2.50 counts at tt" in lines
     assert "worst split of (15, 16): 2.50 counts at tt" in lines
 
 
 def test_table_lacking_a_point():
-    runs = {"tt": {**split_points(0, 780.0, 784.0), **split_points(15, 700.0, 703.0), (30, 0.35): 4.7e9}}
+    runs = {"tt": {**split_points(0, 780.0, 788.5), **split_points(15, 700.0, 707.5), (30, LOW): 4.7e9}}
     lines = split.table(runs)
     assert "(30, 31): no split at tt" in lines
 

@@ -51,22 +51,26 @@ def test_drift_judges_the_other_ends(home, others):
     assert search_bench.drift_temperatures(home) == others
 
 
-def test_edge_targets_lie_one_check_count_outside_the_levels():
+def test_edge_targets_lie_inside_the_levels_by_the_margins_less_rounding():
     tank = tuned()
     targets = search_bench.edge_targets(tank)
     assert search_bench.CHECK_COUNT_HZ == pytest.approx(1.953125e6, rel=1e-12)
-    assert targets[7, "low"] == pytest.approx(tank.frequency(7, band_table.LOW_VCTRL) - 1.953125e6)
-    assert targets[7, "high"] == pytest.approx(tank.frequency(7, band_table.HIGH_VCTRL) + 1.953125e6)
+    assert (band_table.M_LOW, band_table.M_HIGH) == (8, 10)
+    assert targets[7, "low"] == pytest.approx(tank.frequency(7, band_table.LOW_VCTRL) + 7 * 1.953125e6)
+    assert targets[7, "high"] == pytest.approx(tank.frequency(7, band_table.HIGH_VCTRL) - 9 * 1.953125e6)
     assert len(targets) == 64
 
 
-def test_no_drift_leaves_the_check_edges_by_a_check_count():
+def test_no_drift_leaves_the_check_edges_inside_the_range():
     tank = tuned()
     margins = search_bench.drift_margins(tank, tank)
-    control = tank.control_for(31, tank.frequency(31, band_table.LOW_VCTRL) - 1.953125e6)
+    control = tank.control_for(31, tank.frequency(31, band_table.LOW_VCTRL) + 7 * 1.953125e6)
     assert margins[31, "low"][1] == pytest.approx(control, abs=1e-6)
     assert margins[31, "low"][0] == pytest.approx((control - 0.3) * 1e3, abs=1e-3)
-    assert band_table.LOW_VCTRL - 0.03 < control < band_table.LOW_VCTRL
+    assert band_table.LOW_VCTRL < control < 0.6
+    control = tank.control_for(31, tank.frequency(31, band_table.HIGH_VCTRL) - 9 * 1.953125e6)
+    assert margins[31, "high"][0] == pytest.approx((0.9 - control) * 1e3, abs=1e-3)
+    assert 0.6 < control < band_table.HIGH_VCTRL
 
 
 def test_a_tank_that_rises_when_judged_needs_less_control_at_the_low_edge():

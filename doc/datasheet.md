@@ -23,7 +23,7 @@ extracted core at the same corner. Phase noise is an estimate from .noise and th
 | en | in | CMOS | high: bias on; low: power-down, every leg off, the reference input open and every bank switch on, the tail's filters bypassed. For about 100 ns after en rises (77 to 127 ns over the corners, schematic, benches/blocks/bias_tb.sp) the filters stay bypassed, so the tank starts within 50 ns whatever fast is |
 | fast | in | CMOS | high: the RC filters on the tail's gate lines are bypassed, so the tail follows code changes within the band search's 256 ns settling. The band search drives it (its fast output, high from start until done); low for the rated phase noise. The tail current is the same in both states within 0.2% once the filters have settled (tens of microseconds), so the tank that the search counted is the one that the loop runs |
 | iref | in | 50 uA into the pin, from a source on VDD | reference current, for example a PMOS mirror output; the pin sits at 0.68 to 0.81 V with en high (ff_cold to ss_hot, schematic, benches/blocks/bias_tb.sp). With en low the pin is open: it rises to the source's ceiling (VDD for a mirror output) and draws leakage only |
-| vctrl | in | 0.3 to 0.9 V | control voltage; frequency rises with vctrl. It must stay at or above 0.3 V whenever en is high: below it the varactors exceed the devices' 1.5 V. During calibration the loop holds the level that the band search's vctrl_sel asks for (0.6, 0.35 or 0.85 V) |
+| vctrl | in | 0.3 to 0.9 V | control voltage; frequency rises with vctrl. It must stay at or above 0.3 V whenever en is high: below it the varactors exceed the devices' 1.5 V. During calibration the loop holds the level that the band search's vctrl_sel asks for (0.6, 0.3 or 0.9 V) |
 | code0 to code4 | in | CMOS | bank code; 0 = every bank capacitor off = highest band |
 | outp, outn | out | CML, about VDD - 0.3 V common mode (0.91 V at tt, code 16, wc bench, CI run at 7f2c964) | tank frequency, rated load 20 fF a side |
 | divout | out | CMOS | tank frequency / 32, 141 to 195 MHz over the range and corners (wc bench, CI run at 7f2c964); the divider itself divides 4.2 to 7.2 GHz (131 to 225 MHz out). Drives 10 fF and one gate. From about 6 ns after en rises, before the tank has started, it runs free with 4 to 6 ns periods, since the CML stages oscillate without input (wc bench, CI run at b41bc31); the band search's settling keeps that out of its counts |
@@ -40,7 +40,7 @@ The band search (rtl/band_search.sv) runs on clk_ref and counts clk_div, which d
 | band_check | in | 1 | read at start: high runs the band check after the search, low gives the search at 0.6 V alone |
 | clk_div | in | 1 | from divout |
 | code | out | 5 | bank code, to code0 to code4 |
-| vctrl_sel | out | 2 | level asked of the loop: 0 loop closed, 1 hold 0.6 V, 2 hold 0.35 V, 3 hold 0.85 V |
+| vctrl_sel | out | 2 | level asked of the loop: 0 loop closed, 1 hold 0.6 V, 2 hold 0.3 V, 3 hold 0.9 V |
 | fast | out | 1 | high from start until done, to the IP's fast pin |
 | busy, done, error | out | 1 each | calibration running, finished, finished without a band that holds the target |
 | count | out | 10 | the kept count of the search at 0.6 V |
@@ -50,12 +50,19 @@ The band search (rtl/band_search.sv) runs on clk_ref and counts clk_div, which d
 A target count is the wanted frequency over 7.8125 MHz (640, 704 and 768 for 5.0, 5.5 and 6.0 GHz). With vctrl_sel
 at 1 the loop holds 0.6 V, and the search keeps a trial bit while the window's count is at least target - half_step
 (half_step 3 for 6.0 GHz, 2 for 5.5 GHz and 1 for 5.0 GHz). With band_check high the search then checks the chosen
-band. The loop holds 0.35 V (vctrl_sel 2) and one window of 2048 cycles counts four times a search count; while that
-count is above 4 x target, the target lies under the band and the code steps to the next lower band (code + 1) and
-counts again. Then the same at 0.85 V (vctrl_sel 3), stepping up (code - 1) while the count is below 4 x target. The
-check ends with error after four steps, past code 0 or 31, or when the low level stepped down and the high level asks
-for a step up. After the check the target lies in the band between 0.35 and 0.85 V, which leaves the loop about
-50 mV from either end of 0.3 to 0.9 V for temperature drift.
+band at the ends of the loop's range. The loop holds 0.3 V (vctrl_sel 2) and one window of 2048 cycles counts four
+times a search count; while that count is above 4 x target - 8, the target lies under the range that the check keeps
+in the band and the code steps to the next lower band (code + 1) and counts again. Then the same at 0.9 V
+(vctrl_sel 3), stepping up (code - 1) while the count is below 4 x target + 10. The check ends with error after four
+steps, past code 0 or 31, or when the low level stepped down and the high level asks for a step up. After the check
+the target lies at least 7 check counts (13.7 MHz) above the band's frequency at 0.3 V and 9 (17.6 MHz) below its
+frequency at 0.9 V, one count of each margin going to the window's rounding. That is room for the tank's drift after
+calibration, over -20 to 100 C without a new search: 13.2 MHz of rise (cooling) at the low end and 17.1 MHz of fall
+(heating) at the high end, after the 0.5 MHz step between the bypassed and filtered tail bias. The tank moves at most
+12.65 MHz at 0.3 V (ss, code 31, hot to cold) and 15.59 MHz at 0.9 V (ff, code 0 on the model, cold to hot) over that
+range. On the search bench's models (signoff sim on the working tree of 2026-12-26) a target calibrated at one end of
+-20 to 100 C needs a control voltage at least 10.2 mV (tt), 10.2 mV (ss_cold) and 5.4 mV (ff_cold) inside 0.3 to
+0.9 V at the other. Adjacent bands' kept ranges overlap, so every target has a band.
 
 The loop must hold each level it is asked for within 1 us (128 clk_ref cycles of settling before each check window)
 to well under one check count, 6 to 12 mV. A calibration takes 22.0 us for the search alone (26.4 us when it ends at
@@ -69,9 +76,11 @@ run at 7f2c964 it chose codes 20 to 24 for 5.0 GHz, 10 and 11 for 5.5 GHz and 1 
 corners, no search ended with error, and every window counted as set. The control voltage that the model needs in
 the chosen band lay at least 193 mV inside 0.3 to 0.9 V for the three targets (ss_cold, 5.5 GHz, code 10) and
 173 mV for the targets between bands (ff_hot, 5.234 GHz, code 17). With the NMOS varactors' wide bands (a band spans
-8 to 21 counts between the check levels, from code 31 at ff_hot to code 0 at tt, runs at 133b74e, and adjacent
-bands' ranges there overlap by 4.36 counts or more in the CI run), the check confirmed the search's band in every
-case; its steps are exercised by the logic bench's cases.
+8 to 21 counts between the check's earlier levels, 0.35 and 0.85 V, from code 31 at ff_hot to code 0 at tt, runs at
+133b74e), the check confirmed the search's band in every case; its steps are exercised by the logic bench's cases.
+With the levels at 0.3 and 0.9 V and the margins the search bench at ss_cold gives the same figures (193.0 and
+203.3 mV, no errors or misses; signoff sim on the working tree of 2026-12-26), and the kept ranges of adjacent bands
+overlap, less the rounding, by 0.65 counts or more on transistors (bands 30 and 31 at ff_hot, mono deck).
 
 ## Performance
 

@@ -560,31 +560,81 @@ The runs add 312 cpu-s at ss_cold, 393 at ff_cold and 983 at tt, which judges ag
 14:39, 18:40 and 26:22 on a shared machine (signoff sim on the working tree of 2026-12-26).
 
 ### The check levels and temperature drift
-After calibration the loop must hold its target from -20 to 100 C without a new search. The check keeps band c for
-targets from f(c, low level) less one check count to f(c, high level) plus one, and band_search_drift judges those
-edge targets on the other temperature's model. The tank's frequency falls with temperature at every corner, by
-12.7 to 14.2 MHz at code 31 at the ends of the tuning (check runs at codes 0 and 31, 0.3 and 0.9 V, -20 against
-100 C, extracted core: ff 8.47 MHz at 0.3 V and 14.18 MHz at 0.9 V, ss 12.65 and 13.29 MHz; the model gives 7.19,
-13.83, 12.28 and 13.19 MHz), and the tuning is flat at the top at ss and at the bottom at ff. The attempts:
+After calibration the loop must hold its target from -20 to 100 C without a new search. band_search_drift judges
+the targets at the check's edges, calibrated on one temperature's model, on the other temperature's model. The
+tank's frequency falls with temperature at every corner, by 12.7 to 14.2 MHz at code 31 at the ends of the tuning
+(check runs at codes 0 and 31, 0.3 and 0.9 V, -20 against 100 C, extracted core: ff 8.47 MHz at 0.3 V and
+14.18 MHz at 0.9 V, ss 12.65 and 13.29 MHz; the model gives 7.19, 13.83, 12.28 and 13.19 MHz), and the tuning is
+flat at the top at ss and at the bottom at ff. The first three attempts held room in volts: the check kept band c
+for targets from f(c, low level) less one check count to f(c, high level) plus one.
 
 1. 0.35 and 0.85 V, the levels of the band check as it landed: least margin -81.6 mV at tt (calibrated at 100 C,
    used at -20 C, code 31, low edge), -728.0 mV at ss_cold (-20 C to 100 C, code 31, high edge) and -195.1 mV at
    ff_cold (100 C to -20 C, code 31, low edge). A margin beyond a rail is extrapolated with the end's slope, so
    -728 mV is 13 to 15 MHz short.
-2. Levels from the room that each end needs, cobandlock/band_table.py room_levels: the check's rounding, the
-   drift and a 2.5 MHz bypass step over the calibrated tuning's slope between the rail and the level put the low
-   level at 0.51 V or more (ff, code 31, 11.65 MHz at 56 MHz/V) and the high level at 0.64 V or less (ss, code 31,
+2. Levels from the room that each end needs, cobandlock/band_table.py room_levels (since replaced by the margins'
+   budget): the check's rounding, the drift and a 2.5 MHz bypass step over the calibrated tuning's slope between
+   the rail and the level put the low level at 0.51 V or more (ff, code 31, 11.65 MHz at 56 MHz/V) and the high level at 0.64 V or less (ss, code 31,
    17.64 MHz at 67.9 MHz/V). Between them the splits at ff_hot are -4.19, -2.57 and -2.35 counts (mono deck at
    those levels, extracted core), and -3.39 to -1.88 at ff_cold. With the bypass step that tail_bypass_step now
    bounds (0.5 MHz) the levels are 0.48 and 0.66 V, still without overlap.
 3. Both levels scanned on a 0.01 V grid on the models, keeping every band pair's split at 0.5 count or more: the
    best drift figure is -308 mV.
 
-No fixed pair of levels holds the drift and the split rows together, so the levels stay at 0.35 and 0.85 V and
-band_search_drift stays open (signoff/pending). The ideal check that knew the temperature at calibration would keep
+No fixed pair of levels holds the drift and the split rows together: drift is a shift in frequency, and the flat
+ends of the tuning make room in volts expensive. The ideal check that knew the temperature at calibration would keep
 3.3 counts of overlap at ss on the models, so the tank has the range; a check in volts has not. The model's drift
 at code 0 is 6 to 8 MHz larger than the check runs', and at ff at 0.3 V of the other sign (transistors +3.20 MHz,
-model -2.54 MHz); at code 31, which decides the figure, it agrees within 1.3 MHz.
+model -2.54 MHz); at code 31 it agrees within 1.3 MHz.
+
+4. Room in frequency (the fix). The check holds the ends of the loop's range, 0.3 and 0.9 V, and keeps band c for a
+   target T only while the low level's count is at most 4T - M_LOW and the high level's at least 4T + M_HIGH
+   (rtl/band_search.sv). A kept target lies at least M_LOW - 1 check counts above f(c, 0.3 V) and M_HIGH - 1 below
+   f(c, 0.9 V), one count going to the window's rounding. The budget (cobandlock/band_table.py), in check counts of
+   1.953 MHz, each end from the larger of the check runs and the search bench's models over codes 0 to 31:
+
+   | end | rounding | drift | bypass step | sum | margin |
+   |---|---|---|---|---|---|
+   | low, hot to cold | 1 | 12.65 MHz, ss, code 31, check runs (model 12.28; ff 8.47): 6.48 | 0.5 MHz: 0.26 | 7.73 | M_LOW = 8 |
+   | high, cold to hot | 1 | 15.59 MHz, ff, code 0, model (code 31: 14.18 check runs, 13.83 model): 7.98 | 0.26 | 9.24 | M_HIGH = 10 |
+
+   The loop's error in holding a level is not budgeted: settling leaves vctrl short of the level, towards 0.6 V,
+   which narrows the kept range and costs split, not drift. band_search_drift on the models of the search bench's
+   runs (signoff sim on the working tree of 2026-12-26, evaluated with search_bench.drift on their parameters):
+
+   | corner | calibrated -> judged | least margin | where |
+   |---|---|---|---|
+   | tt | 27 -> -20 C | 70.1 mV | code 0, low edge |
+   | tt | 27 -> 100 C | 20.3 mV | code 0, high edge |
+   | tt | -20 -> 27 C | 50.7 mV | code 0, high edge |
+   | tt | -20 -> 100 C | 10.2 mV | code 0, high edge |
+   | tt | 100 -> 27 C | 52.3 mV | code 0, low edge |
+   | tt | 100 -> -20 C | 52.7 mV | code 0, low edge |
+   | ss_cold | -20 -> 100 C | 68.5 mV | code 0, high edge |
+   | ss_cold | 100 -> -20 C | 10.2 mV | code 31, low edge |
+   | ff_cold | -20 -> 100 C | 5.4 mV | code 0, high edge |
+   | ff_cold | 100 -> -20 C | 88.4 mV | code 0, high edge |
+
+   The margins cost 4.5 search counts of every pair's overlap, and the levels at the rails give back part of it.
+   The split rows now take the kept ranges, f(c + 1, 0.9 V) - M_HIGH - (f(c, 0.3 V) + M_LOW) less 0.5 count of
+   rounding. On the models the least split is 0.92 counts (ff at 100 C, bands 30 and 31; 1.03 at ss at 100 C).
+   On transistors (kvco and mono decks at 0.3 and 0.9 V, extracted core, signoff sim on the working tree of
+   2026-12-26; table by `python3 -m cobandlock.split`):
+
+   | pair | ff_hot | ff_cold |
+   |---|---|---|
+   | (0, 1) | 5.23 | 6.72 |
+   | (15, 16) | 3.16 | 4.19 |
+   | (30, 31) | 0.65 | 1.39 |
+
+   Bands 30 and 31 at ff_hot keep 0.15 count over the row's 0.5, about 1.2 MHz: neither margin can grow by a
+   whole check count without a wider tank. The search bench at ss_cold, re-run with the RTL, gives the
+   figures above (10.23 and 68.55 mV), band_search 193.0 mV, band_search_between 203.3 mV, no errors and no
+   rounding misses.
+
+   band_search_drift is met at tt, ss_cold and ff_cold and has left signoff/pending. The least figure, 5.4 mV at
+   ff_cold (code 0, high edge), is 17.58 MHz of room (9 counts) against the model's 15.59 MHz of drift at 0.9 V,
+   where code 0 tunes steepest; the row leaves out the bypass step, which the budget holds.
 
 ### Phase noise, an ISF estimate
 ngspice has no periodic noise analysis, so the figure is an estimate from .noise. The noise deck holds the tank at
@@ -944,19 +994,22 @@ check of its band at the loop's two check levels:
 1. `vctrl_sel` = 1 (loop holds 0.6 V) from start; the five-step search and, at code 0, its extra window, as before.
    With the check the first search window waits 128 cycles, not 32, since the loop slews vctrl onto 0.6 V from
    where it last locked.
-2. `vctrl_sel` = 2 (0.35 V), 128 cycles of settle, one check window of 2048 cycles. While the count is above
-   4 x target (the target lies under the band at the low level), code + 1 (next lower band), settle, count again.
-3. `vctrl_sel` = 3 (0.85 V), settle, check window. While the count is below 4 x target, code - 1, settle, count
-   again.
+2. `vctrl_sel` = 2 (0.3 V, the low end of the loop's range), 128 cycles of settle, one check window of 2048 cycles.
+   While the count is above 4 x target - M_LOW (M_LOW = 8: the target lies under the range that the check keeps in
+   the band), code + 1 (next lower band), settle, count again.
+3. `vctrl_sel` = 3 (0.9 V, the high end), settle, check window. While the count is below 4 x target + M_HIGH
+   (M_HIGH = 10), code - 1, settle, count again.
 4. Done, `vctrl_sel` = 0 (loop). `fast` is high from start until done (it is `busy`).
 
 The check ends with error when a step would pass code 31 or code 0, when a fifth step is asked for (4 in all, both
 levels together), or when the high level asks for a step up after the low level stepped down: the target then lies
 between the two bands' ranges, and stepping back would only return to a band known to sit above it. With the check
 on, the search's own error at a saturated code gives way to the check's (a target just over code 0's 0.6 V count but
-inside it at 0.85 V is served). `count` keeps the search's 0.6 V count. The watchdog covers the check windows; a
+inside its kept range at 0.9 V is served). `count` keeps the search's 0.6 V count. The watchdog covers the check windows; a
 watchdog there ends with the code under check. With `band_check` low the sequence and timing are those of the
-search alone.
+search alone. The levels and margins come from the tank's drift over temperature (The check levels and temperature
+drift); the limits are 13 bits wide, so that 4 x target - M_LOW below target 2 and 4 x target + M_HIGH above 4095
+compare without wrapping.
 
 Check window: 2048 cycles, 4 x the search window, so that a check count is 4 x a search count and 4 x target is a
 shift of the target, with a 12-bit saturating counter. Its rounding is one check count, a quarter of a search count
@@ -975,14 +1028,15 @@ windows 127.42 us. Worst case, six search and six check windows: 16482 cycles, 1
 16580 cycles.
 
 Benches. The logic bench's tank follows the code after 20 ns and the level after 400 ns, at the table's frequency for
-that code and level. Steps that the tt table cannot give (each band spans 10 to 22 counts between the levels, more
+that code and level. Steps that the tt table cannot give (each band spans 12 to 25 counts between the levels, more
 than a step) come from tanks whose tuning is flat over part of the range: the tank at 0.6 V running as the table's
-at 0.35 V (steps down) or 0.85 V (steps up), a control line stuck at the low level (the gap error), a bank stuck after
-the search (step limit both ways). Each case's target is found in the table (its search sure, every rounding of its
+at the low level (steps down) or the high level (steps up), a control line stuck at the low level (the gap error), a
+bank stuck after the search (step limit both ways). Each case's target is found in the table (its search sure, every rounding of its
 check windows on one path with the steps asked for), so a regenerated table keeps the cases. Each checked search is
 replayed on the counts its check windows took (each the table's count rounded down or up) and must give the same
-windows, code and error. Two cases round a check window onto exactly 4 x target (low level down, high level up)
-and must not step. fast and vctrl_sel are sampled every cycle in every state: 0 when idle, before the first start
+windows, code and error. Two cases round a check window onto a margin's edge, 4 x target - M_LOW at the low level
+(rounded down) and 4 x target + M_HIGH at the high level (rounded up), and must not step; two more land one count
+past each edge and must step once. fast and vctrl_sel are sampled every cycle in every state: 0 when idle, before the first start
 and after done, fast high while busy, levels only in the order 1, 2, 3, and 1 alone with band_check low; a window
 must open 32 cycles after a code change and, with the check, 128 after a level change. Twenty mutations of the check
 (step limit off or 5, gap rule off, limits at 0 and 31 off, >= for >, <= for <, settle 16, window 2047, first settle
@@ -990,7 +1044,9 @@ must open 32 cycles after a code change and, with the check, 128 after a level c
 count overwritten, band_check ignored, vctrl_sel not reset or kept after done, a short low window) each gave
 failures or unknown outputs above zero; the planted faults logic_keep_without_half_step (17 failures) and
 logic_check_step_at_equal_count (2 failures) are caught (`signoff sim signoff/cobandlock.toml logic --corner tt` at
-f26d4bc; logic_bench 0 failures, logic_reset 0 unknown outputs, 9.8 s).
+f26d4bc; logic_bench 0 failures, logic_reset 0 unknown outputs, 9.8 s). With the margins and the levels at 0.3 and
+0.9 V (`python3 -m cobandlock.logic_bench` on the working tree of 2026-12-26) the bench gives 0 failures and 0
+unknown outputs, and the two planted faults 41 and 2 failures.
 
 Corner bench (tb/band_search_corner_tb.sv): targets and half_steps by plusargs; each target's search with every
 rounding of the search windows (64 patterns, the sixth window's bit only where that window opens) crossed with four
@@ -1002,7 +1058,9 @@ bands 15/16 and 30/31 of each corner (669/2 and 589/1 at ss_cold, 683/2 and 614/
 rounding_misses 0, none with error, 63.5 s and 72.4 s. The logic bench on those two tables also gives 0 failures.
 
 Flow at 2757383 (`make flow`, two cores, 2 min 32 s): route_violations 0, setup slack 1.505 ns (slow), hold slack
-0.078 ns (fast), 5% derate; 985 cells, 13,329 um2.
+0.078 ns (fast), 5% derate; 985 cells, 13,329 um2. With the margins (`bash flow/run.sh` on the working tree of 2026-12-26, a
+machine shared with a CI run): route_violations 0, setup slack 1.006 ns, hold slack 0.067 ns; 1047 cells, 13,660 um2
+after synthesis.
 
 ### Rounding misses after a check
 The first corner-bench run gave 1279 rounding misses in 1280 searches, all in the first search window, counting 674
