@@ -5,8 +5,9 @@ bypass states: the core's tail current with the tail filters bypassed and with t
 .options method=gear reltol=1e-4
 
 * SUPPLY, ENABLE, REFERENCE, CONTROL AND CODE
-* en rises at 1 ns; fast0 is stepped below; the control voltage leaves the tail alone
-.param en0=0
+* en high from the operating point; fast0 is stepped below; the control voltage leaves the
+* tail alone
+.param en0=1
 .param vctrl=0.6
 .param fast0=1
 .include fixture.sp
@@ -31,29 +32,22 @@ RCP ct tp 2.16
 RCN ct tn 2.16
 
 * RUNS
-* fast high: the bypass holds both tail gates on their diodes, settled within 2 us. fast low:
-* the one-shot bypasses the filters for about 100 ns after en, then the tail gates sit
-* behind 6.5 and 3.3 MOhm with about 3.5 pF, 23 us at typical and near 30 us at ss; 200 us
-* is over six of those, so a step of the tail gate left when the bypass opens has decayed
-* to under 0.3% of itself.
+* Operating points, en high: fast high holds both tail gates on their diodes; fast low leaves
+* them behind 6.5 and 3.3 MOhm, where only leakage moves them, so the operating point is where
+* a transient settles after the filters' 23 to 30 us. 200 us transients of this deck (2 us
+* with fast high) read the tail within 0.05% of it at every corner and code, still settling at
+* ss_cold (design notes, The search counted a tank that the loop did not run).
 .control
-set tstep = 1n
-tran $tstep 2u 0 20n
-meas tran i_high avg i(vctap) from=1.8u to=2u
+op
 alterparam fast0=0
 reset
-tran $tstep 200u 0 200n
-meas tran i_low avg i(vctap) from=190u to=200u
-meas tran i_release find i(vctap) at=2u
-let high = tran1.i_high * 1e3
-let low = tran2.i_low * 1e3
-let release = tran2.i_release * 1e3
+op
+let high = op1.vctap#branch * 1e3
+let low = op2.vctap#branch * 1e3
 let signed = (low/high - 1)*100
 let step = abs(signed)
-let release_step = (release/high - 1)*100
 echo "tail_fast_high_ma = $&high"
 echo "tail_fast_low_ma = $&low"
-echo "tail_release_step_pct = $&release_step"
 echo "tail_step_signed_pct = $&signed"
 echo "tail_step_pct = $&step"
 .endc

@@ -74,13 +74,14 @@ CHECK_COUNT_HZ = COUNT_HZ / 4
 
 
 def drift_temperatures(home):
-    """The temperatures that the corner's run judges against: the hot end from the cold one, both
-    ends from between them, none from the hot end (its pair is judged from the cold corner)."""
+    """The temperatures that the corner's run judges against: the hot end from the cold one, none
+    from the hot end (its pair is judged from the cold corner) or from between them. ss and ff
+    hold the process's ends over the whole range both ways; tt's two extra models (about 1,000
+    cpu-s) gave 10.2 mV at least in the CI run at 66f3897, and are left out to keep CI inside
+    its time."""
     if home <= COLD:
         return [HOT]
-    if home >= HOT:
-        return []
-    return [COLD, HOT]
+    return []
 
 
 def edge_targets(tank):

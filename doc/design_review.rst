@@ -304,7 +304,7 @@ unless it says otherwise.
        40 ns of a run.
      - The CI runs at 7f2c964 and cef7827 gave every wc and startup figure
        to the last digit (t_swing_ns, fvco_ghz, div_ratio, power_mw at the
-       five corners); tests/test_startup.py checks the density, the
+       five corners); tests/test_start_noise.py checks the density, the
        generator's file and that one seed repeats.
    * - E6
      - The search bench printed rounding misses and search errors but gated
@@ -323,3 +323,64 @@ unless it says otherwise.
        and the divider bench, and the larger varactor 40 devices; the two
        cuts made at cef7827 saved 33 s. Still open (design notes, Sign-off
        run time).
+
+Fifth review
+------------
+
+The fifth review read what landed with the band check (CI at 26b82c8) and ran
+one scratch operating point of the bias block at tt and ff_hot. F1 to F3
+concern what landed and are answered here; F4 to F8 review the
+amplitude-regulation plan before it is built and belong to that work. The last
+column names the run that answers each case: the CI run at commit 66f3897, on the
+extracted core unless it says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 7 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - F1
+     - The search counts with fast high (the tail filters bypassed) and the
+       loop then runs the tank with fast low, where the power-down pulls on
+       vbn_core and vcn_core leak through 6.5 and 3.3 MOhm: the tail 5% low
+       and the band about 5 MHz high after done at ff_hot.
+     - high
+     - No device with a drain-source voltage on a filtered line: the pulls
+       act through the bypass, which stays closed while en is low. The tail
+       gate's own tunnelling leakage (0.2 to 0.5 nA) then still moved the
+       tail by up to 2.6% (ff_cold, code 31); the diode's gate now sits
+       behind a leak-matched copy of the filter (design notes, The search
+       counted a tank that the loop did not run).
+     - Own row tail_bypass_step (bypass bench): 0.17% at most (ss_cold,
+       code 31), against 0.5%, a tank step of at most 0.11 MHz by the
+       model's pushing; its planted fault (the replica's dummy at the
+       diode's size) is caught. ioff 4.21 uA at most (ff_hot), as before.
+   * - F2
+     - The check's 50 mV for temperature drift does not hold drift, the
+       bypass step and rounding together at ff, and no run calibrates at one
+       temperature and judges at the other.
+     - high
+     - The check holds the ends of the loop's range, 0.3 and 0.9 V, and keeps
+       a band only with 8 check counts of room above the target at 0.3 V and
+       10 below it at 0.9 V, from a budget of the drift (check runs and the
+       search bench's models at both temperature ends), the rounding and the
+       bypass step. Three attempts with levels in volts failed first
+       (design notes, The check levels and temperature drift).
+     - Own row band_search_drift (the search bench builds the other
+       temperature's model itself): 10.2 mV (tt), 10.2 mV (ss_cold) and
+       5.4 mV (ff_cold) least margin, both ways; split rows 0.65 counts at
+       least (bands 30 and 31, ff_hot); band_search 193.0 mV,
+       band_search_between 193.8 mV, no search error or rounding miss;
+       logic bench cases at each margin's edge.
+   * - F3
+     - The divider row runs on four bench current sources in place of the
+       bias block's legs, so a bias-leg regression at 1.08 V, 100 C passes.
+     - medium
+     - The bench runs the buffer and divider on ip/bias.sp, fed from the
+       fixture's PMOS mirror, with the tank's least swing as a parameter.
+     - divider_hot_low_fast 0.0056 of a period (ff_hot at 1.08 V); the
+       planted fault (the second stage at its old widths) is caught there.

@@ -93,8 +93,8 @@ XDN bn bn vss rppd w=0.5u l=18.5u
 * Inversion-mode NMOS: S/D on vctrl, gate on the tank, bulk at vss. The C-V sits at VDD
 * less a threshold, its midpoint near 0.48 V (ss_cold), 0.63 V (tt) and 0.75 V (ff_hot)
 * at 0.13 um and 0.10 to 0.15 V higher at longer gates, so the shortest gate keeps the
-* most tuning between the band check's 0.35 and 0.85 V at ff_hot, where the splits are
-* least. 156 um puts the steepest 0.05 V step of KVCO at code 0 at 373 MHz/V (ff_hot),
+* most tuning between 0.35 and 0.85 V (the band check's first levels) at ff_hot, where the
+* splits are least. 156 um puts the steepest 0.05 V step of KVCO at code 0 at 373 MHz/V (ff_hot),
 * under 400, for a worst split of 3.86 counts (bands 30 and 31, ff_hot); 52 fingers of 3 um
 XVP1 vctrl tp vctrl vss sg13_lv_nmos w=156u l=0.13u ng=52
 XVN1 vctrl tn vctrl vss sg13_lv_nmos w=156u l=0.13u ng=52

@@ -46,7 +46,7 @@ def tuned(shift=0.0, temp=27.0):
     return Model(values)
 
 
-@pytest.mark.parametrize("home, others", [(-20, [100]), (27, [-20, 100]), (100, [])])
+@pytest.mark.parametrize("home, others", [(-20, [100]), (27, []), (100, [])])
 def test_drift_judges_the_other_ends(home, others):
     assert search_bench.drift_temperatures(home) == others
 

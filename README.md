@@ -5,7 +5,8 @@ half-rate serial-link chip on IHP SG13G2. A 5-bit switched MIM bank, picked at s
 counter-based binary band search, splits the range into 32 bands, so the varactors need only
 a small KVCO. The varactors are sg13_lv NMOS in inversion (source and drain on vctrl, bulk on
 ground, gates on the tank), whose C-V moves with the corner, so the search checks its band at
-0.35 and 0.85 V and steps one band where the target lies outside it. The IP holds the core, its
+0.3 and 0.9 V and steps one band until the target lies inside it with room for the tank's drift
+over -20 to 100 C (8 check counts at the low end, 10 at the high). The IP holds the core, its
 bank and bias, a CML output buffer and a divide-by-32 for the search and the PLL. One supply,
 VDD = 1.2 V (1.08 to 1.32 V), -20 to 100 C.
 
@@ -28,67 +29,73 @@ VDD = 1.2 V (1.08 to 1.32 V), -20 to 100 C.
 
 ## Results
 
-The figures below are from the final CI run, `make test` from a clean clone at commit cef7827 (2026-12-26, 49
+The figures below are from the final CI run, `make test` from a clean clone at commit 66f3897 (2026-12-26, 103
 minutes on 8 cores), which runs `signoff run` on both configurations at the five corners. The VCO core (pair, tail,
 varactors, fixed MIM and bank) is drawn by layout/vco_core.py, and every transistor figure below is of the core
 extracted from that layout, with the bias, bank driver, buffer and divider from their schematics. The rows
-band_search, band_search_between, search_errors, rounding_misses, overlap, pn_1mhz and the three model rows come
-from the model (cobandlock/model.py), whose parameters each bench takes from its own block runs on the same
-extracted core at the same corner; the search rows run the band search's RTL in Icarus on the model's table.
-pn_1mhz is an ISF estimate from .noise. The rows from vstress on are the project's own.
+band_search, band_search_between, band_search_drift, search_errors, rounding_misses, overlap, pn_1mhz and the three
+model rows come from the model (cobandlock/model.py), whose parameters each bench takes from its own block runs on
+the same extracted core at the same corner; the search rows run the band search's RTL in Icarus on the model's
+table. pn_1mhz is an ISF estimate from .noise. The rows from vstress on are the project's own.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| band_search | at least 0 | 193.46 mV | ss_cold | met on the schematic |
-| f_low | at most 4.95 | 4.7419 GHz | ff_cold code=31 vctrl=0.3 | met on the schematic |
-| f_high | at least 6.05 | 6.139 GHz | ff_hot code=0 vctrl=0.9 | met on the schematic |
-| kvco | at most 400 | 371.73 MHz/V | ff_hot | met on the schematic |
-| overlap | at least 25 | 53.74 % | ss_cold sample 4 | met on the schematic |
-| mono | at least 0 | 38.265 MHz | ff_cold | met on the schematic |
-| startup_code0 | at most 50 | 28.485 ns | ss_cold code=0 vctrl=0.9 | met on the schematic |
-| startup_code31 | at most 50 | 31.317 ns | ss_cold code=31 vctrl=0.3 | met on the schematic |
-| pn_1mhz | at most -105 | -110.57 dBc/Hz | ff_hot | met on the schematic |
-| pn_1mhz_stretch | at most -110 | -110.57 dBc/Hz | ff_hot | met on the schematic (stretch) |
-| power | at most 19 | 7.3572 mW | tt code=16 vctrl=0.6 | met on the schematic |
+| band_search | at least 0 | 192.96 mV | ss_cold | met on the schematic |
+| f_low | at most 4.95 | 4.741831 GHz | ff_cold code=31 vctrl=0.3 | met on the schematic |
+| f_high | at least 6.05 | 6.139092 GHz | ff_hot code=0 vctrl=0.9 | met on the schematic |
+| kvco | at most 400 | 364.1045 MHz/V | ff_cold | met on the schematic |
+| overlap | at least 25 | 54.1 % | ss_cold sample 2 | met on the schematic |
+| mono | at least 0 | 37.95563 MHz | ff_cold | met on the schematic |
+| startup_code0 | at most 50 | 30.0746 ns | ss_cold code=0 vctrl=0.9 | met on the schematic |
+| startup_code31 | at most 50 | 31.60118 ns | ss_hot code=31 vctrl=0.3 | met on the schematic |
+| pn_1mhz | at most -105 | -110.42 dBc/Hz | ff_hot | met on the schematic |
+| pn_1mhz_stretch | at most -110 | -110.42 dBc/Hz | ff_hot | met on the schematic (stretch) |
+| power | at most 19 | 7.360024 mW | tt code=16 vctrl=0.6 | met on the schematic |
 | model_agreement | at most 1.5 | 0.569 % | ss_cold | met on the schematic |
-| function_tt | at least 5, at most 6 | 5.2453 GHz | tt code=16 vctrl=0.6 | met on the schematic |
-| function | at least 31.95, at most 32.05 | 31.999 | ss_hot code=0 vctrl=0.9 | met on the schematic |
+| function_tt | at least 5, at most 6 | 5.245182 GHz | tt code=16 vctrl=0.6 | met on the schematic |
+| function | at least 31.95, at most 32.05 | 31.99934 | tt code=0 vctrl=0.9 | met on the schematic |
 | logic_bench | at most 0 | 0 | tt | met |
 | logic_reset | at most 0 | 0 | tt | met |
 | flow_drc | at most 0 | 0 | tt | met |
-| flow_setup | at least 0 | 1.5053 ns | tt | met |
-| flow_hold | at least 0 | 0.0784 ns | tt | met |
-| vstress | at most 1.5 | 1.4123 V | ff_cold code=31 vctrl=0.3 | met on the schematic |
-| kvco_min | at least 0 | 68.321 MHz/V | ff_cold | met on the schematic |
-| split_0_1 | at least 0.5 | 7.2625 counts | ff_hot | met on the schematic |
-| split_15_16 | at least 0.5 | 5.7602 counts | ff_hot | met on the schematic |
-| split_30_31 | at least 0.5 | 3.8647 counts | ff_hot | met on the schematic |
+| flow_setup | at least 0 | 1.0063 ns | tt | met |
+| flow_hold | at least 0 | 0.0674 ns | tt | met |
+| vstress | at most 1.5 | 1.420438 V | ff_cold code=31 vctrl=0.3 | met on the schematic |
+| kvco_min | at least 0 | 78.46475 MHz/V | ff_cold | met on the schematic |
+| split_0_1 | at least 0.5 | 5.230773 counts | ff_hot | met on the schematic |
+| split_15_16 | at least 0.5 | 3.16059 counts | ff_hot | met on the schematic |
+| split_30_31 | at least 0.5 | 0.6527434 counts | ff_hot | met on the schematic |
 | bank_error | at most 0.25 | 0.082757 LSB | ff_cold sample 7 | met on the schematic |
 | bank_step | at least 0 | 8.514 fF | ff_hot sample 7 | met on the schematic |
-| ioff | at most 10 | 4.2105 uA | ff_hot | met on the schematic |
+| ioff | at most 10 | 4.21312 uA | ff_hot | met on the schematic |
 | iref_rail | at least 0 | 0 mV | ss_cold | met on the schematic |
-| startup_fast_low_code0 | at most 50 | 28.486 ns | ss_cold code=0 vctrl=0.9 | met on the schematic |
-| startup_fast_low_code31 | at most 50 | 31.316 ns | ss_cold code=31 vctrl=0.3 | met on the schematic |
-| model_held_out | at most 1.5 | 0.531 % | ff_cold | met on the schematic |
+| startup_fast_low_code0 | at most 50 | 30.0746 ns | ss_cold code=0 vctrl=0.9 | met on the schematic |
+| startup_fast_low_code31 | at most 50 | 31.60118 ns | ss_hot code=31 vctrl=0.3 | met on the schematic |
+| model_held_out | at most 1.5 | 0.527 % | ff_cold | met on the schematic |
 | model_reduced | at most 1.5 | 0.913 % | ss_cold | met on the schematic |
 | search_errors | at most 0 | 0 | tt | met on the schematic |
 | rounding_misses | at most 0 | 0 | tt | met on the schematic |
-| band_search_between | at least 0 | 172.79 mV | ff_hot | met on the schematic |
-| divider_hot_low_fast | at most 0.05 | 0.00547 | ff_hot vdd=1.08 | met on the schematic |
+| band_search_between | at least 0 | 193.79 mV | ss_hot | met on the schematic |
+| band_search_drift | at least 0 | 5.38 mV | ff_cold | met on the schematic |
+| divider_hot_low_fast | at most 0.05 | 0.005596 | ff_hot vdd=1.08 | met on the schematic |
+| tail_bypass_step | at most 0.5 | 0.171941 % | ss_cold code=31 | met on the schematic |
 
-The core's own configuration (`signoff run signoff/vco_core.toml`, same run): DRC clean, LVS match, extraction, the
-15-to-16 step on the extracted core 38.3 MHz at least, the layout fault caught; SIGNOFF PASS. The whole circuit's
-configuration also ends SIGNOFF PASS: all 35 rows are met, and its five planted faults are caught. The stretch row
-for phase noise is met at every corner (-110.57 dBc/Hz at ff_hot) and gates nothing. signoff's status column reads
-'met on the schematic' for the transistor and model rows: their runs hold the extracted core, and the run's log
-notes that bank_drv, bias, cml_buffer and div32 were simulated from their netlists, with no layout extracted. Only
-SIGNOFF PASS is signed off. The CI run before it, at 7f2c964 (10 ns tone runs, a startup bench that ran its whole
-55 ns), gave the same figures to four digits, and every wc and startup figure to the last digit.
+The core's own configuration (`signoff run signoff/vco_core.toml`, same run): DRC clean, LVS match (174 devices and
+16 ports), extraction, the 15-to-16 step on the extracted core 37.96 MHz at least, the layout fault caught; SIGNOFF
+PASS. The whole circuit's configuration also ends SIGNOFF PASS: all 36 rows are met and its six planted faults are
+caught. The stretch row for phase noise is met at every corner (-110.42 dBc/Hz at ff_hot) and gates nothing.
+signoff's status column reads 'met on the schematic' for the transistor and model rows: their runs hold the
+extracted core, and the run's log notes that bank_drv, bias, cml_buffer and div32 were simulated from their netlists,
+with no layout extracted. Only SIGNOFF PASS is signed off.
 
-signoff/pending holds no row; it lists three departures that the amplitude-regulation work answers. The run took
-49 minutes (2,920 s), above the 30 minutes that the specification aims at: the whole circuit's configuration spent
-2,639 s on about 20,000 cpu-s of simulation (wc 4,800, model 4,100, kvco 2,600, search 2,200, overlap 2,200, mono
-2,100 cpu-s in the run at 7f2c964), and its faults 228 s (design notes, Sign-off run time).
+Two changes came after that run, each checked on its own bench: the bypass bench takes operating points instead of
+200 us transients (tail_bypass_step 0.143% at most, at ff_cold, code 31, against the run's 0.172%, which was still
+settling; the planted fault caught at 2.09%), and band_search_drift stands at ss_cold and ff_cold, without the tt
+run's two extra models (10.2 mV there in the run above). Together they take about 1,700 s of run time off CI.
+
+signoff/pending holds no row; it lists three departures that the amplitude-regulation work answers. The run took 103
+minutes (6,174 s) against 49 at cef7827 and the specification's aim of 30: every simulation ran 1.4 to 1.8 times
+longer than in the run at 7f2c964 (a wc run 730 s against 436 s), and the search bench's models at the other
+temperature end added about 2,800 s (design notes, Sign-off run time).
 
 ## Use
 

@@ -3,8 +3,9 @@
 cobandlock is a 5.0 to 6.0 GHz LC VCO for the clock PLL of a serial link, on IHP SG13G2 with one 1.2 V supply. A
 5-bit switched MIM bank splits the range into 32 overlapping bands, and a counter-based binary band search
 (rtl/band_search.sv) picks the band at start-up: it counts divided edges over 512 cycles of a 125 MHz reference
-with the control voltage held at 0.6 V, then checks the chosen band at 0.35 and 0.85 V and steps one band while the
-target lies outside it. The PLL then tunes within the band from 0.3 to 0.9 V. The IP holds the core (cross-coupled
+with the control voltage held at 0.6 V, then checks the chosen band at 0.3 and 0.9 V and steps one band until the
+target lies inside it with room for the tank's drift over -20 to 100 C. The PLL then tunes within the band from 0.3
+to 0.9 V and holds the target there while the die warms or cools, without a new search. The IP holds the core (cross-coupled
 NMOS pair, cascoded tail, NMOS inversion-mode varactors, fixed MIM and bank), the bank driver, the bias, a CML output
 buffer and a divide-by-32; the coil is a lumped model with Q = 12, outside the drawn core.
 
@@ -84,34 +85,34 @@ overlap, less the rounding, by 0.65 counts or more on transistors (bands 30 and 
 
 ## Performance
 
-Figures from `signoff run signoff/cobandlock.toml` in the CI run at commit 7f2c964 (spec/table.md and each bench's
-log of that run). The transistor rows are the extracted core with the other blocks' schematics; the model rows come
-from the model at each corner, built from that corner's own block runs on the extracted core.
+Figures from `signoff run signoff/cobandlock.toml` in the CI run at commit 66f3897 (`make test` from a clean clone;
+each bench's log of that run). The transistor rows are the extracted core with the other blocks' schematics; the
+model rows come from the model at each corner, built from that corner's own block runs on the extracted core.
 
 | parameter | condition | least | tt | greatest | from |
 |---|---|---|---|---|---|
-| frequency, code 0 at 0.9 V | | 6.139 GHz (ff_hot) | 6.195 GHz | 6.216 GHz (ss_cold) | transistors, wc |
+| frequency, code 0 at 0.9 V | | 6.139 GHz (ff_hot) | 6.195 GHz | 6.215 GHz (ss_cold) | transistors, wc |
 | frequency, code 31 at 0.3 V | | 4.519 GHz (ss_hot) | 4.637 GHz | 4.742 GHz (ff_cold) | transistors, wc |
 | frequency, code 16 at 0.6 V | | | 5.245 GHz | | transistors, wc |
-| KVCO, steepest step, code 0 | 0.3 to 0.9 V, 0.1 V steps and 0.3 to 0.35 to 0.4 V | 351.7 MHz/V (ss_hot) | 358.2 MHz/V | 371.7 MHz/V (ff_hot) | transistors, kvco |
-| band step, codes 15 to 16 at 0.6 V | | 38.3 MHz (ff_cold) | 43.7 MHz | 49.2 MHz (ss_hot) | transistors, mono |
-| overlap of adjacent bands between the check levels, less 0.5 count | pairs (0, 1), (15, 16), (30, 31) | 3.86 counts (ff_hot, 30 and 31) | 5.85 counts (30 and 31) | | transistors, kvco and mono |
-| band overlap under mismatch | 10 samples a corner, least of 31 pairs, 0.3 to 0.9 V | 53.7% (ss_cold) | | 63.1% | model |
-| control voltage margin of the band search | 5.0, 5.5, 6.0 GHz, check on, both roundings | 193 mV (ss_cold) | 265 mV | 265 mV (tt) | model and RTL |
-| the same, targets between bands | near 5.25 and 5.75 GHz | 173 mV (ff_hot) | 199 mV | 207 mV (ff_cold) | model and RTL |
-| model against transistors, calibrated points | codes 0, 16, 31 at 0.6 V | 0.28% (ff_hot) | 0.47% | 0.57% (ss_cold) | model, tone runs |
-| model against transistors, points off the calibration | codes 0 and 31 at 0.3 and 0.9 V, code 8 at 0.75 V, code 24 at 0.45 V | 0.41% (ss_hot) | 0.50% | 0.53% (ff_cold) | model, check runs |
-| the overlap bench's reduced model against the same runs | those and the calibrated points | 0.16% (ff_hot) | 0.57% | 0.91% (ss_cold) | model, check runs |
-| phase noise at 1 MHz, worst of codes 0, 16, 31 | fast low, 0.6 V | -110.6 dBc/Hz (ff_hot, code 0) | -111.9 dBc/Hz (code 0) | -112.3 dBc/Hz (ss_cold, code 0) | estimate, ISF from .noise |
-| FoM of the core (PN, f0, core power), code 0 | | 183.4 dB (ff_hot) | 185.3 dB | 186.6 dB (ss_cold) | estimate |
-| FoM of the IP (whole-IP power at code 0, 0.9 V) | | 177.0 dB (ff_hot) | 179.4 dB | 181.0 dB (ss_cold) | estimate, power from wc |
-| start-up, en to 400 mV differential peak | codes 0 and 31, fast high | 14.8 ns (ff_cold, code 31) | 18.8 to 21.5 ns | 31.3 ns (ss_cold, code 31) | transistors, wc |
-| start-up, en to 400 mV differential peak | codes 0 and 31, fast low (the one-shot alone) | 14.7 ns (ff_cold, code 31) | 18.8 to 21.5 ns | 31.3 ns (ss_cold, code 31) | transistors, startup |
-| division of the tank frequency | code 0, 0.9 V | 31.999 | 32.000 | 32.000 | transistors, wc |
-| division at 1.08 V, 100 C, fast passives | 4.2 and 7.2 GHz, 0.3 V a side | | | 0.0055 of a period from 32 (ff_hot at 1.08 V) | schematic, divider |
+| KVCO, steepest step, code 0 | 0.3 to 0.9 V, 0.1 V steps | 354.0 MHz/V (ss_hot) | 355.9 MHz/V | 364.1 MHz/V (ff_cold) | transistors, kvco |
+| band step, codes 15 to 16 at 0.6 V | | 38.0 MHz (ff_cold) | 43.6 MHz | 49.2 MHz (ss_hot) | transistors, mono |
+| overlap of adjacent bands' kept ranges (0.3 V plus 8, 0.9 V less 10 check counts), less 0.5 count | pairs (0, 1), (15, 16), (30, 31) | 0.65 counts (ff_hot, 30 and 31) | 2.52 counts (30 and 31) | | transistors, kvco and mono |
+| band overlap under mismatch | 10 samples a corner, least of 31 pairs, 0.3 to 0.9 V | 54.1% (ss_cold) | | 63.3% | model |
+| control voltage margin of the band search | 5.0, 5.5, 6.0 GHz, check on, both roundings | 193.0 mV (ss_cold) | 263.9 mV | 263.9 mV (tt) | model and RTL |
+| the same, targets between bands | near 5.25 and 5.75 GHz | 193.8 mV (ss_hot) | 200.4 mV | 218.7 mV (ff_hot) | model and RTL |
+| the same after calibration at one end of -20 to 100 C, used at the other | targets at every band's kept edges, both ways | 5.4 mV (ff_cold) | 10.2 mV | 10.2 mV (ss_cold) | model, search bench's runs at both ends |
+| tail current, fast low against fast high | codes 0 and 31, filters settled | | 0.04 and 0.11% | 0.17% (ss_cold, code 31), 0.11 MHz of tank | transistors, bypass (transient) |
+| model against transistors, calibrated points | codes 0, 16, 31 at 0.6 V | 0.26% (ff_hot) | 0.47% | 0.57% (ss_cold) | model, tone runs |
+| model against transistors, points off the calibration | codes 0 and 31 at 0.3 and 0.9 V, code 8 at 0.75 V, code 24 at 0.45 V | 0.40% (ss_hot) | 0.50% | 0.53% (ff_cold) | model, check runs |
+| the overlap bench's reduced model against the same runs | those and the calibrated points | 0.19% (ff_hot) | 0.57% | 0.91% (ss_cold) | model, check runs |
+| phase noise at 1 MHz, worst of codes 0, 16, 31 | fast low, 0.6 V | -110.4 dBc/Hz (ff_hot, code 0) | -111.9 dBc/Hz (code 0) | -112.3 dBc/Hz (ss_cold, code 0) | estimate, ISF from .noise |
+| FoM of the core (PN, f0, core power), code 0 | | 183.0 dB (ff_hot) | 185.2 dB | 186.5 dB (ss_cold) | estimate |
+| start-up, en to 400 mV differential peak | codes 0 and 31, fast low (the one-shot alone; with fast high the circuit is the same until the one-shot ends) | 15.5 ns (ff_cold, code 31) | 19.8 to 23.5 ns | 31.6 ns (ss_hot, code 31) | transistors, wc |
+| division of the tank frequency | code 0, 0.9 V | 31.9993 (tt) | 31.9993 | 31.9998 (ff_cold) | transistors, wc |
+| division at 1.08 V, 100 C, fast passives | 4.2 and 7.2 GHz, 0.3 V a side, on the IP's bias | | | 0.0056 of a period from 32 (ff_hot at 1.08 V) | schematic, divider |
 | power from vdd, code 16 at 0.6 V | | | 7.36 mW | | transistors, wc |
-| power from vdd, code 0 at 0.9 V and code 31 at 0.3 V | | 5.20 mW (ss_cold, code 0) | 6.71 and 8.04 mW | 9.96 mW (ff_hot, code 31) | transistors, wc |
-| worst device voltage (pair, varactors, switches, buffer inputs) | ff_cold | | | 1.412 V (code 31, 0.3 V) | transistors, stress |
+| power from vdd, code 0 at 0.9 V and code 31 at 0.3 V | | 5.21 mW (ss_cold, code 0) | 6.71 and 8.04 mW | 9.96 mW (ff_hot, code 31) | transistors, wc |
+| worst device voltage (pair, varactors, switches, buffer inputs) | ff_cold | | | 1.420 V (code 31, 0.3 V) | transistors, stress |
 | bank step error, largest over 31 steps | 10 mismatch samples a corner | 0.058 | | 0.083 of a step (ff_cold) | extracted core, bank |
 | supply current with en low, the reference left on | | 0.30 uA (ff_cold) | 0.47 uA | 4.21 uA (ff_hot) | whole-circuit schematic, ioff |
 

@@ -428,10 +428,13 @@ it. No device with a drain-source voltage sits on vbn_core or vcn_core.
 
 The bypass bench (benches/bypass.sp) measures what is left: the extracted core with the bias block and the bank
 driver, the coil at its DC resistance so that the pair sits at its balanced point and cannot oscillate, and the tail
-current through the centre tap after 2 us with fast high and after 200 us with fast low (over six of the filters'
-time constants). The own row tail_bypass_step holds the two within 0.5% at codes 0 and 31 at every corner. An
-operating point of the same deck with fast low agreed with the transient to four digits (2.94072 against 2.940716
-mA at ff_hot, code 31), so a scratch .op served the variants below.
+current through the centre tap with fast high and with fast low. The own row tail_bypass_step holds the two within
+0.5% at codes 0 and 31 at every corner, and the post prints the tank's step that the model bench's pushing at 0.6 V
+gives for it. The bench first ran transients, 2 us with fast high and 200 us with fast low (over six of the filters'
+time constants); an operating point of the same deck agreed to four digits (2.94072 against 2.940716 mA at ff_hot,
+code 31), so a scratch .op served the variants below, and the bench now takes the two operating points (about 25 s
+a run less). Against the transients of the CI run at 66f3897 the operating points read the tail with fast low within
+0.05% at every corner and code, the transient still settling at ss_cold (-0.129 against -0.078% at code 0).
 
 With the pulls gone the tail still differed by up to 2.6% between the states. The tail device's gate draws 0.2 to
 0.5 nA by tunnelling (0.495 nA at ff_cold, code 31, through a 0 V source in the schematic's gate line), which drops
@@ -463,7 +466,8 @@ loop one-pole above 10 kHz and gives the replica about the tail side's time cons
 unchanged to five digits, and the supply current with en low is 4.213 uA at ff_hot (ioff bench), as before.
 
 What remains when fast falls is the transmission gates' charge: 2 us after the one-shot ends the tail sits -0.46%
-(ff_hot, code 0) to +0.84% (ss_cold, code 0) from its bypassed value, and this decays with the filters' 23 to 30 us.
+(ff_hot, code 0) to +0.84% (ss_cold, code 0) from its bypassed value, and this decays with the filters' 23 to 30 us
+(transient bypass bench, CI run at 66f3897).
 
 ### One bench for start-up
 For the first 77 to 127 ns after en the one-shot closes the bypass whatever fast is, so start-up with fast high and
@@ -632,7 +636,12 @@ model -2.54 MHz); at code 31 it agrees within 1.3 MHz.
    figures above (10.23 and 68.55 mV), band_search 193.0 mV, band_search_between 203.3 mV, no errors and no
    rounding misses.
 
-   band_search_drift is met at tt, ss_cold and ff_cold and has left signoff/pending. The least figure, 5.4 mV at
+   The CI run at 66f3897 gave the same figures at all three corners (search bench, extracted core). The row now
+   stands at ss_cold and ff_cold, which hold the process's ends over the whole temperature range both ways; tt's two
+   extra models cost about 1,600 s of run time on the CI machine (the tt search run took 38 minutes), and CI ran
+   within a quarter of its two-hour limit, so they were left out, with their figure kept here (10.2 mV, -20 to 100 C).
+
+   band_search_drift is met at ss_cold and ff_cold (and was at tt) and has left signoff/pending. The least figure, 5.4 mV at
    ff_cold (code 0, high edge), is 17.58 MHz of room (9 counts) against the model's 15.59 MHz of drift at 0.9 V,
    where code 0 tunes steepest; the row leaves out the bypass step, which the budget holds.
 
@@ -750,6 +759,35 @@ Cuts not made in this revision, each to be measured (the model bench first, sinc
 400 mV (about half of its 1,500 cpu-s), tone and check runs of 8 ns instead of 10 ns if the settled-frequency test
 still passes (about 800 cpu-s), the start-up noise stopped at 25 ns (about 240 cpu-s), and the tail's cascode leaving
 the core with the plain tail that the specification draws (56 devices fewer).
+
+### The run time with the bypass bench, the drift row and one start-up bench
+The CI run at 66f3897 took 103 minutes on 8 cores (6,174 s: pytest 129 s, layout and rule script about 60 s, the
+whole circuit's configuration 5,655 s for its rows and 380 s for its six faults, the drawn core's configuration
+alongside on one worker). The first minutes shared the machine with the runs of an earlier clone that had been
+stopped. Summed over the run folders (each folder's first to last file time, one ngspice thread a run):
+
+| bench | runs | s, at 66f3897 | cpu-s at 7f2c964 |
+|---|---|---|---|
+| wc | 11 | 8,050 | 4,800 |
+| model | 5 | 7,640 | 4,100 |
+| overlap | 50 | 6,890 | 2,200 |
+| search | 5 | 6,770 | 2,200 |
+| mono | 5 | 3,610 | 2,100 |
+| kvco | 5 | 3,590 | 2,600 |
+| ioff, stress, bank, flow, bypass, divider, logic | 73 | 2,120 | about 1,000 |
+| startup | gone | | 1,500 |
+| all | | 38,660 | about 20,500 |
+
+Every simulation ran 1.4 to 3 times longer than at 7f2c964 (a wc run 732 s against 436 s, with the same circuit
+but for the bias block's replica; an overlap sample 138 s against 44 s), so the machine, not the circuit, doubled
+most of it. The changes themselves, at this run's speed: the startup bench is gone (about 1,300 s), the kvco deck
+lost its 0.35 V point (one point of nine), the search bench's models at the other temperature end added 2,800 s
+(tt 1,262 s for two ends, ss_cold 671 s, ff_cold 863 s, from its notes), the bypass bench 255 s and its fault as
+much, and the divider bench on the bias block about twice its old 64 s. After the run the bypass bench moved to
+operating points and the drift row dropped the tt run's two models, about 1,700 s less. The run misses the
+specification's aim of 30 minutes and the earlier runs' cpu-s; the next cuts to measure are the start-up noise
+stopped at 25 ns (about 240 cpu-s at the old speed), and the cascode's 56 devices that the amplitude-regulation
+work takes out of every core run.
 
 ### The start-up noise that put nothing in
 The first wc trial with 4 ps steps started 4 ns late (23.4 ns at tt, code 16, where the CI run at cf4cb63 read
