@@ -23,13 +23,13 @@ def wc_folder(tmp_path, post=None, run_log="Note: Simulation executed from .cont
 
 
 def test_known_figures():
-    figures = main_job.read_figures(CASES / "main_job" / "post_tt.log")
+    figures = main_job.read_figures(CASES / "main_job" / "post_tt.txt")
     assert figures == {"vstress_v": 1.223146, "t_swing_ns": 19.75287, "n_tank": 512, "fvco_ghz": 5.245301,
                        "div_ratio": 31.99994, "swing_v": 0.3496392, "power_mw": 7.357181, "t_bias_ns": 19.89455}
 
 
 def test_report_names_figures_units_and_netlists(tmp_path, capsys):
-    assert main_job.main([str(wc_folder(tmp_path, "post_tt.log"))]) == 0
+    assert main_job.main([str(wc_folder(tmp_path, "post_tt.txt"))]) == 0
     out = capsys.readouterr().out
     for text in ["5.2453 GHz", "19.753 ns", "7.3572 mW", "0.34964 V", "  32\n",
                  "vco_core extracted from its layout; bias, div32 from their schematics", "SIGNOFF PASS"]:
@@ -38,8 +38,8 @@ def test_report_names_figures_units_and_netlists(tmp_path, capsys):
 
 @pytest.mark.parametrize("post, reason", [
     (None, "no figures"),
-    ("post_garbled.log", "line 4 is not a figure"),
-    ("post_no_division.log", "did not run and divide: no fvco_ghz"),
+    ("post_garbled.txt", "line 4 is not a figure"),
+    ("post_no_division.txt", "did not run and divide: no fvco_ghz"),
 ])
 def test_no_run_fails(tmp_path, capsys, post, reason):
     assert main_job.main([str(wc_folder(tmp_path, post))]) == 1
@@ -53,13 +53,13 @@ def test_wrong_division_fails():
 
 
 def test_ngspice_error_fails(tmp_path, capsys):
-    folder = wc_folder(tmp_path, "post_tt.log", run_log="Error: unknown subckt: xdut.x1 vco_core\n")
+    folder = wc_folder(tmp_path, "post_tt.txt", run_log="Error: unknown subckt: xdut.x1 vco_core\n")
     assert main_job.main([str(folder)]) == 1
     assert "ngspice error" in capsys.readouterr().err
 
 
 def test_no_run_at_the_point_fails(tmp_path, capsys):
-    folder = wc_folder(tmp_path, "post_tt.log")
+    folder = wc_folder(tmp_path, "post_tt.txt")
     (folder / "spec" / "wc" / RUN).rename(folder / "spec" / "wc" / "tt_code_0.0_vctrl_0.9")
     assert main_job.main([str(folder)]) == 1
     assert "no wc run at tt code 16" in capsys.readouterr().err
