@@ -26,7 +26,7 @@ XT5 t vbn_c2c 0 0 sg13_lv_nmos w=10u l=0.26u ng=2
 * THE COIL AT DC
 * its series resistance to the centre tap, 2.16 Ohm a side (ip/coil.sp at 5.5 GHz); with no
 * inductance the pair sits at its balanced point and can't oscillate, so a run can last as
-* long as the filters need. VCT senses the tail current through the centre tap.
+* long as the filters need. VCTAP senses the tail current through the centre tap.
 VCTAP vdd ct 0
 RCP ct tp 2.16
 RCN ct tn 2.16
