@@ -384,3 +384,23 @@ extracted core unless it says otherwise.
        fixture's PMOS mirror, with the tank's least swing as a parameter.
      - divider_hot_low_fast 0.0056 of a period (ff_hot at 1.08 V); the
        planted fault (the second stage at its old widths) is caught there.
+
+Conditions of use
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 7 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - U1
+     - A supply change after calibration moves the tank past the check's
+       room; en rising on a ramping supply spends the one-shot early.
+     - low
+     - Stated: search again after a supply change; en rises after VDD
+       settles.
+     - Datasheet, README.

@@ -6,9 +6,12 @@ counter-based binary band search, splits the range into 32 bands, so the varacto
 a small KVCO. The varactors are sg13_lv NMOS in inversion (source and drain on vctrl, bulk on
 ground, gates on the tank), whose C-V moves with the corner, so the search checks its band at
 0.3 and 0.9 V and steps one band until the target lies inside it with room for the tank's drift
-over -20 to 100 C (8 check counts at the low end, 10 at the high). The IP holds the core, its
-bank and bias, a CML output buffer and a divide-by-32 for the search and the PLL. One supply,
-VDD = 1.2 V (1.08 to 1.32 V), -20 to 100 C.
+over -20 to 100 C (8 check counts at the low end, 10 at the high). That room covers temperature
+at the supply of calibration: the tank moves with VDD through its centre tap, so after a change
+of supply the band is searched again. The IP holds the core, its bank and bias, a CML output
+buffer and a divide-by-32 for the search and the PLL. One supply, VDD = 1.2 V (1.08 to 1.32 V),
+-20 to 100 C; en must rise after VDD has settled, since the start-up one-shot starts on en's
+rising edge (datasheet, Pins).
 
 ```
                  VDD (centre tap)

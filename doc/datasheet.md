@@ -5,9 +5,10 @@ cobandlock is a 5.0 to 6.0 GHz LC VCO for the clock PLL of a serial link, on IHP
 (rtl/band_search.sv) picks the band at start-up: it counts divided edges over 512 cycles of a 125 MHz reference
 with the control voltage held at 0.6 V, then checks the chosen band at 0.3 and 0.9 V and steps one band until the
 target lies inside it with room for the tank's drift over -20 to 100 C. The PLL then tunes within the band from 0.3
-to 0.9 V and holds the target there while the die warms or cools, without a new search. The IP holds the core (cross-coupled
-NMOS pair, cascoded tail, NMOS inversion-mode varactors, fixed MIM and bank), the bank driver, the bias, a CML output
-buffer and a divide-by-32; the coil is a lumped model with Q = 12, outside the drawn core.
+to 0.9 V and holds the target there while the die warms or cools, without a new search, at the supply of calibration:
+the tank moves with VDD through its centre tap, so after a change of supply the band is searched again. The IP holds
+the core (cross-coupled NMOS pair, cascoded tail, NMOS inversion-mode varactors, fixed MIM and bank), the bank driver,
+the bias, a CML output buffer and a divide-by-32; the coil is a lumped model with Q = 12, outside the drawn core.
 
 Every figure names its run and says where it comes from. The VCO core is drawn (layout/vco_core.py) and every
 transistor figure is of the core extracted from that layout, with the bias, bank driver, buffer and divider from
@@ -21,7 +22,7 @@ extracted core at the same corner. Phase noise is an estimate from .noise and th
 | pin | direction | level | use |
 |---|---|---|---|
 | vdd, vss | supply | 1.2 V +-10% | one domain; the tank's centre tap is vdd |
-| en | in | CMOS | high: bias on; low: power-down, every leg off, the reference input open and every bank switch on, the tail's filters bypassed. For about 100 ns after en rises (77 to 127 ns over the corners, schematic, benches/blocks/bias_tb.sp) the filters stay bypassed, so the tank starts within 50 ns whatever fast is |
+| en | in | CMOS | high: bias on; low: power-down, every leg off, the reference input open and every bank switch on, the tail's filters bypassed. For about 100 ns after en rises (77 to 127 ns over the corners, schematic, benches/blocks/bias_tb.sp) the filters stay bypassed, so the tank starts within 50 ns whatever fast is. en must rise after VDD has settled, since the one-shot starts on en's rising edge; with en tied to VDD and fast low, the tail settles through its filters over tens of microseconds |
 | fast | in | CMOS | high: the RC filters on the tail's gate lines are bypassed, so the tail follows code changes within the band search's 256 ns settling. The band search drives it (its fast output, high from start until done); low for the rated phase noise. The tail current is the same in both states within 0.2% once the filters have settled (tens of microseconds), so the tank that the search counted is the one that the loop runs |
 | iref | in | 50 uA into the pin, from a source on VDD | reference current, for example a PMOS mirror output; the pin sits at 0.68 to 0.81 V with en high (ff_cold to ss_hot, schematic, benches/blocks/bias_tb.sp). With en low the pin is open: it rises to the source's ceiling (VDD for a mirror output) and draws leakage only |
 | vctrl | in | 0.3 to 0.9 V | control voltage; frequency rises with vctrl. It must stay at or above 0.3 V whenever en is high: below it the varactors exceed the devices' 1.5 V. During calibration the loop holds the level that the band search's vctrl_sel asks for (0.6, 0.3 or 0.9 V) |
@@ -61,9 +62,11 @@ frequency at 0.9 V, one count of each margin going to the window's rounding. Tha
 calibration, over -20 to 100 C without a new search: 13.2 MHz of rise (cooling) at the low end and 17.1 MHz of fall
 (heating) at the high end, after the 0.5 MHz step between the bypassed and filtered tail bias. The tank moves at most
 12.65 MHz at 0.3 V (ss, code 31, hot to cold) and 15.59 MHz at 0.9 V (ff, code 0 on the model, cold to hot) over that
-range. On the search bench's models (signoff sim on the working tree of 2026-12-26) a target calibrated at one end of
--20 to 100 C needs a control voltage at least 10.2 mV (tt), 10.2 mV (ss_cold) and 5.4 mV (ff_cold) inside 0.3 to
-0.9 V at the other. Adjacent bands' kept ranges overlap, so every target has a band.
+range. The room covers temperature at the supply of calibration: the tank moves with VDD through its centre tap, so
+after a change of supply the band is searched again. On the search bench's models (signoff sim on the working tree of
+2026-12-26) a target calibrated at one end of -20 to 100 C needs a control voltage at least 10.2 mV (tt), 10.2 mV
+(ss_cold) and 5.4 mV (ff_cold) inside 0.3 to 0.9 V at the other. Adjacent bands' kept ranges overlap, so every target
+has a band.
 
 The loop must hold each level it is asked for within 1 us (128 clk_ref cycles of settling before each check window)
 to well under one check count, 6 to 12 mV. A calibration takes 22.0 us for the search alone (26.4 us when it ends at
